@@ -1,0 +1,73 @@
+* ------------------------------------------------------------------------------
+* channel_harness.sp  bench sources and logic around the channel
+* ------------------------------------------------------------------------------
+* The including deck drives the stimulus: IPH (photocurrent, PDJ to VSS),
+* IATEST (tester current, ATESTN to 0), VTM (TMS), VSTART (STARTA) and
+* VCLKRATE (CLKRATE, 1 for 20 MHz, 0 for a 100 kHz idle clock).
+
+.include $ROOT/cells/leap_bounce.sp
+
+* supply, 0.5 ohm each side
+* VRIPPLE is 0 V unless the ripple testbench alters it
+VSUPPLY  VDDS    0       {vdd}
+VRIPPLE  VDDR    VDDS    0
+RVDD     VDDR    VDD     0.5
+RVSS     VSS     0       0.5
+
+* references, 1 kohm and 10 pF each
+VVB      VBS     0       0.4
+RVB      VBS     VB      1k
+CVB      VB      0       10p
+VVTL     VTLS    0       0.4
+RVTL     VTLS    VTL     1k
+CVTL     VTL     0       10p
+VVTH     VTHS    0       1.4
+RVTH     VTHS    VTH     1k
+CVTH     VTH     0       10p
+
+* bias current into the pin
+IIBIAS   VDD     IBIAS   1u
+RIBIAS   VDD     IBIAS   10Meg
+CIBIAS   VDD     IBIAS   0.2p
+
+* photodiode, 50 x 50 um
+* VPDSENSE carries the photocurrent and the junction's dark current
+XPD      VSS     PDJ     sky130_fd_pr__photodiode area=2500 perim=200
+VPDSENSE PD      PDJ     0
+
+* tester at ATEST, held near 0 V through 100 Mohm when idle
+VATSENSE ATEST   ATESTN  0
+RATEST   ATESTN  0       100Meg
+CATEST   ATESTN  0       10p
+
+* test mode, 1 kohm
+RTM      TMS     TM      1k
+
+* residue load
+CRES     RES     0       5p
+
+* channel
+XDUT     VDD VSS PD ATEST TM VB VTL VTH IBIAS RES RST INTEG SW leap_bounce
+
+* ------------------------------------------------------------------------------
+* Logic
+* ------------------------------------------------------------------------------
+* CLK reaches only the logic, so it stays an event-driven source and the
+* analog solver pays for the bounces, not for the clock edges. Between
+* conversions the deck may slow it to 100 kHz, since the logic only waits
+* for START there.
+ACLK     CLKRATE CLKD    clock20
+.model clock20 d_osc cntl_array=[0 0.5 1] freq_array=[100k 100k 20Meg]
+
+* system reset
+VRSTN    RSTNA   0       PWL(0 0 0.5u 0 0.501u {vdd})
+
+AIN      [STARTA RSTNA SW] [STARTD RSTND SWD] tologic
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+ALOGIC   [CLKD STARTD RSTND SWD] [RSTD INTEGD DONED MAXD C7 C6 C5 C4 C3 C2 C1 C0] bounce_logic
+.model bounce_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/bounce_logic"]
+
+AOUT     [RSTD INTEGD] [RST INTEG] fromlogic
+AFLAGS   [DONED MAXD C7 C6 C5 C4 C3 C2 C1 C0] [DONE MAX COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# rebuild.py  rebuilt current and figures from conversion records
+# ------------------------------------------------------------------------------
+"""Turns the conversion records that a channel testbench prints into figures.
+
+A record is one line of the ngspice log:
+
+    conversion TAG k=5 max=0 vref=0.40012 vhold=0.73104 idiode=5.1e-08 idd=8.2e-05 ipin=0
+
+k and max are read from COUNT and MAX, vref is RES at the end of SETTLE, vhold
+is RES in hold, idiode the diode current with its dark current averaged over
+the integration, idd the supply current and ipin the ATEST pin current over
+the same window.
+"""
+
+import math
+import os
+import re
+import sys
+
+CAPACITANCE = 1.0e-12
+INTEGRATION = 100.0e-6
+STEP = 1.0
+
+FIELDS = ("k", "max", "vref", "vhold", "idiode", "idd", "ipin")
+RECORD = re.compile(r"^conversion\s+(\S+)\s+(.*)$")
+
+
+class RecordError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+def parse(lines):
+    records = {}
+    for line in lines:
+        match = RECORD.match(line.strip())
+        if not match:
+            continue
+        tag, rest = match.groups()
+        values = {}
+        for item in rest.split():
+            if "=" not in item:
+                raise RecordError(f"unparsed field '{item}' in record {tag}")
+            name, text = item.split("=", 1)
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise RecordError(f"field {name} of record {tag} is not a number: '{text}'")
+            if not math.isfinite(values[name]):
+                raise RecordError(f"field {name} of record {tag} is not finite")
+        missing = [name for name in FIELDS if name not in values]
+        if missing:
+            raise RecordError(f"record {tag} lacks {', '.join(missing)}")
+        if tag in records:
+            raise RecordError(f"record {tag} appears twice")
+        records[tag] = values
+    return records
+
+
+def need(records, *tags):
+    missing = [tag for tag in tags if tag not in records]
+    if missing:
+        raise RecordError(f"no conversion record for {', '.join(missing)}")
+    return [records[tag] for tag in tags]
+
+
+# ------------------------------------------------------------------------------
+# Rebuild
+# ------------------------------------------------------------------------------
+def rebuilt_voltage(k, residue):
+    """VR = k + r for even k, k + 1 - r for odd k, in units of the 1 V step."""
+    k = int(round(k))
+    if k < 0:
+        raise RecordError(f"negative count {k}")
+    if k % 2 == 0:
+        return STEP * k + residue
+    return STEP * (k + 1) - residue
+
+
+def rebuilt_current(record):
+    if record["max"] > 0.5:
+        raise RecordError("the conversion is over range (MAX set)")
+    residue = record["vhold"] - record["vref"]
+    return CAPACITANCE * rebuilt_voltage(record["k"], residue) / INTEGRATION
+
+
+def gain(record, reference="idiode"):
+    """Rebuilt current over the diode current, or over the ATEST pin current."""
+    if record[reference] <= 0.0:
+        raise RecordError(f"{reference} is not positive")
+    return rebuilt_current(record) / record[reference]
+
+
+def error_pct(record, reference, source="idiode"):
+    """Error against the line through the origin and the reference result."""
+    return 100.0 * (gain(record, source) / gain(reference) - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Figures of each testbench
+# ------------------------------------------------------------------------------
+def figures(bench, records):
+    out = {}
+    if bench == "channel":
+        (reference,) = need(records, "100n")
+        out["gain_100n"] = gain(reference)
+        out["count_100n"] = reference["k"]
+    elif bench == "linearity":
+        reference, dim, mid, bright = need(records, "100n", "1n", "10n", "1u")
+        out["error_1n_pct"] = error_pct(dim, reference)
+        out["error_10n_pct"] = error_pct(mid, reference)
+        out["error_1u_pct"] = error_pct(bright, reference)
+        out["idd_1u_ua"] = bright["idd"] * 1e6
+        out["count_1u"] = bright["k"]
+    elif bench == "dim":
+        reference, dim = need(records, "100n", "200p")
+        out["error_200p_pct"] = error_pct(dim, reference)
+    elif bench == "ripple":
+        clean, rippled = need(records, "clean", "ripple")
+        out["shift_pct"] = 100.0 * (gain(rippled) / gain(clean) - 1.0)
+    elif bench == "testmode":
+        reference, low, high = need(records, "100n", "20n", "500n")
+        out["error_20n_pct"] = error_pct(low, reference, "ipin")
+        out["error_500n_pct"] = error_pct(high, reference, "ipin")
+        # pin current less programmed current, 20 nA run
+        out["atest_shunt_na"] = (low["ipin"] - 20e-9) * 1e9
+    elif bench == "odd_counts":
+        reference, one, three = need(records, "100n", "15n", "35n")
+        out["count_15n"] = one["k"]
+        out["count_35n"] = three["k"]
+        out["error_15n_pct"] = error_pct(one, reference)
+        out["error_35n_pct"] = error_pct(three, reference)
+    elif bench == "overrange":
+        (bright,) = need(records, "3u")
+        out["max_3u"] = bright["max"]
+        out["count_3u"] = bright["k"]
+    elif bench == "darkness":
+        (dark,) = need(records, "dark")
+        out["count_dark"] = dark["k"]
+        # rebuilt current less the diode's own dark current, in pA
+        out["dark_excess_pa"] = (rebuilt_current(dark) - dark["idiode"]) * 1e12
+    elif bench == "back_to_back":
+        fresh, after_bright = need(records, "fresh_1n", "after_1u_1n")
+        out["b2b_1n_pct"] = 100.0 * (gain(after_bright) / gain(fresh) - 1.0)
+    else:
+        raise RecordError(f"unknown testbench '{bench}'")
+    return out
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: rebuild.py BENCH  (reads $SIGNOFF_DIR/run.log)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("rebuild.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        with open(os.path.join(folder, "run.log")) as log:
+            records = parse(log)
+        values = figures(argv[1], records)
+    except (OSError, RecordError) as problem:
+        print(f"rebuild.py: {problem}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,39 @@
+// -----------------------------------------------------------------------------
+// bounce_logic.sv  sequencer and bounce counter of the channel
+// -----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module bounce_logic (
+    input  logic       CLK,
+    input  logic       START,
+    input  logic       RST_N,
+    input  logic       SW,
+    output logic       RST,
+    output logic       INTEG,
+    output logic       DONE,
+    output logic       MAX,
+    output logic [7:0] COUNT
+);
+
+    logic capture;
+
+    conversion_timer timer (
+        .clk     (CLK),
+        .rst_n   (RST_N),
+        .start   (START),
+        .rst     (RST),
+        .integ   (INTEG),
+        .capture (capture),
+        .done    (DONE)
+    );
+
+    bounce_counter counter (
+        .clk     (CLK),
+        .clear   (RST),
+        .sw      (SW),
+        .capture (capture),
+        .count   (COUNT),
+        .max     (MAX)
+    );
+
+endmodule

@@ -18,16 +18,17 @@
 .csparam stop={stop}
 
 * stimulus
+VRIPPLE  VDDR    VDDS    0
 IPH      PDJ     VSS     PWL(0 1n {start1+110u} 1n {start1+110.1u} 10n {start2+110u} 10n {start2+110.1u} 100n {start3+110u} 100n {start3+110.1u} 1u)
 IATEST   ATESTN  0       0
 VTM      TMS     0       0
-VCLKRATE CLKRATE 0       PWL(0 1 {start1+110u} 1 {start1+110.1u} 0 {start2-3u} 0 {start2-2.9u} 1 {start2+110u} 1 {start2+110.1u} 0 {start3-3u} 0 {start3-2.9u} 1 {start3+110u} 1 {start3+110.1u} 0 {start4-3u} 0 {start4-2.9u} 1)
+VCLKRATE CLKRATE 0       PWL(0 1 {start1+110u} 1 {start1+110.1u} 0 {start2-3u} 0 {start2-2.9u} 1 {start2+110u} 1 {start2+110.1u} 0 {start3-3u} 0 {start3-2.9u} 1 {start3+110u} 1 {start3+110.1u} 0 {start4-3u} 0 {start4-2.9u} 1 {start4+110u} 1 {start4+110.1u} 0)
 VSTART   STARTA  0       PWL(0 0 {start1} 0 {start1+1n} {vdd} {start1+200n} {vdd} {start1+201n} 0 {start2} 0 {start2+1n} {vdd} {start2+200n} {vdd} {start2+201n} 0 {start3} 0 {start3+1n} {vdd} {start3+200n} {vdd} {start3+201n} 0 {start4} 0 {start4+1n} {vdd} {start4+200n} {vdd} {start4+201n} 0)
 
 .control
 set num_threads=1
 save v(integ) v(res) v(max) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) i(vpdsense) i(vsupply) i(vatsense)
-tran 10n $&stop
+tran 10n $&stop 0 2u
 
 * conversion records
 let code = (v(count7) gt 0.8)*128 + (v(count6) gt 0.8)*64 + (v(count5) gt 0.8)*32 + (v(count4) gt 0.8)*16 + (v(count3) gt 0.8)*8 + (v(count2) gt 0.8)*4 + (v(count1) gt 0.8)*2 + (v(count0) gt 0.8)

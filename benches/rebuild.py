@@ -146,6 +146,10 @@ def figures(bench, records):
     elif bench == "back_to_back":
         fresh, after_bright = need(records, "fresh_1n", "after_1u_1n")
         out["b2b_1n_pct"] = 100.0 * (gain(after_bright) / gain(fresh) - 1.0)
+    elif bench == "testmode_exit":
+        fresh, test, after_test = need(records, "fresh_200p", "test_500n", "after_test_200p")
+        out["exit_shift_pct"] = 100.0 * (gain(after_test) / gain(fresh) - 1.0)
+        out["test_500n_ratio"] = gain(test, "ipin") / gain(fresh)
     else:
         raise RecordError(f"unknown testbench '{bench}'")
     return out

@@ -1,16 +1,16 @@
 * ------------------------------------------------------------------------------
 * channel_harness.sp  bench sources and logic around the channel
 * ------------------------------------------------------------------------------
-* The including deck drives the stimulus: IPH (photocurrent, PDJ to VSS),
-* IATEST (tester current, ATESTN to 0), VTM (TMS), VSTART (STARTA) and
-* VCLKRATE (CLKRATE, 1 for 20 MHz, 0 for a 100 kHz idle clock).
+* The including deck drives the stimulus: VRIPPLE (VDDR to VDDS), IPH
+* (photocurrent, PDJ to VSS), IATEST (tester current, ATESTN to 0), VTM
+* (TMS), VSTART (STARTA) and VCLKRATE (CLKRATE, 1 for 20 MHz, 0 for a
+* 100 kHz idle clock).
 
 .include $ROOT/cells/leap_bounce.sp
 
 * supply, 0.5 ohm each side
-* VRIPPLE is 0 V unless the ripple testbench alters it
+* the deck places VRIPPLE between VDDR and VDDS
 VSUPPLY  VDDS    0       {vdd}
-VRIPPLE  VDDR    VDDS    0
 RVDD     VDDR    VDD     0.5
 RVSS     VSS     0       0.5
 
@@ -58,6 +58,14 @@ XDUT     VDD VSS PD ATEST TM VB VTL VTH IBIAS RES RST INTEG SW leap_bounce
 * for START there.
 ACLK     CLKRATE CLKD    clock20
 .model clock20 d_osc cntl_array=[0 0.5 1] freq_array=[100k 100k 20Meg]
+
+* clock ticks on an analog node
+* Each edge is a breakpoint, so the analog step stays under a clock period
+* while the clock is fast and grows while it idles. The Icarus co-simulation
+* cannot back up past a rejected step, so long steps near SW edges must be
+* avoided.
+ACLKTICK [CLKD] [CLKTICK] fromlogic
+RCLKTICK CLKTICK 0       1Meg
 
 * system reset
 VRSTN    RSTNA   0       PWL(0 0 0.5u 0 0.501u {vdd})

@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------------------
+# test_rebuild.py  known answers for the rebuilt current
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import rebuild  # noqa: E402
+
+HERE = os.path.dirname(__file__)
+SCRIPT = os.path.join(HERE, "..", "benches", "rebuild.py")
+
+
+def record(tag, k, vref, vhold, idiode, maximum=0, idd=80e-6, ipin=0.0):
+    return (f"conversion {tag} k={k} max={maximum} vref={vref} vhold={vhold} "
+            f"idiode={idiode} idd={idd} ipin={ipin}")
+
+
+# ------------------------------------------------------------------------------
+# Rebuild formula
+# ------------------------------------------------------------------------------
+def test_even_count_adds_residue():
+    assert rebuild.rebuilt_voltage(10, 0.25) == pytest.approx(10.25)
+
+
+def test_odd_count_subtracts_residue():
+    # one bounce, INT on its way down at 1.1 V: 1 V up, 0.3 V down
+    assert rebuild.rebuilt_voltage(1, 0.7) == pytest.approx(1.3)
+    assert rebuild.rebuilt_voltage(3, 0.3) == pytest.approx(3.7)
+
+
+def test_rebuild_is_continuous_at_a_bounce():
+    assert rebuild.rebuilt_voltage(0, 1.0) == pytest.approx(rebuild.rebuilt_voltage(1, 1.0))
+    assert rebuild.rebuilt_voltage(1, 0.0) == pytest.approx(rebuild.rebuilt_voltage(2, 0.0))
+
+
+def test_residue_is_hold_less_reference():
+    # 101 nA integrates 10.1 V: ten bounces and 0.1 V above the reference
+    values = rebuild.parse([record("a", 10, 0.40, 0.50, 101e-9)])["a"]
+    assert rebuild.rebuilt_current(values) == pytest.approx(101e-9, rel=1e-9)
+    assert rebuild.gain(values) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_residue_sign_against_swapped_reads():
+    values = rebuild.parse([record("a", 10, 0.50, 0.40, 101e-9)])["a"]
+    assert rebuild.rebuilt_current(values) == pytest.approx(99e-9, rel=1e-9)
+
+
+def test_negative_count_fails():
+    with pytest.raises(rebuild.RecordError):
+        rebuild.rebuilt_voltage(-1, 0.2)
+
+
+def test_overrange_is_no_current():
+    values = rebuild.parse([record("a", 255, 0.4, 0.9, 3e-6, maximum=1)])["a"]
+    with pytest.raises(rebuild.RecordError):
+        rebuild.rebuilt_current(values)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def test_linearity_errors_against_the_100n_line():
+    lines = [
+        record("100n", 10, 0.4, 0.4, 100e-9),
+        record("1n", 0, 0.4, 0.5102, 1e-9),        # reads 1.102 nA against 1.000: +10.2 %
+        record("10n", 0, 0.4, 1.3898, 10e-9),       # 0.9898 V just short of a bounce: -1.02 %
+        record("1u", 100, 0.4, 0.4, 1.01e-6),       # 100 V for 1.01 uA: -0.990 %
+    ]
+    out = rebuild.figures("linearity", rebuild.parse(lines))
+    assert out["error_1n_pct"] == pytest.approx(10.2, abs=1e-6)
+    assert out["error_10n_pct"] == pytest.approx(-1.02, abs=1e-6)
+    assert out["error_1u_pct"] == pytest.approx(100 / 101 * 100 - 100, abs=1e-6)
+    assert out["idd_1u_ua"] == pytest.approx(80.0)
+
+
+def test_errors_follow_the_reference_gain():
+    # a common gain error of 10 % cancels against the 100 nA line
+    lines = [
+        record("100n", 10, 0.4, 1.4, 100e-9),
+        record("200p", 0, 0.4, 0.422, 200e-12),
+    ]
+    out = rebuild.figures("dim", rebuild.parse(lines))
+    assert out["error_200p_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_testmode_divides_by_the_pin_current():
+    lines = [
+        record("100n", 10, 0.4, 0.4, 100e-9),
+        record("20n", 2, 0.4, 0.8, 1e-6, ipin=24e-9),
+        record("500n", 50, 0.4, 0.4, 1e-6, ipin=500e-9),
+    ]
+    out = rebuild.figures("testmode", rebuild.parse(lines))
+    assert out["error_20n_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert out["error_500n_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert out["atest_shunt_na"] == pytest.approx(4.0)
+
+
+def test_ripple_shift_sign():
+    lines = [
+        record("clean", 10, 0.4, 0.4, 100e-9),
+        record("ripple", 10, 0.4, 0.5, 100e-9),
+    ]
+    out = rebuild.figures("ripple", rebuild.parse(lines))
+    assert out["shift_pct"] == pytest.approx(1.0)
+
+
+def test_missing_record_fails():
+    with pytest.raises(rebuild.RecordError):
+        rebuild.figures("linearity", rebuild.parse([record("100n", 10, 0.4, 0.4, 100e-9)]))
+
+
+def test_missing_field_fails():
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse(["conversion 100n k=10 max=0 vref=0.4 vhold=0.4 idiode=1e-7 idd=1e-5"])
+
+
+def test_garbled_number_fails():
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse([record("100n", 10, 0.4, "0.4.1", 100e-9)])
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse([record("100n", 10, 0.4, 0.4, "nan")])
+
+
+def test_empty_measure_fails():
+    # a failed ngspice measure leaves the field empty
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse(["conversion 100n k= max= vref= vhold= idiode=1e-7 idd=0 ipin=0"])
+
+
+def test_duplicate_record_fails():
+    line = record("100n", 10, 0.4, 0.4, 100e-9)
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse([line, line])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def run(tmp_path, bench, text, with_dir=True):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if with_dir:
+        env["SIGNOFF_DIR"] = str(tmp_path)
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    return subprocess.run([sys.executable, SCRIPT, bench], env=env, capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    result = run(tmp_path, "channel", "noise line\n" + record("100n", 10, 0.4, 0.45, 100e-9) + "\n")
+    assert result.returncode == 0
+    assert "gain_100n = 1.005" in result.stdout
+
+
+def test_command_fails_without_log(tmp_path):
+    assert run(tmp_path, "channel", None).returncode != 0
+
+
+def test_command_fails_without_folder(tmp_path):
+    assert run(tmp_path, "channel", record("100n", 10, 0.4, 0.45, 100e-9), with_dir=False).returncode != 0
+
+
+def test_command_fails_on_unknown_bench(tmp_path):
+    assert run(tmp_path, "nokit", record("100n", 10, 0.4, 0.45, 100e-9)).returncode != 0

@@ -1,0 +1,144 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=============================
+LEAP-BOUNCE design review
+=============================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reading and arithmetic against the
+specification. The table below keeps each finding with its failing case, its
+severity, the fix taken into the design and the testbench or run that covers it.
+The last column says whether that coverage exists in the schematic channel now,
+or which later part brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A passive integration node carries 70 to 200 fF of comparator, buffer,
+       switch and wiring capacitance beside the 1 pF MIM, so the gain at 100 nA
+       falls to 0.84 to 0.93 at tt.
+     - serious
+     - Active integrator with the MIM in its feedback, sized for 1.00 pF at tt.
+     - ``channel`` (gain_100n) at every corner, and ``capacitance``
+       (cap_040_pf, cap_090_pf, cap_140_pf). Both exist.
+   * - 2
+     - The comparator pairs change the node capacitance near each threshold,
+       so the 1 nA residue sees 2% more capacitance than the sweep.
+     - serious
+     - INT is driven by the integrator, so input capacitance on INT carries no
+       signal charge.
+     - ``capacitance`` (cap_window_pct). Exists.
+   * - 3
+     - The copies' Early voltage near 9 V with drains on INT makes the copy
+       current at INT = 0.45 V 5% above the sweep average.
+     - serious
+     - Copy drains stay at VG or VB. Both copies are cascoded.
+     - ``copy_sweep`` at 200 pA, 1 nA, 100 nA and 1 uA, IOUT 0.38 to 0.42 V,
+       every corner. Exists.
+   * - 4
+     - The error budget did not close at 1 nA, 10 nA or 200 pA.
+     - serious
+     - New allocation with tighter trip points, charges, leakage and
+       reference settling, and a 2 us SETTLE.
+     - ``linearity`` and ``dim`` at every corner exist. The 30 mismatch seeds
+       through the model come with the model.
+   * - 5
+     - RESET moved the copy drains by up to 1 V and kicked the mirror gate, so
+       the next conversion read 2 to 4% high.
+     - serious
+     - Copy drains stay at VG or VB in every phase.
+     - ``back_to_back`` (1 nA after 1 uA against a fresh 1 nA). Exists. The
+       1 uA then 200 pA run at 70 C is not built yet.
+   * - 6
+     - The tester's 100 Mohm shunt draws 4 nA at VB, 20% of the 20 nA point.
+     - serious
+     - Test rows divide by the current measured into ATEST.
+     - ``testmode`` prints atest_shunt_na (4 nA expected). Exists.
+   * - 7
+     - ATEST near 0 V leaks into the input at ff_hot, and entering test mode
+       dumps 10 pF x 0.5 V through the input stage.
+     - serious
+     - T-switches parked at VB on both inputs, TM stable 0.2 ms before START.
+     - ``dim`` runs with ATEST at 0 V through 100 Mohm at every corner, and
+       ``testmode`` raises TM 0.2 ms before START. Both exist.
+   * - 8
+     - SW gated by INTEG read every odd count one too high.
+     - serious
+     - The latch inputs are gated, SW freezes, and the count uses the frozen
+       SW, captured 4 CLK after INTEG falls.
+     - ``odd_counts`` at 15 nA and 35 nA exists. The logic bench with SW edges
+       near INTEG comes with the logic bench.
+   * - 9
+     - The input stage needs milliseconds to settle at 200 pA after power-up
+       or a bright-to-dim step, and no bench showed it.
+     - serious
+     - Locked start-up row of 50 ms, GP decoupling only as ripple needs.
+     - ``startup`` (settle_ms, step_settle_ms) at every corner. Exists.
+   * - 10
+     - A wrapping rises counter made 6 uA read as 540 nA.
+     - serious
+     - Saturating rises counter, sticky MAX, COUNT = min(k, 255).
+     - ``overrange`` at 3 uA on transistors exists. The sweep over 250 to
+       1100 edges comes with the logic bench, and 100 uA with the model.
+   * - 11
+     - An analog 20 MHz clock made CI exceed 30 minutes.
+     - serious
+     - CLK is an XSPICE digital source, overrange on transistors at 3 uA
+       only.
+     - CPU time of every testbench is recorded in the datasheet. Exists.
+   * - 12
+     - The residue reference is read through the buffer's PMOS pair and the
+       hold level through its NMOS pair, so the pair offset step enters r.
+     - minor
+     - 1 mV systematic budget, the buffer is in the mismatch testbench.
+     - ``mismatch`` prints offset_step_mv, and ``buffer_offset`` holds its
+       systematic part. Both exist.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan and the specification gave three more cases.
+Each was checked on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - After a 500 nA test the input stage recovers at 200 pA only through the
+       decaying mirror current, so a conversion 0.2 ms after TM falls reads
+       several times too high.
+     - serious
+     - The 0.2 ms rule applies to entering test mode only. After TM falls the
+       datasheet asks for the input start-up time before START.
+     - ``testmode_exit`` (exit_shift_pct). Exists.
+   * - 14
+     - The test-mode rows pass with the diode switch stuck closed, because a
+       dark diode adds only 44 pA to 20 nA.
+     - serious
+     - The diode stays lit at 1 uA through both ATEST runs and their settling.
+     - ``testmode``. Exists.
+   * - 15
+     - INT reaching VTH as INTEG falls lets the gate cut the set pulse short,
+       and a runt pulse on SW adds two counts.
+     - serious
+     - A metastability filter on the latch outputs, so SW changes once and
+       fully or not at all.
+     - ``latch_race`` sweeps UP and DOWN against INTEG's falling edge on
+       transistors. Exists.

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+* integrator.sp  two-stage amplifier holding VG at VTL
+* ------------------------------------------------------------------------------
+
+.subckt integrator VTL VG INT NB PB VDD VSS
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+
+* tail, 2 uA
+XMT   TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMT2  TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* input pair, low-threshold so that it works at a common mode of 0.4 V
+XM1   MIR   VG    TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=16 L=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2   X     VTL   TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=16 L=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* mirror load
+XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+* driver, eight times the mirror so that the first stage sees no systematic offset
+XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* load, 8 uA
+* The unit is repeated rather than widened, because a wider device falls in
+* another model bin and carries about 20% less per micron.
+XM7A  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7B  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7C  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7D  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7E  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7F  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7G  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7H  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+
+* Miller capacitor, about 100 fF, with a triode nulling resistor
+* The resistor is kept near 1/gm of the driver at tt. A longer device puts
+* the zero low at ss, where the triode resistance rises, and costs margin.
+XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+
+* wire load estimate
+CWX   X     VSS   5f
+CWVG  VG    VSS   5f
+CWINT INT   VSS   15f
+
+.ends integrator

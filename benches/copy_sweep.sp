@@ -1,0 +1,47 @@
+* copy_sweep: copy ratios against the IOUT level and the input current
+* ------------------------------------------------------------------------------
+* copy_sweep.sp  rise and fall copy ratios over IOUT and current
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/common/copy_harness.sp
+
+IPH      PDJ     VSS     100n
+VSWS     SWS     0       0
+
+.control
+set num_threads=1
+foreach current 200p 1n 100n 1u
+  alter IPH dc=$current
+
+  * rise copy, SW = 0; IOUT 0.38, 0.40, 0.42 V
+  alter VSWS dc=0
+  dc VIOUTS 0.38 0.42 0.02
+  let rise = i(viout) / i(vpdsense)
+  let r_mid = rise[1]
+  let r_slope = 100 * (rise[2] - rise[0]) / rise[1]
+  set r_$current = "$&r_mid"
+  echo "rise_ratio_$current = $&r_mid"
+  echo "rise_iout_slope_$current = $&r_slope"
+
+  * fall copy, SW = 1
+  alter VSWS dc=$&vdd
+  dc VIOUTS 0.38 0.42 0.02
+  let fall = -i(viout) / i(vpdsense)
+  let f_mid = fall[1]
+  let f_slope = 100 * (fall[2] - fall[0]) / fall[1]
+  set f_$current = "$&f_mid"
+  echo "fall_ratio_$current = $&f_mid"
+  echo "fall_iout_slope_$current = $&f_slope"
+end
+
+* spread from 1 nA up
+compose rises values $r_1n $r_100n $r_1u
+compose falls values $f_1n $f_100n $f_1u
+let s_rise = 100 * (vecmax(rises) - vecmin(rises)) / vecmin(rises)
+let s_fall = 100 * (vecmax(falls) - vecmin(falls)) / vecmin(falls)
+let spread = s_rise
+if s_fall > s_rise
+  let spread = s_fall
+end
+echo "ratio_spread_pct = $&spread"
+.endc
+.end

@@ -1,0 +1,67 @@
+* ------------------------------------------------------------------------------
+* updown_copy.sp  rise and fall copies with their steering switches
+* ------------------------------------------------------------------------------
+
+.subckt updown_copy GP SW SWB INTEG IOUT VB NB PB VDD VSS
+
+* ------------------------------------------------------------------------------
+* Fall copy, sources current
+* ------------------------------------------------------------------------------
+* Same self-cascoded geometry as the input diode. Drains stay at VG or VB.
+XFM   FM    GP    VDD   VDD  sky130_fd_pr__pfet_01v8 W=64 L=16  ad=18.6 as=18.6 pd=128.6 ps=128.6
+XFC   FALL  GP    FM    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Rise copy, sinks current
+* ------------------------------------------------------------------------------
+XRM   RM    GP    VDD   VDD  sky130_fd_pr__pfet_01v8 W=64 L=16  ad=18.6 as=18.6 pd=128.6 ps=128.6
+XRC   RD    GP    RM    VDD  sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* NMOS mirror, 640 um2 each for matching
+* The gates load only RD, and their capacitance to VSS decouples the mirror
+* to its own source.
+XND   ND    RD    VSS   VSS  sky130_fd_pr__nfet_01v8 W=40 L=16  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNDC  RD    RD    ND    VSS  sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNO   NO    RD    VSS   VSS  sky130_fd_pr__nfet_01v8 W=40 L=16  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNOC  RISE  RD    NO    VSS  sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ------------------------------------------------------------------------------
+* Steering
+* ------------------------------------------------------------------------------
+* fall copy to IOUT while SW = 1, else to VB
+XFON  FALL  SW    IOUT  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XFOP  FALL  SWB   IOUT  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XFVN  FALL  SWB   VB    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XFVP  FALL  SW    VB    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* rise copy to IOUT while SW = 0, else to VB
+XRON  RISE  SWB   IOUT  VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XROP  RISE  SW    IOUT  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRVN  RISE  SW    VB    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRVP  RISE  SWB   VB    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* IOUT park while INTEG = 0
+* ------------------------------------------------------------------------------
+* INTEG is delayed by about 1.5 ns through long inverters, so the hold switch
+* in int_cap opens before the park closes and the park's charge stays off VG.
+XD1N  D1    INTEG VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1P  D1    INTEG VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD2N  D2    D1    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD2P  D2    D1    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD3N  PARK  D2    VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD3P  PARK  D2    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XD4N  PARKB PARK  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD4P  PARKB PARK  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+XPKN  IOUT  PARK  VB    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPKP  IOUT  PARKB VB    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire load estimate
+CWGP  GP    VSS   30f
+CWFA  FALL  VSS   5f
+CWRI  RISE  VSS   5f
+CWRD  RD    VSS   5f
+CWIO  IOUT  VSS   5f
+
+.ends updown_copy

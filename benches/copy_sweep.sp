@@ -6,6 +6,7 @@
 
 IPH      PDJ     VSS     100n
 VSWS     SWS     0       0
+VSUPPLY  VDDS    0       {vdd}
 
 .control
 set num_threads=1

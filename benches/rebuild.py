@@ -109,6 +109,8 @@ def figures(bench, records):
         (reference,) = need(records, "100n")
         out["gain_100n"] = gain(reference)
         out["count_100n"] = reference["k"]
+        out["residue_100n_v"] = reference["vhold"] - reference["vref"]
+        out["current_100n_na"] = rebuilt_current(reference) * 1e9
     elif bench == "linearity":
         reference, dim, mid, bright = need(records, "100n", "1n", "10n", "1u")
         out["error_1n_pct"] = error_pct(dim, reference)

@@ -154,6 +154,9 @@ def test_command_prints_figures(tmp_path):
     result = run(tmp_path, "channel", "noise line\n" + record("100n", 10, 0.4, 0.45, 100e-9) + "\n")
     assert result.returncode == 0
     assert "gain_100n = 1.005" in result.stdout
+    # k = 10 (even), r = 0.05 V, so VR = 10.05 V and 1 pF x VR / 100 us = 100.5 nA
+    assert "residue_100n_v = 0.05" in result.stdout
+    assert "current_100n_na = 100.5" in result.stdout
 
 
 def test_command_fails_without_log(tmp_path):

@@ -1,11 +1,10 @@
 * ------------------------------------------------------------------------------
 * copy_harness.sp  input stage and copy with bench sources
 * ------------------------------------------------------------------------------
-* The including deck drives IPH (PDJ to VSS), VIOUT (IOUT level), VSWS (the
-* steering level at SWS) and VSUPPLY's value through {vdd}.
+* The including deck drives VSUPPLY (VDDS to 0), IPH (PDJ to VSS), VSWS (the
+* steering level at SWS) and VIOUTS (the IOUT level).
 
 * supply, 0.5 ohm each side
-VSUPPLY  VDDS    0       {vdd}
 RVDD     VDDS    VDD     0.5
 RVSS     VSS     0       0.5
 

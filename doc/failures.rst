@@ -1,0 +1,96 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==================================
+LEAP-BOUNCE design failure notes
+==================================
+
+Each note gives what was seen, its cause and the fix. Figures are from the
+schematic at tt unless a corner is named.
+
+1 Logic co-simulation
+=====================
+
+1.1 Second analysis with d_cosim
+--------------------------------
+
+A deck that ran ``tran``, then ``reset`` and a second ``tran`` lost the Icarus
+process of the d_cosim instance and stopped. The cause is that the co-simulated
+logic cannot be restarted inside one ngspice session. Every channel testbench
+now runs all of its conversions in one transient, with the waits between them
+in the same run.
+
+1.2 Time reversal in the Icarus shim
+------------------------------------
+
+Large transient steps made ngspice reject a step after the logic had already
+advanced, and the run stopped with a time reversal error from the Icarus VPI
+shim. The clock is now bridged onto an analog tick node (CLKTICK), which keeps
+the analog step near the clock edges short, and the maximum step is 2 us. The
+slow idle clock (100 kHz, CLKRATE = 0) is used only through long waits.
+
+2 Current copies
+================
+
+2.1 Rise copy ratio against current
+-----------------------------------
+
+The first NMOS mirror of the rise copy had a self-cascode device of W = 10 um,
+L = 1 um above its W = 40 um, L = 16 um main device. Its ratio to the diode
+current fell from 1.005 at 1 nA to 0.987 at 1 uA, so the ratio spread from 1 nA
+to 1 uA was 1.8% (copy_sweep). The cascode device was too narrow to hold the
+main device in saturation with its drain at 0.4 V. With W = 40 um and
+L = 0.5 um the spread is 0.47%. The ratio at 200 pA is 0.968, 3% low, which the
+dim row carries within its 10%.
+
+2.2 Long PMOS devices
+---------------------
+
+A pfet_01v8 of W = 16 um and L = 32 um stopped ngspice with "could not find a
+valid modelname" under the kit's combined models, although the model file
+lists bins up to L = 100 um. The matched PMOS devices are therefore W = 64 um,
+L = 16 um.
+
+3 Comparators
+=============
+
+3.1 Trip-point mismatch
+-----------------------
+
+The first mismatch testbench ramped each comparator input only 15 mV either
+side of its threshold, and 16 of 30 samples never tripped. The ramps now span
+60 mV either side. The trip spacing error then measured 51.9 mV at 3 sigma
+(tt, 30 samples), against the 6 mV limit. The cause is the small input pairs
+(16 um2) and the 1 um2 loads of the comparator, whose mismatch dominates. The
+row stays open until the comparator is resized.
+
+3.2 Delay at 1 V/us
+-------------------
+
+The comparator's delay at a 1 V/us ramp is 7.4 ns at VTH and 11.1 ns at VTL
+(comparator_trip), against the 5 ns budget. The row stays open.
+
+4 Testbench scripting
+=====================
+
+4.1 Vectors across analyses
+---------------------------
+
+In copy_sweep, vectors made with ``let`` after one ``dc`` run were gone after
+the next, because each analysis opens a new plot. Results are now kept in
+control variables and composed into vectors once all runs are done.
+
+3.3 First resize of the comparator
+----------------------------------
+
+A resize outside the product tree (NMOS pair W = 80 um, L = 1 um, PMOS pair
+W = 200 um, L = 2 um, long loads of W = 12 um and 8 um, L = 8 um) brought
+each trip point's sigma to about 1 mV at tt, 30 samples. The spacing error
+was still 9.0 mV at 3 sigma, because the long loads delay the output by about
+100 ns, which shifts both trip points outward on the mismatch ramps, and the
+delay at 1 V/us rose to 113 ns. The cell in the channel was left unchanged.
+The conflict is that load area lowers the offset and raises the delay at a
+fixed current, so the next attempt needs another topology (offset storage
+or a preamplifier with short, low-impedance loads) rather than larger
+devices.

@@ -84,26 +84,31 @@ or which later part brings it.
        or a bright-to-dim step, and no bench showed it.
      - serious
      - Locked start-up row of 50 ms, GP decoupling only as ripple needs.
-     - ``startup`` (settle_ms, step_settle_ms) at every corner. Exists.
+     - ``startup`` (settle_ms from a VDD ramp) at every corner exists, 35.4 ms
+       worst. The 1 uA to 200 pA step run is not built yet, and
+       ``testmode_exit`` covers a bright-to-dim step after test mode.
    * - 10
      - A wrapping rises counter made 6 uA read as 540 nA.
      - serious
      - Saturating rises counter, sticky MAX, COUNT = min(k, 255).
-     - ``overrange`` at 3 uA on transistors exists. The sweep over 250 to
+     - ``overrange`` at 3 uA on transistors exists. It reads MAX at tt and
+       ff_hot but k = 249 at ss_cold, which is listed as open. The sweep over 250 to
        1100 edges comes with the logic bench, and 100 uA with the model.
    * - 11
      - An analog 20 MHz clock made CI exceed 30 minutes.
      - serious
      - CLK is an XSPICE digital source, overrange on transistors at 3 uA
        only.
-     - CPU time of every testbench is recorded in the datasheet. Exists.
+     - Run time of every testbench at tt, in the run-time record. The 100 nA
+       channel transient takes 31 s and the full run 8 min on 8 cores.
    * - 12
      - The residue reference is read through the buffer's PMOS pair and the
        hold level through its NMOS pair, so the pair offset step enters r.
      - minor
      - 1 mV systematic budget, the buffer is in the mismatch testbench.
-     - ``mismatch`` prints offset_step_mv, and ``buffer_offset`` holds its
-       systematic part. Both exist.
+     - ``mismatch`` prints buffer_offset_step_mv (30 samples at tt, 3.1 mV at
+       3 sigma, no row), and ``buffer_offset`` holds its systematic part
+       within 1 mV. Both exist.
 
 2 Cases from the second review
 ==============================
@@ -127,13 +132,15 @@ Each was checked on the circuit as built.
      - serious
      - The 0.2 ms rule applies to entering test mode only. After TM falls the
        datasheet asks for the input start-up time before START.
-     - ``testmode_exit`` (exit_shift_pct). Exists.
+     - ``testmode_exit`` (exit_shift_pct, 500 nA test, then 200 pA after a
+       50 ms wait) exists and is met within 0.23% at every corner.
    * - 14
      - The test-mode rows pass with the diode switch stuck closed, because a
        dark diode adds only 44 pA to 20 nA.
      - serious
      - The diode stays lit at 1 uA through both ATEST runs and their settling.
-     - ``testmode``. Exists.
+     - ``testmode`` keeps 1 uA on PD through both ATEST runs. Exists and
+       is met at every corner.
    * - 15
      - INT reaching VTH as INTEG falls lets the gate cut the set pulse short,
        and a runt pulse on SW adds two counts.
@@ -141,4 +148,4 @@ Each was checked on the circuit as built.
      - A metastability filter on the latch outputs, so SW changes once and
        fully or not at all.
      - ``latch_race`` sweeps UP and DOWN against INTEG's falling edge on
-       transistors. Exists.
+       transistors. Exists, with no runt pulse at any corner.

@@ -1,0 +1,86 @@
+# LEAP-BOUNCE
+
+LEAP-BOUNCE is a light-to-digital channel on SKY130 at 1.8 V (1.62 to 1.98 V,
+0 to 70 C) for the ambient-light input of a microcontroller that shares its
+supply. It turns a photodiode current of 200 pA to 1 uA into an 8-bit bounce
+count and a residue voltage in one integration of exactly 2000 clock periods
+(100 us at 20 MHz).
+
+## 1 Design
+
+A current-mirroring input stage holds the photodiode at VB and copies its
+current. The copy is integrated on a 1 pF MIM capacitor in the feedback of an
+amplifier that holds VG at VTL, so INT ramps up from 0.4 V. At 1.4 V the upper
+comparator sets the bounce latch and SW swaps the rise copy for the fall copy,
+and at 0.4 V the lower comparator swaps it back. The logic counts SW edges
+(k) and the residue r is RES during hold less RES at the end of SETTLE. The
+charge is rebuilt as VR = k + r for even k and VR = k + 1 - r for odd k, and the
+current is 1 pF x VR / 100 us.
+
+```
+ PD --[T-switch, TM=0]--+
+                        +--> input_stage ==GP==> updown_copy --IOUT--> int_cap --VG--> integrator --INT--+--> comparator (VTH) --+
+ ATEST -[T-switch, TM=1]+                           ^  SW                                                +--> comparator (VTL) --+--> bounce_latch --SW--+
+                                                    |                                                     +--> residue_buffer --> RES                     |
+ IBIAS --> bias --> amplifiers and comparators      +---------------- SW, INTEG, RST <-- bounce_logic (CLK, START, RST_N) <------------------------------+
+                                                                                          --> COUNT[7:0], MAX, DONE
+```
+
+The blocks are hand-written SPICE subcircuits in cells/, one a file, and the
+logic is SystemVerilog in logic/, run inside the channel testbenches through
+ngspice's d_cosim with Icarus.
+
+## 2 Results
+
+The table below gives the worst figure over the tt, ss_cold and ff_hot corners
+of one full `signoff run signoff/leap_bounce.toml`, on the schematic (no
+layout exists yet). Mismatch rows are 30 fixed-seed samples at tt.
+
+| Row | Testbench | Limit | Worst (schematic) | Status |
+|---|---|---|---|---|
+| gain at 100 nA, tt | channel | 0.95 to 1.05 | 0.997 | met |
+| gain at 100 nA, every corner | channel | 0.80 to 1.20 | 1.131 (ff_hot) | met |
+| error at 1 nA | linearity | +-3% | -0.30% | met |
+| error at 10 nA | linearity | +-3% | 0.33% | met |
+| error at 1 uA | linearity | +-3% | -2.46% (ss_cold) | met |
+| error at 200 pA, 70 C | dim | +-10% | -3.43% (ff_hot) | met |
+| ripple shift | ripple | +-1% (stretch 0.3%) | 0.73% | met, stretch missed |
+| residue settling | settle | 2 us | 1.14 us | met |
+| buffer phase margin | buffer_loop | 50 deg | 57.8 deg | met |
+| integrator phase margin | integrator_loop | 50 deg | 62.7 deg | met |
+| start-up at 200 pA | startup | 50 ms | 35.4 ms (ss_cold) | met |
+| test mode, 20 nA | testmode | +-3% | 0.26% | met |
+| test mode, 500 nA | testmode | +-3% | -1.36% | met |
+| supply current at 1 uA, tt | linearity | 120 uA | 94.4 uA | met |
+| trip spacing, 3 sigma | mismatch | +-6 mV | 51.9 mV | missed |
+| up/down copy, 3 sigma | mismatch | +-3% | 2.31% | met |
+| 3 uA reads MAX | overrange | MAX = 1 | k = 249, MAX = 0 (ss_cold) | missed |
+| comparator delay at 1 V/us | comparator_trip | 5 ns | 11.1 ns | missed |
+
+The model, the logic bench, the flow, the layout and the planted faults are
+not built yet. Every missed row and every part not built is listed with its
+reason in signoff/pending, which CI prints.
+
+## 3 Set-up
+
+One conversion at 100 nA at the typical corner, printing the count, the
+residue and the rebuilt current:
+
+    make channel
+
+The whole check that CI runs (build, `signoff run` on each configuration in
+signoff/, then the project's own tests):
+
+    make test
+
+Required tools are ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog,
+Python 3 with pytest, the sky130A kit under PDK_ROOT, and `signoff`, the
+project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. A run that ends SIGNOFF OPEN has every failure on the pending
+list and is not a sign-off.
+
+## 4 Documents
+
+doc/design_review.rst holds the review findings with their coverage, and
+doc/failures.rst the design failures met with their cause and fix.
+doc/cpu_time.rst records the run time of every testbench.

@@ -26,6 +26,10 @@ current is 1 pF x VR / 100 us.
                                                                                           --> COUNT[7:0], MAX, DONE
 ```
 
+TM must be stable 0.2 ms before START when test mode is entered. After TM
+falls, and after power-up, START must wait the input start-up time (50 ms at
+200 pA), because the input stage recovers only through the diode current.
+
 The blocks are hand-written SPICE subcircuits in cells/, one a file, and the
 logic is SystemVerilog in logic/, run inside the channel testbenches through
 ngspice's d_cosim with Icarus.

@@ -35,7 +35,7 @@ signoff: build
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
 

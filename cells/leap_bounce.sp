@@ -11,7 +11,7 @@ Xbias   IBIAS NB PB VDD VSS                    bias
 
 * input and copy
 Xinput  PD ATEST TM VB GP VDD VSS              input_stage
-Xcopy   GP SW SWB INTEG IOUT VB NB PB VDD VSS  updown_copy
+Xcopy   GP SW SWB INTEG IOUT VB VDD VSS        updown_copy
 
 * integrator
 Xcap    VG INT IOUT RST INTEG VB VDD VSS       int_cap

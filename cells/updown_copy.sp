@@ -2,7 +2,7 @@
 * updown_copy.sp  rise and fall copies with their steering switches
 * ------------------------------------------------------------------------------
 
-.subckt updown_copy GP SW SWB INTEG IOUT VB NB PB VDD VSS
+.subckt updown_copy GP SW SWB INTEG IOUT VB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Fall copy, sources current

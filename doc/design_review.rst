@@ -12,7 +12,9 @@ LEAP-BOUNCE design review
 The plan was reviewed before design work by reading and arithmetic against the
 specification. The table below keeps each finding with its failing case, its
 severity, the fix taken into the design and the testbench or run that covers it.
-The last column says whether that coverage exists in the schematic channel now,
+Figures quoted in the last column are from the full sign-off run on the
+schematic netlists of commit 9ad3ee2 unless a row names another run. The last
+column says whether that coverage exists in the schematic channel now,
 or which later part brings it.
 
 .. list-table::
@@ -106,9 +108,10 @@ or which later part brings it.
        hold level through its NMOS pair, so the pair offset step enters r.
      - minor
      - 1 mV systematic budget, the buffer is in the mismatch testbench.
-     - ``mismatch`` prints buffer_offset_step_mv (30 samples at tt, 3.1 mV at
-       3 sigma, no row), and ``buffer_offset`` holds its systematic part
-       within 1 mV. Both exist.
+     - ``mismatch`` prints buffer_offset_step_mv with no row (3.1 mV at
+       3 sigma in a ``signoff sim`` of the testbench, schematic, 30 samples
+       at tt), and ``buffer_offset`` holds its systematic part within 1 mV.
+       Both exist.
 
 2 Cases from the second review
 ==============================

@@ -94,3 +94,34 @@ The conflict is that load area lowers the offset and raises the delay at a
 fixed current, so the next attempt needs another topology (offset storage
 or a preamplifier with short, low-impedance loads) rather than larger
 devices.
+
+5 Channel at the corners
+========================
+
+5.1 Overrange at ss_cold
+------------------------
+
+At 3 uA the channel must read MAX. At ss_cold (1.62 V, 0 C, MIM high) it read
+k = 249 with MAX clear in the sign-off run, while tt and ff_hot read MAX. The
+rebuilt current is about 6% below the diode current there. The cause is
+headroom in the input stage at 3 uA, where the PMOS diode's gate (GP) falls
+toward IN and the NMOS that drains GP leaves saturation, on top of the MIM's
+high corner. No fix is in yet, and the row is open.
+
+6 Sign-off flow
+===============
+
+6.1 Verdict check in make
+-------------------------
+
+The first clean-clone CI run ended its sign-off with SIGNOFF OPEN, but make
+stopped, because its check expected the last line to be exactly the verdict,
+while signoff appends the design name and a summary. The check now matches
+the verdict word followed by a space.
+
+6.2 Pending row of a stretch figure
+-----------------------------------
+
+A pending row for the model's 20 pA stretch figure failed the run, because a
+stretch row never fails and a pending row must have something failing under
+it. The stretch figure is now carried by the pending key of the model.

@@ -37,6 +37,4 @@ VIOUT    IOUTS   IOUT    0
 
 * blocks
 XIN      PD ATEST TM VB GP VDD VSS            input_stage
-XCOPY    GP SW SWB INTEG IOUT VB NB PB VDD VSS updown_copy
-VNB      NB      VSS     0.5
-VPB      PB      0       {vdd - 0.5}
+XCOPY    GP SW SWB INTEG IOUT VB VDD VSS      updown_copy

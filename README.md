@@ -37,8 +37,9 @@ ngspice's d_cosim with Icarus.
 ## 2 Results
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
-of one full `signoff run signoff/leap_bounce.toml`, on the schematic (no
-layout exists yet). Mismatch rows are 30 fixed-seed samples at tt.
+from the full `signoff run signoff/leap_bounce.toml` on the netlists of commit
+9ad3ee2, all on the schematic (no layout exists yet). Mismatch rows are 30
+fixed-seed samples at tt. The clean-clone CI runs since gave the same table.
 
 | Row | Testbench | Limit | Worst (schematic) | Status |
 |---|---|---|---|---|

@@ -49,8 +49,8 @@ VEN   EN    0     PWL(0 0 7.5u 0 7.6u 1)
 * Device under test
 * ------------------------------------------------------------------------------
 
-XAMP  VTL   VG    INT   NB    PB    VDD   0     integrator
-XCAP  VG    INT   IOUT  RST   INTEG VB    VDD   0     int_cap
+XAMP  VTL   VG    INT   FB    NB    PB    VDD   0     integrator
+XCAP  VG    FB    IOUT  RST   INTEG VB    VDD   0     int_cap
 
 * comparators and buffer on INT
 XCL   INT   0     sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
@@ -65,17 +65,17 @@ XPKP  IOUT  PARKP VB    VDD   sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 
 
 .control
 set num_threads=1
-save v(int) v(vg)
+save v(int) v(fb) v(vg)
 tran 2n 125u 0 5n
 
 * effective capacitance, INT windows on the ramp
-meas tran t041 when v(int)=0.41 rise=1 from=8u
-meas tran t050 when v(int)=0.50 rise=1 from=8u
-meas tran t085 when v(int)=0.85 rise=1 from=8u
-meas tran t095 when v(int)=0.95 rise=1 from=8u
-meas tran t135 when v(int)=1.35 rise=1 from=8u
-meas tran t140 when v(int)=1.40 rise=1 from=8u
-meas tran t145 when v(int)=1.45 rise=1 from=8u
+meas tran t041 when v(fb)=0.41 rise=1 from=8u
+meas tran t050 when v(fb)=0.50 rise=1 from=8u
+meas tran t085 when v(fb)=0.85 rise=1 from=8u
+meas tran t095 when v(fb)=0.95 rise=1 from=8u
+meas tran t135 when v(fb)=1.35 rise=1 from=8u
+meas tran t140 when v(fb)=1.40 rise=1 from=8u
+meas tran t145 when v(fb)=1.45 rise=1 from=8u
 let c040 = 100n*(t050-t041)/0.09*1e12
 let c090 = 100n*(t095-t085)/0.10*1e12
 let c140 = 100n*(t145-t135)/0.10*1e12
@@ -83,16 +83,16 @@ let cful = 100n*(t140-t041)/0.99*1e12
 let cwin = 100*(c040/cful-1)
 
 * switch charge from the INT step across each opening edge
-meas tran vr0 find v(int) at=1.95u
-meas tran vr1 find v(int) at=3.5u
-meas tran vh0 find v(int) at=5.95u
-meas tran vh1 find v(int) at=7.4u
+meas tran vr0 find v(fb) at=1.95u
+meas tran vr1 find v(fb) at=3.5u
+meas tran vh0 find v(fb) at=5.95u
+meas tran vh1 find v(fb) at=7.4u
 let qr = -c090*(vr1-vr0)*1000
 let qh = -c090*(vh1-vh0)*1000
 
 * leakage into VG from the hold drift, positive into VG
-meas tran vl0 find v(int) at=25u
-meas tran vl1 find v(int) at=125u
+meas tran vl0 find v(fb) at=25u
+meas tran vl1 find v(fb) at=125u
 let lk = -c090*1e-12*(vl1-vl0)/100u*1e15
 
 meas tran vgr0 find v(vg) at=9u

@@ -33,8 +33,8 @@ VRST  RST   VSS   {rst*vdd}
 VINTG INTEG VSS   {integ*vdd}
 VINTB INTEGB VSS  {vdd-integ*vdd}
 
-XAMP  VTL   VGA   INT   NB    PB    VDD   VSS   integrator
-XCAP  VGC   INT   IOUT  RST   INTEG VB    VDD   VSS   int_cap
+XAMP  VTL   VGA   INT   FB    NB    PB    VDD   VSS   integrator
+XCAP  VGC   FB    IOUT  RST   INTEG VB    VDD   VSS   int_cap
 
 * comparators and buffer on INT
 XCL   INT   VSS   sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85

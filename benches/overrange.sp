@@ -1,16 +1,17 @@
-* overrange: 3 uA reads MAX
+* overrange: currents above full scale read MAX
 * ------------------------------------------------------------------------------
 * overrange.sp  conversion above full scale
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/common/channel_harness.sp
 
+.param bright=3u
 .param start1={1u}
 .param stop={start1 + 110u}
 .csparam stop={stop}
 
 * stimulus
 VRIPPLE  VDDR    VDDS    0
-IPH      PDJ     VSS     3u
+IPH      PDJ     VSS     {bright}
 IATEST   ATESTN  0       0
 VTM      TMS     0       0
 VCLKRATE CLKRATE 0       PWL(0 1 {start1+110u} 1 {start1+110.1u} 0)
@@ -25,7 +26,7 @@ tran 10n $&stop 0 2u
 let code = (v(count7) gt 0.8)*128 + (v(count6) gt 0.8)*64 + (v(count5) gt 0.8)*32 + (v(count4) gt 0.8)*16 + (v(count3) gt 0.8)*8 + (v(count2) gt 0.8)*4 + (v(count1) gt 0.8)*2 + (v(count0) gt 0.8)
 let flag = v(max) gt 0.8
 let n = 0
-foreach tag 3u
+foreach tag bright
   let n = n + 1
   let t_on = -1
   let t_off = -1

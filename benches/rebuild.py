@@ -137,9 +137,10 @@ def figures(bench, records):
         out["error_15n_pct"] = error_pct(one, reference)
         out["error_35n_pct"] = error_pct(three, reference)
     elif bench == "overrange":
-        (bright,) = need(records, "3u")
-        out["max_3u"] = bright["max"]
-        out["count_3u"] = bright["k"]
+        (bright,) = need(records, "bright")
+        out["max_flag"] = bright["max"]
+        out["count_bright"] = bright["k"]
+        out["bright_ua"] = bright["idiode"] * 1e6
     elif bench == "darkness":
         (dark,) = need(records, "dark")
         out["count_dark"] = dark["k"]

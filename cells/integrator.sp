@@ -2,7 +2,7 @@
 * integrator.sp  two-stage amplifier holding VG at VTL
 * ------------------------------------------------------------------------------
 
-.subckt integrator VTL VG INT NB PB VDD VSS
+.subckt integrator VTL VG INT FB NB PB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -49,9 +49,21 @@ XM7H  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
+* ------------------------------------------------------------------------------
+* Lead in the feedback
+* ------------------------------------------------------------------------------
+
+* The MIM returns to FB, and INT leads it by I x RL, so each comparator trips
+* RL x 1 pF early and cancels the loop delay to first order. The residue is
+* read with no current in RL. CB bypasses RL above 1/(RL CB), which keeps the
+* feedback capacitive at crossover. Its bottom plate faces INT.
+XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=14
+XCB   FB    INT   sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
 * wire load estimate
 CWX   X     VSS   5f
 CWVG  VG    VSS   5f
 CWINT INT   VSS   15f
+CWFB  FB    VSS   5f
 
 .ends integrator

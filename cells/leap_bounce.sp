@@ -14,8 +14,8 @@ Xinput  PD ATEST TM VB GP VDD VSS              input_stage
 Xcopy   GP SW SWB INTEG IOUT VB VDD VSS        updown_copy
 
 * integrator
-Xcap    VG INT IOUT RST INTEG VB VDD VSS       int_cap
-Xamp    VTL VG INT NB PB VDD VSS               integrator
+Xcap    VG FB IOUT RST INTEG VB VDD VSS        int_cap
+Xamp    VTL VG INT FB NB PB VDD VSS            integrator
 
 * thresholds and latch
 Xupper  INT VTH UP NB PB VDD VSS               comparator

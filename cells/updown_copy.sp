@@ -54,8 +54,15 @@ XD3P  PARK  D2    VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.24 as=0.
 XD4N  PARKB PARK  VSS   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD4P  PARKB PARK  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-XPKN  IOUT  PARK  VB    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPKP  IOUT  PARKB VB    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPKN  IOUT  PARK  VB    VSS  sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+XPKP  IOUT  PARKB VB    VDD  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+
+* half-size dummies on IOUT
+* The park opens while the hold switch already joins IOUT to VG, so the
+* channel charge that it leaves on IOUT would land on VG at every start
+* (about 0.4 fC). The dummies take it back as the park opens.
+XPDN  IOUT  PARKB IOUT  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDP  IOUT  PARK  IOUT  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimate
 CWGP  GP    VSS   30f

@@ -77,6 +77,21 @@ def test_linearity_errors_against_the_100n_line():
     assert out["idd_1u_ua"] == pytest.approx(80.0)
 
 
+def test_overrange_reports_flag_count_and_current():
+    lines = [record("bright", 255, 0.4, 0.9, 4e-6, maximum=1)]
+    out = rebuild.figures("overrange", rebuild.parse(lines))
+    assert out["max_flag"] == 1
+    assert out["count_bright"] == 255
+    assert out["bright_ua"] == pytest.approx(4.0)
+    lines = [record("bright", 249, 0.4, 0.9, 3e-6, maximum=0)]
+    assert rebuild.figures("overrange", rebuild.parse(lines))["max_flag"] == 0
+
+
+def test_overrange_without_its_record_fails():
+    with pytest.raises(rebuild.RecordError):
+        rebuild.figures("overrange", rebuild.parse([record("3u", 255, 0.4, 0.9, 3e-6, maximum=1)]))
+
+
 def test_errors_follow_the_reference_gain():
     # a common gain error of 10 % cancels against the 100 nA line
     lines = [

@@ -8,6 +8,13 @@
 
 .include $ROOT/cells/leap_bounce.sp
 
+* solver
+* gmin is lowered because the default 1e-12 S across every junction draws
+* several pA from VG and the input node, as much as the dim signal. Gear
+* integration is used because trapezoidal steps of about 1 ns near a turn
+* were seen to accept a lone point with the whole latch flipped.
+.options gmin=1e-15 method=gear
+
 * supply, 0.5 ohm each side
 * the deck places VRIPPLE between VDDR and VDDS
 VSUPPLY  VDDS    0       {vdd}

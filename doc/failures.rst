@@ -125,3 +125,90 @@ the verdict word followed by a space.
 A pending row for the model's 20 pA stretch figure failed the run, because a
 stretch row never fails and a pending row must have something failing under
 it. The stretch figure is now carried by the pending key of the model.
+
+7 Comparator redesign
+=====================
+
+7.1 Resistor-loaded complementary comparator
+--------------------------------------------
+
+The comparator was rebuilt as two paths into one high-impedance node. The
+NMOS pair (nfet_01v8, W = 12 um, L = 5 um, 4 uA tail) works into 200 kohm
+res_high_po loads to VDD and drives an nfet_01v8 pair of 10 um2. The PMOS
+pair (pfet_01v8_lvt, W = 60 um, L = 5 um, well on its tail, 6 uA) works into
+200 kohm loads to VSS and drives an nfet_01v8_lvt pair of 10 um2. Both second
+stages reach O2 through mirrors, and two inverters drive OUT. A pfet_01v8 pair
+cannot be used at 0.4 V, because its source sits near 1.6 V at 3 uA and
+starves the tail. The attempts below were run with comparator_trip at tt and
+with 30 samples of the comparators and bias alone (seeds 1 to 30).
+
+The following table lists each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Spacing, mean plus 3 sigma (mV)
+     - Delay at 1 V/us, up and down (ns)
+     - Current (uA)
+   * - 1
+     - PMOS pair W = 30 um, L = 10 um, 4 uA, 200 kohm
+     - 13.6 (sigma 3.2)
+     - 40, 80
+     - 14.1
+   * - 2
+     - PMOS tail 6 uA, 250 kohm
+     - 5.7 (sigma 1.07)
+     - 40, 56
+     - 15.6
+   * - 3
+     - second-stage tails 4 uA, mirrors L = 1 um
+     - not run
+     - 26, 52
+     - 21.4
+   * - 4
+     - second-stage pairs of 4 um2
+     - not run
+     - 24, 42
+     - 15.8
+   * - 5
+     - second-stage tails 3 uA
+     - not run
+     - 28, 52
+     - 18.6
+   * - 6
+     - PMOS pair W = 60 um, L = 5 um, 200 kohm, second-stage NMOS W = 20 um, L = 0.5 um
+     - 5.7 (sigma 1.25)
+     - 30, 42
+     - 18.8
+   * - 7
+     - PMOS pair W = 80 um, L = 6 um, second-stage NMOS L = 1 um
+     - 7.07 in mismatch
+     - 32, 58
+     - 18.8
+
+Attempt 6 is the cell. In the mismatch testbench (30 samples, tt) its spacing
+error is 7.02 mV at mean plus 3 sigma (mean 1.7 mV, sigma 1.77 mV), against
+6 mV, so the row stays open. Each trip point has about 0.9 mV sigma at VTH
+and 1.2 mV at VTL, and the PMOS path carries the excess. About 1 mV of the
+mean is the delay on the 12 mV/us ramps.
+
+The delay at 1 V/us is 42.3 ns at tt, 42.2 ns at ss_cold and 38.4 ns at
+ff_hot, against 5 ns. It is set by the first stage. Before each crossing the
+pair is fully steered, and the resistor nodes (25 fF at A, 37 fF at B, with
+200 kohm) recover only as the ramp brings the input back, so they lag the
+input by 15 to 40 ns. On the PMOS side the high-going node also runs into the
+tail, which leaves that device in triode until the crossing. Shorter delay at
+the same matching needs more first-stage current than the 20 uA allows, or a
+first stage that is kept out of saturation.
+
+7.2 Mismatch samples of the two testbenches
+-------------------------------------------
+
+comparator_mismatch and mismatch give the same spread but not the same
+samples. With seed N the comparators draw their mismatch at a different place
+in ngspice's random sequence in each deck, because mismatch also holds the
+input stage, the copy and the buffer. Seeds 1 to 8 read 2.26, 3.61, 0.14,
+2.28, 1.92, 1.14, 4.72 and 0.12 mV in mismatch, and 0.38, 0.98, 2.64, 2.81,
+2.42, 3.59, 1.82 and 2.99 mV in comparator_mismatch.

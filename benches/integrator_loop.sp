@@ -6,6 +6,8 @@ integrator_loop: integrator loop gain in reset and in integration
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/int_cap.sp
 .include $ROOT/cells/integrator.sp
+.include $ROOT/cells/comparator.sp
+.include $ROOT/cells/residue_buffer.sp
 
 * ------------------------------------------------------------------------------
 * One loop with its own bias, references and loads
@@ -16,7 +18,13 @@ integrator_loop: integrator loop gain in reset and in integration
 * the shunt current, and the two are combined in the control section. LFB
 * with VLEV holds INT at vint at DC when the MIM is the only feedback, and is
 * open from well below the band.
-.subckt loop VDD VSS rst=0 integ=0 vint=0.4 vac=0 iac=0 lfb=0
+.subckt loop VSS rst=0 integ=0 vint=0.4 vac=0 iac=0 lfb=0
+* own supply, 0.5 ohm
+* Each copy has its own, because a shared 0.5 ohm couples the AC current of
+* one copy's comparators into the others and corrupts the combined loop gain.
+VSUP  VSUPX VSS   {vdd}
+RSUP  VSUPX VDD   0.5
+
 XBIAS IBIAS NB    PB    VDD   VSS   bias
 IBIAS VDD   IBX   1u
 RBIAS IBX   IBIAS 10meg
@@ -36,8 +44,18 @@ VINTB INTEGB VSS  {vdd-integ*vdd}
 XAMP  VTL   VGA   INT   FB    NB    PB    VDD   VSS   integrator
 XCAP  VGC   FB    IOUT  RST   INTEG VB    VDD   VSS   int_cap
 
-* comparators and buffer on INT
-XCL   INT   VSS   sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+* comparators, latch inputs and buffer on INT
+VTHS  VTHX  VSS   1.4
+RVTH  VTHX  VTH   1k
+CVTH  VTH   VSS   10p
+XUP   INT   VTH   UP    NB    PB    VDD   VSS   comparator
+XDN   VTL   INT   DOWN  NB    PB    VDD   VSS   comparator
+XLUN  LU    UP    VSS   VSS   sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XLUP  LU    UP    VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLDN  LD    DOWN  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLDP  LD    DOWN  VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBUF  INT   RES   NB    PB    VDD   VSS   residue_buffer
+CRES  RES   VSS   5p
 
 * copy output: drain capacitance and the park gate to VB
 XCIO  IOUT  VSS   sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
@@ -55,27 +73,20 @@ LFB   NLF   VGC   1G
 .ends loop
 
 * ------------------------------------------------------------------------------
-* Supplies
-* ------------------------------------------------------------------------------
-
-VSUP  VSUPX 0     {vdd}
-RSUP  VSUPX VDD   0.5
-
-* ------------------------------------------------------------------------------
 * Configurations
 * ------------------------------------------------------------------------------
 
 * reset: unity feedback through the closed reset switch
-XRV   VDD   0     loop rst=1 integ=0 vac=1 iac=0
-XRI   VDD   0     loop rst=1 integ=0 vac=0 iac=1
+XRV   0     loop rst=1 integ=0 vac=1 iac=0
+XRI   0     loop rst=1 integ=0 vac=0 iac=1
 
 * integration: MIM feedback at the ends and middle of the INT swing
-XLV   VDD   0     loop rst=0 integ=1 vint=0.35 lfb=1 vac=1 iac=0
-XLI   VDD   0     loop rst=0 integ=1 vint=0.35 lfb=1 vac=0 iac=1
-XMV   VDD   0     loop rst=0 integ=1 vint=0.9  lfb=1 vac=1 iac=0
-XMI   VDD   0     loop rst=0 integ=1 vint=0.9  lfb=1 vac=0 iac=1
-XHV   VDD   0     loop rst=0 integ=1 vint=1.45 lfb=1 vac=1 iac=0
-XHI   VDD   0     loop rst=0 integ=1 vint=1.45 lfb=1 vac=0 iac=1
+XLV   0     loop rst=0 integ=1 vint=0.35 lfb=1 vac=1 iac=0
+XLI   0     loop rst=0 integ=1 vint=0.35 lfb=1 vac=0 iac=1
+XMV   0     loop rst=0 integ=1 vint=0.9  lfb=1 vac=1 iac=0
+XMI   0     loop rst=0 integ=1 vint=0.9  lfb=1 vac=0 iac=1
+XHV   0     loop rst=0 integ=1 vint=1.45 lfb=1 vac=1 iac=0
+XHI   0     loop rst=0 integ=1 vint=1.45 lfb=1 vac=0 iac=1
 
 .control
 set num_threads=1

@@ -24,10 +24,12 @@ XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=
 * Output stage
 * ------------------------------------------------------------------------------
 
-* driver, eight times the mirror so that the first stage sees no systematic offset
-XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* driver, sixteen times the mirror so that the first stage sees no systematic offset
+XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* load, 8 uA
+* load, 16 uA
+* Both comparators put up to 2 pF on INT, so the output pole needs this
+* current to stay above the loop's crossover.
 * The unit is repeated rather than widened, because a wider device falls in
 * another model bin and carries about 20% less per micron.
 XM7A  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -38,16 +40,24 @@ XM7E  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 XM7F  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XM7G  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XM7H  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7I  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7J  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7K  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7L  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7M  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7N  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7O  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM7P  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
 
-* Miller capacitor, about 100 fF, with a triode nulling resistor
+* Miller capacitor, about 200 fF, with a triode nulling resistor
 * The resistor is kept near 1/gm of the driver at tt. A longer device puts
 * the zero low at ss, where the triode resistance rises, and costs margin.
 XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * ------------------------------------------------------------------------------
 * Lead in the feedback

@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := logic/conversion_timer.sv logic/bounce_counter.sv logic/bounce_logic.sv
 
-.PHONY: all build logic channel signoff unit test clean
+.PHONY: all build logic channel signoff unit test crossings clean
 
 all: build
 
@@ -43,6 +43,27 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test: build signoff unit
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest testbench at the crossing corners of
+# benches/crossings/crossings.toml. One bench runs its corners in turn, and
+# up to four benches run at once, because one bench's runs share a folder.
+CROSS_BENCHES := startup copy_sweep capacitance integrator_loop comparator_trip \
+                 latch_race settle buffer_loop
+CROSS_CORNERS := ss_hot ff_low_hot sf_low_cold sf_high_hot fs_low_cold \
+                 fs_high_hot ss_passives_low ff_passives_high
+
+crossings: build
+	@mkdir -p build/crossings
+	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 4 -I{} sh -c \
+	    'for corner in $(CROSS_CORNERS); do \
+	        signoff sim benches/crossings/crossings.toml {} --corner $$corner \
+	            > build/crossings/{}.$$corner.log 2>&1 || echo "{} $$corner: run failed"; \
+	     done'
+	@grep -h '^row' build/crossings/*.log | sort > build/crossings/rows.txt
+	@grep -c 'missed' build/crossings/rows.txt || true
 
 clean:
 	rm -rf build

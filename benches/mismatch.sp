@@ -47,9 +47,13 @@ CDN      DOWN    0       5f
 XBUF     BUFIN   RES     NBC     PBC     VDD     VSS     residue_buffer
 CRES     RES     0       5p
 
+* integrator as a follower, as in reset, for its offset against VTL
+XINT     VTL     INTO    INTO    INTFB   NBC     PBC     VDD     VSS     integrator
+XCINT    INTO    0       sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+
 .control
 set num_threads=1
-save v(up) v(down) v(intu) v(intl) v(res) v(bufin) i(viout) v(vdd)
+save v(up) v(down) v(intu) v(intl) v(res) v(bufin) i(viout) v(vdd) v(into) v(vtl)
 tran 2n 20u 0 10n
 
 * Every result starts at a sentinel, because a failed measure leaves the
@@ -75,6 +79,8 @@ meas tran i_fall avg i(viout) from=18u to=20u
 let offset = v(res) - v(bufin)
 meas tran off_low avg offset from=9u to=10u
 meas tran off_high avg offset from=19u to=20u
+let amp_offset = v(into) - v(vtl)
+meas tran off_amp avg amp_offset from=15u to=20u
 
 if fails = 0
   meas tran v_up find v(intu) at=$&t_up
@@ -85,6 +91,8 @@ if fails = 0
   echo "spacing_error_mv = $&spacing"
   echo "updown_pct = $&updown"
   echo "buffer_offset_step_mv = $&step"
+  let amp_mv = off_amp * 1000
+  echo "integrator_offset_mv = $&amp_mv"
 end
 rusage totcputime
 .endc

@@ -13,19 +13,21 @@ XMT   TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 XMT2  TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * input pair, low-threshold so that it works at a common mode of 0.4 V
-XM1   MIR   VG    TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=16 L=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2   X     VTL   TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=16 L=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Odd counts carry twice the offset, so the pair and its mirror are sized
+* for about 2.4 mV at 1 sigma.
+XM1   MIR   VG    TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM2   X     VTL   TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * mirror load
-XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-* driver, sixteen times the mirror so that the first stage sees no systematic offset
-XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* driver, sixteen times the mirror at its length so that the first stage sees no systematic offset
+XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * load, 16 uA
 * Both comparators put up to 2 pF on INT, so the output pole needs this
@@ -53,11 +55,11 @@ XM7P  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 * Compensation
 * ------------------------------------------------------------------------------
 
-* Miller capacitor, about 200 fF, with a triode nulling resistor
+* Miller capacitor, about 0.8 pF, with a triode nulling resistor
 * The resistor is kept near 1/gm of the driver at tt. A longer device puts
 * the zero low at ss, where the triode resistance rises, and costs margin.
 XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * ------------------------------------------------------------------------------
 * Lead in the feedback
@@ -67,7 +69,7 @@ XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * RL x 1 pF early and cancels the loop delay to first order. The residue is
 * read with no current in RL. CB bypasses RL above 1/(RL CB), which keeps the
 * feedback capacitive at crossover. Its bottom plate faces INT.
-XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=14
+XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=86.5
 XCB   FB    INT   sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * wire load estimate

@@ -2,6 +2,8 @@
 * ------------------------------------------------------------------------------
 * startup.sp  input stage start-up from a VDD ramp at 200 pA
 * ------------------------------------------------------------------------------
+.include $ROOT/cells/input_stage.sp
+.include $ROOT/cells/updown_copy.sp
 .include $ROOT/benches/common/copy_harness.sp
 
 .param span=60m

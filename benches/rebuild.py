@@ -148,6 +148,9 @@ def figures(bench, records):
     elif bench == "back_to_back":
         fresh, after_bright = need(records, "fresh_1n", "after_1u_1n")
         out["b2b_1n_pct"] = 100.0 * (gain(after_bright) / gain(fresh) - 1.0)
+    elif bench == "back_to_back_dim":
+        fresh, after_bright = need(records, "fresh_200p", "after_1u_200p")
+        out["b2b_200p_pct"] = 100.0 * (gain(after_bright) / gain(fresh) - 1.0)
     elif bench == "testmode_exit":
         fresh, test, after_test = need(records, "fresh_200p", "test_500n", "after_test_200p")
         out["exit_shift_pct"] = 100.0 * (gain(after_test) / gain(fresh) - 1.0)

@@ -108,6 +108,49 @@ def test_ripple_shift_sign():
     assert out["shift_pct"] == pytest.approx(1.0)
 
 
+def test_back_to_back_dim_known_answer():
+    # 24 mV of residue for 240 pA fresh; 25.2 mV after the bright result reads 5 % high
+    lines = [
+        record("fresh_200p", 0, 0.4, 0.424, 240e-12),
+        record("bright_1u", 100, 0.4, 0.4, 1e-6),
+        record("after_1u_200p", 0, 0.4, 0.4252, 240e-12),
+    ]
+    out = rebuild.figures("back_to_back_dim", rebuild.parse(lines))
+    assert out["b2b_200p_pct"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_back_to_back_dim_both_orders():
+    fresh = record("fresh_200p", 0, 0.4, 0.424, 240e-12)
+    low = record("after_1u_200p", 0, 0.4, 0.4228, 240e-12)
+    out = rebuild.figures("back_to_back_dim", rebuild.parse([fresh, low]))
+    assert out["b2b_200p_pct"] == pytest.approx(-5.0, abs=1e-9)
+    # the log order of the records does not matter
+    swapped = rebuild.figures("back_to_back_dim", rebuild.parse([low, fresh]))
+    assert swapped["b2b_200p_pct"] == pytest.approx(out["b2b_200p_pct"], abs=1e-12)
+
+
+def test_back_to_back_dim_divides_by_each_diode_current():
+    # the same rebuilt current over a 2 % larger diode current reads 2 % low
+    lines = [
+        record("fresh_200p", 0, 0.4, 0.424, 240e-12),
+        record("after_1u_200p", 0, 0.4, 0.424, 244.8e-12),
+    ]
+    out = rebuild.figures("back_to_back_dim", rebuild.parse(lines))
+    assert out["b2b_200p_pct"] == pytest.approx(100 * (1 / 1.02 - 1), abs=1e-9)
+
+
+def test_back_to_back_dim_garbled_input_fails(tmp_path):
+    with pytest.raises(rebuild.RecordError):
+        rebuild.figures("back_to_back_dim", rebuild.parse([record("fresh_200p", 0, 0.4, 0.424, 240e-12)]))
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse(["conversion after_1u_200p k=0 max=0 vref=0.4 vhold=0.42x5 idiode=2.4e-10 idd=0 ipin=0"])
+    text = (record("fresh_200p", 0, 0.4, 0.424, 240e-12) + "\n"
+            + "conversion after_1u_200p k= max=0 vref= vhold= idiode=2.4e-10 idd=0 ipin=0\n")
+    result = run(tmp_path, "back_to_back_dim", text)
+    assert result.returncode != 0
+    assert "b2b_200p_pct" not in result.stdout
+
+
 def test_missing_record_fails():
     with pytest.raises(rebuild.RecordError):
         rebuild.figures("linearity", rebuild.parse([record("100n", 10, 0.4, 0.4, 100e-9)]))

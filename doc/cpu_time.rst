@@ -65,3 +65,30 @@ of wall time (52.6 min of user CPU time).
 The 100 nA channel transient is within its budget of one CPU minute. The 3 uA
 overrange conversion (about 300 bounces) takes about two minutes, and no
 testbench exceeds ten minutes.
+
+The testbenches below were added after that run. Their times are the wall
+time of one ``signoff sim`` at tt on the same machine, with at most one other
+run of the project at a time, except back_to_back_dim, which was timed at
+ff_hot and 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Conversions or runs
+     - Wall time (s)
+   * - back_to_back_dim (ff_hot, 70 C)
+     - three, with a 50 ms wait
+     - 161
+   * - latch_runts
+     - 60 runts
+     - 85
+   * - loop_delay
+     - four threshold crossings
+     - 12
+   * - copy_edge
+     - two turns and two checks
+     - 8
+   * - startup_step
+     - one
+     - 1

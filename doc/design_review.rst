@@ -60,8 +60,9 @@ or which later part brings it.
        the next conversion read 2 to 4% high.
      - serious
      - Copy drains stay at VG or VB in every phase.
-     - ``back_to_back`` (1 nA after 1 uA against a fresh 1 nA). Exists. The
-       1 uA then 200 pA run at 70 C is not built yet.
+     - ``back_to_back`` (1 nA after 1 uA against a fresh 1 nA) and
+       ``back_to_back_dim`` (200 pA at 70 C after 1 uA and the 50 ms input
+       start-up time, against a fresh 200 pA, row within 3%). Both exist.
    * - 6
      - The tester's 100 Mohm shunt draws 4 nA at VB, 20% of the 20 nA point.
      - serious
@@ -87,8 +88,9 @@ or which later part brings it.
      - serious
      - Locked start-up row of 50 ms, GP decoupling only as ripple needs.
      - ``startup`` (settle_ms from a VDD ramp) at every corner exists, 35.4 ms
-       worst. The 1 uA to 200 pA step run is not built yet, and
-       ``testmode_exit`` covers a bright-to-dim step after test mode.
+       worst. ``startup_step`` (step_settle_ms after a step from 1 uA to
+       200 pA, row of 50 ms) exists, and ``testmode_exit`` covers a
+       bright-to-dim step after test mode.
    * - 10
      - A wrapping rises counter made 6 uA read as 540 nA.
      - serious
@@ -152,3 +154,45 @@ Each was checked on the circuit as built.
        fully or not at all.
      - ``latch_race`` sweeps UP and DOWN against INTEG's falling edge on
        transistors. Exists, with no runt pulse at any corner.
+
+3 Findings on the first cut
+===========================
+
+The review of the revision after the first cut gave findings 16 to 24. The
+table below holds those whose testbench exists, with figures from
+``signoff sim`` of each testbench on the schematic at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Every traversal is longer than 1 V by twice the slope times the loop
+       delay, so the error grows with the current.
+     - serious
+     - Cancel the delay with a lead or shorten the loop.
+     - ``loop_delay`` prints the delay from INT crossing VTH or VTL to the
+       copy swap at IOUT, at 0.1 and 1 V/us, with no row. Worst of the two
+       thresholds 7.8 to 10.1 ns at 0.1 V/us and 9.3 to 12.3 ns at 1 V/us
+       over the three corners. Exists.
+   * - 22
+     - A runt on UP or DOWN during integration might turn the latch part way,
+       so the filter passes a full SW pulse and the counter takes two edges.
+     - serious
+     - Show it, and mend the latch if it fails.
+     - ``latch_runts`` drives runts of 0.1 to 3 ns through the comparator's
+       output stage on UP and DOWN from either state and bisects the width
+       that just turns the latch. Row latch_runts_integrate: no returning
+       pulse at any corner. Exists.
+   * - 23
+     - The drawn copy's locked row was its mismatch, which a capacitance
+       extraction cannot move.
+     - moderate
+     - The row is the charge into IOUT at a turn of SW, within 1 fC.
+     - ``copy_edge`` on the schematic reads -0.11 to -0.12 fC (mean of both
+       turns) at every corner. The row lives in the copy's own configuration.

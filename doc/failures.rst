@@ -125,3 +125,56 @@ the verdict word followed by a space.
 A pending row for the model's 20 pA stretch figure failed the run, because a
 stretch row never fails and a pending row must have something failing under
 it. The stretch figure is now carried by the pending key of the model.
+
+7 Block testbenches of the loop
+===============================
+
+7.1 Charge windows on coarse steps
+----------------------------------
+
+The first copy_edge deck integrated the IOUT current with ``meas integ`` and
+``meas avg`` over windows whose ends fell between time points 10 ns apart.
+A window with no turn read -0.08 fC and a known 1 fC pulse read 0.96 fC. The
+cause is that both measures start and stop on the nearest points, and 100 nA
+over a few ns is a fraction of a fC. A marker source now puts a PWL corner at
+every window end, so each window starts and ends on a point, and the two
+checks read 0.0004 fC and 0.9996 fC.
+
+7.2 Seven digits in meas results
+--------------------------------
+
+``meas ... when`` returns absolute times rounded to seven digits, which is
+0.1 ns at 100 us. Taken as the split between the copy currents, that moved
+the turn charge by up to 0.01 fC. The delay of the SW edge is now measured from the
+event time with ``trig at=`` and ``targ``, and loop_delay states the 0.01 ns
+left by two absolute times.
+
+7.3 Step size at the turn
+-------------------------
+
+With a 10 ns step limit the fast part of the turn charge was 0.01 fC (rising
+turn) and 0.05 fC (falling turn) away from a run with a 0.5 ns limit, because
+the steps after each edge were too long for the switch nodes. A truncation
+tolerance of trtol = 0.1 brings both within 0.003 fC at a ninth of the run
+time. In loop_delay the same 5 ns limit made the comparator and latch switch
+inside one step, so both slopes read 3.50 ns at VTH. With trtol = 0.1 and
+reltol = 1e-4 the delays are within 0.01 ns of a 0.1 ns step limit.
+
+7.4 Trapezoidal ringing in held currents
+----------------------------------------
+
+In loop_delay the current of the source that holds IOUT at 0.4 V rang from
+point to point after each swap and grew over tens of ns, and one delay read
+negative. In startup_step the diode current alternated between 145 pA and
+256 pA on 20 us steps and the copy current by 0.4%. Both are the
+trapezoidal rule on a capacitive node held by an ideal source. Both decks now
+use Gear integration. The startup testbench has the same alternation and was
+left as it is, because its figure is a locked row.
+
+7.5 Time step too small at the end of a run
+-------------------------------------------
+
+latch_runts stopped a few of its 60 transients at their last point with
+"timestep too small" on a runt source, with a 20 ps step limit. A 25 ps limit
+ran 74 trial runs and every corner without it. A run that stops early still
+ends in an ngspice error, which voids it.

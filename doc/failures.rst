@@ -212,3 +212,109 @@ in ngspice's random sequence in each deck, because mismatch also holds the
 input stage, the copy and the buffer. Seeds 1 to 8 read 2.26, 3.61, 0.14,
 2.28, 1.92, 1.14, 4.72 and 0.12 mV in mismatch, and 0.38, 0.98, 2.64, 2.81,
 2.42, 3.59, 1.82 and 2.99 mV in comparator_mismatch.
+
+7.3 Three-stage preamplifier comparator
+---------------------------------------
+
+The third design keeps resistor loads in the first stage but lowers them, so
+that the first-stage nodes settle in a few ns and never pin at a rail, and
+makes up the gain in later stages. It replaced the cell of section 7.1. The
+sizes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Current (uA)
+   * - NMOS preamplifier
+     - nfet_01v8 pair W = 20 um, L = 3 um, res_high_po loads of 100 kohm
+     - 4.7
+   * - PMOS preamplifier
+     - pfet_01v8_lvt pair W = 100 um, L = 3 um, well on its tail, 100 kohm loads on a common 85 kohm leg
+     - 4.7
+   * - Second stage
+     - nfet_01v8 pair and nfet_01v8_lvt pair, each W = 8 um, L = 1 um, sharing 150 kohm loads
+     - 2 + 2
+   * - Third stage
+     - nfet_01v8 pair W = 1 um, L = 0.5 um into a pfet_01v8_lvt mirror
+     - 2
+   * - Output
+     - pfet_01v8_lvt common-source stage with a 1 uA sink, then two inverters
+     - 1
+
+The pairs are shorter than before at the same area (60 um2 and 300 um2 a
+device). On a 1 V/us ramp the moving gate pushes its channel charge into its
+own drain (about 0.1 pF of gate-to-drain transcapacitance for the NMOS device
+of L = 5 um and 0.2 pF for the PMOS one), and this current opposes the signal
+by several mV at that slope. Shortening L lowers that charge.
+
+The figures below are on the schematic. Spacing is from the mismatch
+testbench (tt, 30 samples), the rest from comparator_trip at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Spacing error, mean and 3 sigma (mV)
+     - 5.98 (mean 0.82, sigma 1.72)
+     - not run
+     - not run
+   * - Delay at 1 V/us, up and down (ns)
+     - 16.0, 22.3
+     - 16.0, 24.1
+     - 16.0, 26.4
+   * - Current at mid-rail (uA)
+     - 18.3
+     - 17.2
+     - 19.1
+   * - Trip points against VTH and VTL (mV)
+     - 0.02, -0.01
+     - 0.05, -0.06
+     - -0.03, 0.70
+
+The spacing row is met, but with little margin. The lower trip point now
+carries 1.70 mV sigma and the upper one 0.91 mV, against 1.46 mV and 0.60 mV
+for the cell of section 7.1 in the same samples (whose spacing read 6.46 mV
+there, mean 2.16 mV). The mean fell from 2.16 mV to 0.82 mV with the shorter
+delay, and that pays for the larger sigma. The first-stage gains are only
+about 4 (NMOS) and 3 (PMOS), so the second-stage pairs of 8 um2 still add
+about 1 mV at VTL. A sweep in the comparator-only testbench showed the
+trade: loads of 50 kohm and 40 kohm gave 12 and 18 ns but 10.1 mV of
+spacing, and second-stage pairs of 4 um2 gave 6.0 mV.
+
+The delay is still 3 to 5 times the 5 ns row. At tt the PMOS path takes
+about 10 ns in the first stage (load time constant and the ramp's charge
+push), 4 ns in the second and 6 ns in the third stage and the common-source
+stage, whose node O3 must fall from VDD with 1 uA. The NMOS path takes about
+7, 2 and 5 ns. Less delay at the same matching needs more current in the
+PMOS first stage than the 20 uA allows, or offset storage.
+
+The load on INT from both instances at 100 kHz is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INT (V)
+     - Upper instance (fF)
+     - Lower instance (fF)
+     - Sum, this cell (fF)
+     - Sum, cell of section 7.1 (fF)
+   * - 0.4
+     - 626
+     - 616
+     - 1242
+     - 2109
+   * - 0.9
+     - 118
+     - 729
+     - 847
+     - 804
+   * - 1.4
+     - 764
+     - 963
+     - 1727
+     - 1745

@@ -189,9 +189,8 @@ The following table lists each attempt.
      - 18.8
 
 Attempt 6 was the cell until the design of section 7.3. In the mismatch
-testbench (30 samples, tt) its spacing
-error is 7.02 mV at mean plus 3 sigma (mean 1.7 mV, sigma 1.77 mV), against
-6 mV, so the row stays open. Each trip point has about 0.9 mV sigma at VTH
+testbench (30 samples, tt) its spacing error was 7.02 mV at mean plus 3 sigma
+(mean 1.7 mV, sigma 1.77 mV), against 6 mV. Each trip point has about 0.9 mV sigma at VTH
 and 1.2 mV at VTL, and the PMOS path carries the excess. About 1 mV of the
 mean is the delay on the 12 mV/us ramps.
 

@@ -59,7 +59,7 @@ XM7P  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 * The resistor is kept near 1/gm of the driver at tt. A longer device puts
 * the zero low at ss, where the triode resistance rises, and costs margin.
 XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * ------------------------------------------------------------------------------
 * Lead in the feedback
@@ -69,7 +69,7 @@ XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * RL x 1 pF early and cancels the loop delay to first order. The residue is
 * read with no current in RL. CB bypasses RL above 1/(RL CB), which keeps the
 * feedback capacitive at crossover. Its bottom plate faces INT.
-XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=86.5
+XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=48
 XCB   FB    INT   sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * wire load estimate

@@ -3,15 +3,19 @@
 # ------------------------------------------------------------------------------
 SHELL   := /bin/bash
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := logic/conversion_timer.sv logic/bounce_counter.sv logic/bounce_logic.sv
+DRAWN   := int_cap
+GDS     := $(DRAWN:%=build/gds/%.gds)
+PLOTS   := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all build logic channel signoff unit test clean
+.PHONY: all build logic layout plots channel signoff unit test clean
 
 all: build
 
-build: logic
+build: logic layout
 
 # ------------------------------------------------------------------------------
 # Logic for the d_cosim co-simulation
@@ -21,6 +25,20 @@ logic: build/logic/bounce_logic
 build/logic/bounce_logic: $(LOGIC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s bounce_logic -o $@ $(LOGIC)
+
+# ------------------------------------------------------------------------------
+# Drawn leaves, built from the script with klayout.db
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+build/gds/%.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py $*
+
+# generated views of the drawn leaves, committed in doc/
+plots: $(PLOTS)
+
+$(PLOTS): doc/layout_%.png: build/gds/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $*
 
 # ------------------------------------------------------------------------------
 # One conversion at 100 nA, typical corner

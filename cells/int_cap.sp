@@ -65,10 +65,4 @@ XHP   IOUT  HLDB  VG    VDD   sky130_fd_pr__pfet_01v8 W=0.75 L=0.15 ad=0.22 as=0
 XHDN  VG    HLDB  VG    VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XHDP  VG    HLD   VG    VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate
-CWVG  VG    VSS   5f
-CWINT INT   VSS   15f
-CWMID MID   VSS   2f
-CWIO  IOUT  VSS   5f
-
 .ends int_cap

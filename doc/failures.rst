@@ -125,3 +125,40 @@ the verdict word followed by a space.
 A pending row for the model's 20 pA stretch figure failed the run, because a
 stretch row never fails and a pending row must have something failing under
 it. The stretch figure is now carried by the pending key of the model.
+
+7 Layout
+========
+
+7.1 First DRC misses of the device drawing
+------------------------------------------
+
+A lone nfet in a p-tap ring, drawn with klayout.db, first failed on four
+points. The ring's p implant was one filled box, so it covered the n
+diffusion (nsdm_psdm_overlap). A drain bar over one contact column was
+0.29 x 0.26 um, under the 0.083 um2 met1 area, and bars are now at least
+0.36 um long. A dummy gate's poly contact sat 0.23 um from the p diffusion,
+where Magic asks 0.235 um (licon.9 + psdm.5a), and it now sits 0.25 um away.
+In int_cap, a via2 under capm broke Magic's capm.8 (0.1 um), so INT enters a
+tab of the bottom plate outside capm, and a via1 and a via2 pad 15 nm apart
+left a met2 notch (m2.2).
+
+7.2 Top plate met4 in the extraction
+------------------------------------
+
+With met4 over the whole capm, the extracted int_cap measured 1.044 pF at
+0.9 V (capacitance, tt), against 1.000 pF on the schematic. Magic counts met4
+over capm as met4 to the bottom plate, 43 fF here, although capm screens that
+field in silicon. The top plate is now contacted by one column of via3 under
+a 0.6 um met4 strip, and the extraction gives 1.004 pF.
+
+7.3 Reset charge from MID coupling
+----------------------------------
+
+The extracted int_cap left 0.27 fC on VG at the reset opening (capacitance,
+tt), against 0.011 fC on the schematic and the channel's 0.2 fC row. A run of
+the schematic with the extracted MID couplings added (1.0 fF to RSTD, 1.1 fF
+to RSTB) gave 0.25 fC, and one with the same total to VSS gave 0.04 fC, so the
+coupling from the reset drive into MID is the cause, not the load. Splitting
+the MID riser, so that no MID wire runs beside a reset gate riser, brought it
+to 0.245 fC. The remaining coupling is inside the drawn switches, and the row
+stays open.

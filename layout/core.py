@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# core.py  klayout.db drawing of the analog core leaves
+# ------------------------------------------------------------------------------
+# Usage: core.py [CELL ...]   (every cell when none is named)
+# Writes build/gds/CELL.gds with the top cell named as the subcircuit.
+
+import os
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers (sky130A.map)
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li":    (67, 20), "mcon":  (67, 44), "met1": (68, 20),
+    "via1":  (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3": (70, 20),
+    "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44), "nsdm": (93, 44),
+    "psdm":  (94, 20), "npc":   (95, 20), "lvtn":  (125, 44),
+}
+PIN_PURPOSE   = 16
+LABEL_PURPOSE = 5
+
+# ------------------------------------------------------------------------------
+# Rule values used by the drawing (um)
+# ------------------------------------------------------------------------------
+CUT    = 0.17     # licon and mcon
+SD     = 0.29     # source/drain column: cut plus 0.06 to the gate each side
+CPITCH = 0.36     # cuts along a column, so mcon spacing (0.19) holds too
+ENDCAP = 0.15     # poly past diff
+BAR    = 0.26     # met1 bars and wires, wide enough for a via1 across
+LEVEL  = 0.50     # pitch of bars and tracks
+RING   = 0.29     # tap ring width
+CLEAR  = 0.40     # device to ring
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Pen:
+    """Draws boxes in um into one cell, through a shift and an optional flip."""
+
+    def __init__(self, cell, x=0.0, y=0.0, flip=False):
+        self.cell = cell
+        self.layout = cell.layout()
+        rot = db.DTrans.M0 if flip else db.DTrans.R0
+        self.trans = db.DTrans(rot, db.DVector(x, y))
+        self.bounds = db.DBox()
+
+    def box(self, layer, x0, y0, x1, y1, purpose=None):
+        number, datatype = LAYERS[layer]
+        if purpose is not None:
+            datatype = purpose
+        index = self.layout.layer(number, datatype)
+        shape = self.trans * db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
+        self.cell.shapes(index).insert(shape)
+        self.bounds += shape
+        return shape
+
+    def text(self, layer, name, x, y):
+        number, _ = LAYERS[layer]
+        index = self.layout.layer(number, LABEL_PURPOSE)
+        spot = self.trans * db.DPoint(x, y)
+        self.cell.shapes(index).insert(db.DText(name, spot.x, spot.y))
+
+
+# ------------------------------------------------------------------------------
+# Contacts, wires and labels
+# ------------------------------------------------------------------------------
+def via1(pen, x, y):
+    pen.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    pen.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    pen.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(pen, x, y):
+    pen.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    pen.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    pen.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(pen, x, y):
+    pen.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    pen.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    pen.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def wire(pen, layer, x0, y0, x1, y1, width=BAR):
+    """Straight wire between two centre points, ends covered by half a width."""
+    half = width / 2
+    pen.box(layer, min(x0, x1) - half, min(y0, y1) - half,
+            max(x0, x1) + half, max(y0, y1) + half)
+
+
+def port(pen, layer, name, box):
+    """Pin box and text on a metal shape of the top cell."""
+    pen.box(layer, box.left, box.bottom, box.right, box.top, PIN_PURPOSE)
+    pen.text(layer, name, box.center().x, box.center().y)
+
+
+def mid(box):
+    return box.center().y
+
+
+def reach(pen, bar, x):
+    """Stretches a met1 bar or pad sideways so that a via1 fits at x."""
+    pen.box("met1", min(bar.left, x - 0.16), bar.bottom, max(bar.right, x + 0.16), bar.top)
+
+
+def drop(pen, x, *ys):
+    """met2 riser at x with a via1 onto met1 at each y."""
+    for y in ys:
+        via1(pen, x, y)
+    wire(pen, "met2", x, min(ys), x, max(ys))
+
+
+# ------------------------------------------------------------------------------
+# Transistor with fingers
+# ------------------------------------------------------------------------------
+def mos(pen, w, l, gates, cols, up, down, pad="left", lvt=False):
+    """Fingers on one diffusion, drawn with the diffusion's lower left at 0, 0.
+
+    gates holds None for a finger of the main gate, or the net of a dummy,
+    whose gate is contacted below the diffusion.  cols holds the net of each
+    source/drain column.  Nets in up are joined by met1 bars above the device
+    (first net nearest), nets in down by bars below.  The main gates share a
+    poly bar above the diffusion with its contact at the pad side.  Implants
+    and wells are drawn by the ring around the row.  Returns the met1 bars by
+    net, the gate pad as "gate" and the outline as "box", in cell coordinates.
+    """
+    assert len(cols) == len(gates) + 1
+    pitch = l + SD
+    width = len(cols) * SD + len(gates) * l
+    pen.box("diff", 0, 0, width, w)
+    if lvt:
+        pen.box("lvtn", -0.18, -0.18, width + 0.18, w + 0.18)
+
+    # cuts along each column
+    count = int((w - 0.12 - CUT) / CPITCH + 1e-6) + 1
+    span = CUT + (count - 1) * CPITCH
+    cuts = [(w - span) / 2 + k * CPITCH for k in range(count)]
+
+    bar_y = w + 0.40                  # main poly bar, clear of dummy tops
+    top0 = bar_y + 0.33 + 0.20        # first met1 bar above
+    bot0 = -0.50 - 0.20               # first met1 bar below
+    levels = {}
+    for k, net in enumerate(up):
+        levels[net] = (top0 + k * LEVEL, top0 + k * LEVEL + BAR)
+    for k, net in enumerate(down):
+        levels[net] = (bot0 - k * LEVEL - BAR, bot0 - k * LEVEL)
+    reach = {net: [] for net in levels}
+
+    # source/drain columns
+    for j, net in enumerate(cols):
+        cx = j * pitch + SD / 2
+        for y in cuts:
+            pen.box("licon", cx - CUT / 2, y, cx + CUT / 2, y + CUT)
+        lo, hi = levels[net]
+        ym = (lo + hi) / 2
+        y0 = min(cuts[0] - 0.08, ym - CUT / 2)
+        y1 = max(cuts[-1] + CUT + 0.08, ym + CUT / 2)
+        pen.box("li", cx - CUT / 2, y0, cx + CUT / 2, y1)
+        pen.box("mcon", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, ym + CUT / 2)
+        reach[net].append(cx)
+
+    # gate fingers
+    mains = []
+    for i, net in enumerate(gates):
+        gx = SD + i * pitch
+        if net is None:
+            pen.box("poly", gx, -ENDCAP, gx + l, bar_y)
+            mains.append(gx)
+            continue
+        # dummy, contacted below into its own bar
+        assert l >= 0.5
+        cx = gx + l / 2
+        pen.box("poly", gx, -0.50, gx + l, w + ENDCAP)
+        pen.box("licon", cx - CUT / 2, -0.42, cx + CUT / 2, -0.25)
+        pen.box("npc", cx - 0.185, -0.52, cx + 0.185, -0.15)
+        lo, hi = levels[net]
+        ym = (lo + hi) / 2
+        pen.box("li", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, -0.17)
+        pen.box("mcon", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, ym + CUT / 2)
+        reach[net].append(cx)
+
+    # main poly bar and its contact
+    if pad == "left":
+        px = -0.435
+        x0, x1 = -0.6, mains[-1] + l
+    else:
+        px = width + 0.435
+        x0, x1 = mains[0], width + 0.6
+    pen.box("poly", x0, bar_y, x1, bar_y + 0.33)
+    cy = bar_y + 0.165
+    pen.box("licon", px - CUT / 2, cy - CUT / 2, px + CUT / 2, cy + CUT / 2)
+    pen.box("npc", px - 0.185, bar_y - 0.02, px + 0.185, bar_y + 0.35)
+    pen.box("li", px - 0.115, bar_y, px + 0.115, bar_y + 0.33)
+    pen.box("mcon", px - CUT / 2, cy - CUT / 2, px + CUT / 2, cy + CUT / 2)
+    pins = {"gate": pen.box("met1", px - 0.145, bar_y, px + 0.145, bar_y + 0.33)}
+
+    # met1 bars
+    for net, xs in reach.items():
+        lo, hi = levels[net]
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        if right - left < 0.36:
+            left, right = (left + right) / 2 - 0.18, (left + right) / 2 + 0.18
+        pins[net] = pen.box("met1", left, lo, right, hi)
+
+    pins["box"] = pen.bounds
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+def ring(pen, kind, box):
+    """Tap ring around box: p-tap to VSS for nfets, n-tap in an n-well for pfets.
+
+    The inside gets the devices' own implant, so the devices carry none.
+    Returns the four met1 sides (bottom, top, left, right).
+    """
+    inner = box.enlarged(db.DVector(CLEAR, CLEAR))
+    outer = inner.enlarged(db.DVector(RING, RING))
+    well_implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    pen.box(well_implant, inner.left + 0.125, inner.bottom + 0.125,
+            inner.right - 0.125, inner.top - 0.125)
+    if kind == "p":
+        pen.box("nwell", outer.left - 0.18, outer.bottom - 0.18,
+                outer.right + 0.18, outer.top + 0.18)
+
+    sides = [
+        (outer.left, outer.bottom, outer.right, inner.bottom),
+        (outer.left, inner.top, outer.right, outer.top),
+        (outer.left, inner.bottom, inner.left, inner.top),
+        (inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    metal = []
+    for x0, y0, x1, y1 in sides:
+        pen.box("tap", x0, y0, x1, y1)
+        pen.box(tap_implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        pen.box("li", x0, y0, x1, y1)
+        metal.append(pen.box("met1", x0, y0, x1, y1))
+        horizontal = (x1 - x0) > (y1 - y0)
+        length = (x1 - x0) if horizontal else (y1 - y0)
+        count = int((length - 2 * RING - CUT) / 0.5) + 1
+        start = (length - CUT - (count - 1) * 0.5) / 2
+        for k in range(count):
+            s = start + k * 0.5
+            if horizontal:
+                cx, cy = x0 + s, (y0 + y1) / 2 - CUT / 2
+            else:
+                cx, cy = (x0 + x1) / 2 - CUT / 2, y0 + s
+            pen.box("licon", cx, cy, cx + CUT, cy + CUT)
+            pen.box("mcon", cx, cy, cx + CUT, cy + CUT)
+    return metal
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+def int_cap(layout):
+    cell = layout.create_cell("int_cap")
+    top = Pen(cell)
+    step = 3.0
+
+    # switch and inverter columns, nfet below and pfet above
+    # S is the source supply.  Nets up face the middle channel, nets down
+    # go out past the ring, which is where VG and IOUT run, so that the
+    # supply rings lie between them and the control wires.
+    columns = [
+        # nfet  pfet  gate n   gate p   source/drain      up               down
+        (0.42, 0.84, "RST",   "RST",   ["S", "RSTB"],    ["RSTB"],        ["S"]),
+        (0.42, 0.84, "RSTB",  "RSTB",  ["S", "RSTD"],    ["RSTD"],        ["S"]),
+        (0.42, 0.84, "INTEG", "INTEG", ["S", "HLDB"],    ["HLDB"],        ["S"]),
+        (0.42, 0.84, "HLDB",  "HLDB",  ["S", "HLD"],     ["HLD"],         ["S"]),
+        (0.42, 0.42, "RSTB",  "RSTD",  ["VB", "MID"],    ["VB", "MID"],   []),
+        (2.00, 2.00, "RSTD",  "RSTB",  ["INT", "MID"],   ["INT", "MID"],  []),
+        (0.65, 0.65, "RSTD",  "RSTB",  ["MID", "VG"],    ["MID"],         ["VG"]),
+        (0.42, 0.42, "RSTB",  "RSTD",  ["VG", "VG"],     [],              ["VG"]),
+        (0.75, 0.75, "HLD",   "HLDB",  ["VG", "IOUT"],   [],              ["VG", "IOUT"]),
+        (0.42, 0.42, "HLDB",  "HLD",   ["VG", "VG"],     [],              ["VG"]),
+    ]
+
+    def nets(names, supply):
+        return [supply if n == "S" else n for n in names]
+
+    # nfet row
+    nfets = []
+    for k, (wn, _, gn, _, cols, up, down) in enumerate(columns):
+        pen = Pen(cell, k * step, 0)
+        nfets.append(mos(pen, wn, 0.15, [None], nets(cols, "VSS"), up, nets(down, "VSS")))
+    outline = db.DBox()
+    for dev in nfets:
+        outline += dev["box"]
+    rn = ring(top, "n", outline.enlarged(db.DVector(0.6, 0)))
+
+    # middle channel
+    # MID has a track at each edge, joined clear of the reset gate risers:
+    # a MID riser beside RSTB or RSTD put 0.27 fC of reset charge onto VG.
+    order = ["MID", "RST", "INTEG", "RSTB", "RSTD", "HLDB", "HLD", "VB", "INT", "MID pfet"]
+    track = {net: rn[1].top + 0.6 + i * LEVEL for i, net in enumerate(order)}
+    channel_top = track[order[-1]] + BAR / 2
+
+    # pfet row, flipped so that its up nets face the channel
+    reach_p = max(wp + 0.93 + (len(up) - 1) * LEVEL + BAR
+                  for _, wp, _, _, _, up, _ in columns)
+    yp = channel_top + 0.5 + RING + CLEAR + reach_p
+    pfets = []
+    for k, (_, wp, _, gp, cols, up, down) in enumerate(columns):
+        pen = Pen(cell, k * step, yp, flip=True)
+        pfets.append(mos(pen, wp, 0.15, [None], nets(cols, "VDD"), up, nets(down, "VDD")))
+    outline = db.DBox()
+    for dev in pfets:
+        outline += dev["box"]
+    rp = ring(top, "p", outline.enlarged(db.DVector(0.6, 0)))
+
+    # outer channels, VG nearest the rings
+    outer_n = {"VG": rn[0].bottom - 0.6, "IOUT": rn[0].bottom - 1.1}
+    outer_p = {"VG": rp[1].top + 0.6, "IOUT": rp[1].top + 1.1}
+
+    spans = {}
+
+    def tap(net, x):
+        spans.setdefault(net, []).append(x)
+
+    for k, (n, p, column) in enumerate(zip(nfets, pfets, columns)):
+        x0 = k * step
+        _, _, gn, gp, cols, up, down = column
+
+        # gates: one riser when both share the net, else the pfet's lane
+        # is moved 0.5 um left along its pad
+        if gn == gp:
+            drop(top, x0 - 0.435, mid(n["gate"]), track[gn], mid(p["gate"]))
+            tap(gn, x0 - 0.435)
+        else:
+            drop(top, x0 - 0.435, mid(n["gate"]), track[gn])
+            reach(top, p["gate"], x0 - 0.935)
+            drop(top, x0 - 0.935, track[gp], mid(p["gate"]))
+            tap(gn, x0 - 0.435)
+            tap(gp, x0 - 0.935)
+
+        # channel side: one riser a net, shared by both rows
+        for i, net in enumerate(up):
+            x = x0 + (0.145 if cols.index(net) == 0 else 0.585)
+            if len(up) == 2 and i == 1:
+                x = x0 + 0.785
+                reach(top, n[net], x)
+                reach(top, p[net], x)
+            if net == "MID":
+                drop(top, x, mid(n[net]), track[net])
+                drop(top, x, track["MID pfet"], mid(p[net]))
+                tap("MID pfet", x)
+            else:
+                drop(top, x, mid(n[net]), track[net], mid(p[net]))
+            tap(net, x)
+
+        # outer side: supplies strap to their ring, VG and IOUT cross it
+        for i, net in enumerate(down):
+            if net == "S":
+                wire(top, "met1", x0 + 0.145, mid(n["VSS"]), x0 + 0.145, mid(rn[0]))
+                wire(top, "met1", x0 + 0.145, mid(p["VDD"]), x0 + 0.145, mid(rp[1]))
+                continue
+            x = x0 + (0.145 if cols.index(net) == 0 else 0.585)
+            if i == 1:
+                x = x0 + 0.785
+                reach(top, n[net], x)
+                reach(top, p[net], x)
+            drop(top, x, mid(n[net]), outer_n[net])
+            drop(top, x, mid(p[net]), outer_p[net])
+            tap("outer " + net, x)
+
+    x_mid = 7 * step + 1.0
+    drop(top, x_mid, track["MID"], track["MID pfet"])
+    tap("MID", x_mid)
+    tap("MID pfet", x_mid)
+
+    # capacitor right of the rows, top plate on VG
+    right = max(rn[3].right, rp[3].right)
+    x_vg, x_io = right + 1.0, right + 1.5
+    drop(top, x_vg, outer_n["VG"], outer_p["VG"])
+    drop(top, x_io, outer_n["IOUT"], outer_p["IOUT"])
+    tap("outer VG", x_vg)
+    tap("outer IOUT", x_io)
+    side = 22.21
+    cx0 = x_io + 2.2
+    cy0 = (rn[0].bottom + rp[1].top) / 2 - side / 2
+    top.box("met3", cx0 - 0.3, cy0 - 0.3, cx0 + side + 0.3, cy0 + side + 0.3)
+    top.box("capm", cx0, cy0, cx0 + side, cy0 + side)
+
+    # Top plate contacts in one column on the feed side.  Magic counts met4
+    # over capm as met4 to bottom plate, which capm screens in silicon, so a
+    # full met4 plate would add about 40 fF to the extracted capacitor.
+    top.box("met4", cx0 + 0.25, cy0 + 0.25, cx0 + 0.85, cy0 + side - 0.25)
+    count = 16
+    pitch = (side - 1.0) / (count - 1)
+    for j in range(count):
+        vx, vy = cx0 + 0.55, cy0 + 0.5 + j * pitch
+        top.box("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+
+    # VG into the top plate, well clear of the bottom plate on met3
+    y_vg = outer_p["VG"] - 1.0
+    wire(top, "met2", x_vg, outer_p["VG"], x_vg, y_vg)
+    via2(top, x_vg, y_vg)
+    via3(top, x_vg, y_vg)
+    wire(top, "met4", x_vg, y_vg, cx0 + 1.0, y_vg, width=0.5)
+
+    # INT into a tab of the bottom plate, since via2 must keep off capm
+    x_int = cx0 - 0.8
+    tap("INT", x_int)
+    via1(top, x_int, track["INT"])
+    via2(top, x_int, track["INT"])
+    wire(top, "met3", x_int, track["INT"], cx0, track["INT"], width=0.5)
+
+    # channel tracks and ports
+    tracks = {}
+    for net, xs in spans.items():
+        if net.startswith("outer "):
+            name = net.split()[1]
+            for y in (outer_n[name], outer_p[name]):
+                tracks[net] = top.box("met1", min(xs) - 0.16, y - BAR / 2, max(xs) + 0.16, y + BAR / 2)
+            continue
+        y = track[net]
+        tracks[net] = top.box("met1", min(xs) - 0.16, y - BAR / 2, max(xs) + 0.16, y + BAR / 2)
+
+    for net in ["RST", "INTEG", "VB", "INT"]:
+        port(top, "met1", net, tracks[net])
+    bottom_vg = db.DBox(spans["outer VG"][0] - 0.16, outer_n["VG"] - BAR / 2,
+                        spans["outer VG"][0] + 0.16, outer_n["VG"] + BAR / 2)
+    bottom_io = db.DBox(spans["outer IOUT"][0] - 0.16, outer_n["IOUT"] - BAR / 2,
+                        spans["outer IOUT"][0] + 0.16, outer_n["IOUT"] + BAR / 2)
+    port(top, "met1", "VG", bottom_vg)
+    port(top, "met1", "IOUT", bottom_io)
+    port(top, "met1", "VDD", rp[1])
+    port(top, "met1", "VSS", rn[0])
+    return cell
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+CELLS = {"int_cap": int_cap}
+
+def main(names):
+    os.makedirs("build/gds", exist_ok=True)
+    for name in names or list(CELLS):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        CELLS[name](layout)
+        layout.write(f"build/gds/{name}.gds")
+        print(f"build/gds/{name}.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -89,3 +89,7 @@ list and is not a sign-off.
 doc/design_review.rst holds the review findings with their coverage, and
 doc/failures.rst the design failures met with their cause and fix.
 doc/cpu_time.rst records the run time of every testbench.
+
+The drawn leaves are built by layout/core.py (`make layout`, which `make build`
+runs) into build/gds/. The images doc/layout_CELL.png are generated from that
+GDS by layout/plot.py (`make plots`) and are committed with it.

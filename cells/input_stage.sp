@@ -63,11 +63,4 @@ XN2   GP    NG    IN    VSS  sky130_fd_pr__nfet_01v8 W=8  L=4   ad=2.32 as=2.32 
 * NG decoupled to VB, about 0.5 pF
 XCNG  VB    NG    VB    VSS  sky130_fd_pr__nfet_01v8 W=8  L=8   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* wire load estimate
-CWGP  GP    VSS   30f
-CWIN  IN    VSS   10f
-CWNG  NG    VSS   5f
-CWPDM PDM   VSS   3f
-CWATM ATM   VSS   3f
-
 .ends input_stage

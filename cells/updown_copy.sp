@@ -57,11 +57,4 @@ XD4P  PARKB PARK  VDD   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.
 XPKN  IOUT  PARK  VB    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPKP  IOUT  PARKB VB    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire load estimate
-CWGP  GP    VSS   30f
-CWFA  FALL  VSS   5f
-CWRI  RISE  VSS   5f
-CWRD  RD    VSS   5f
-CWIO  IOUT  VSS   5f
-
 .ends updown_copy

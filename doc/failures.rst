@@ -162,3 +162,25 @@ coupling from the reset drive into MID is the cause, not the load. Splitting
 the MID riser, so that no MID wire runs beside a reset gate riser, brought it
 to 0.245 fC. The remaining coupling is inside the drawn switches, and the row
 stays open.
+
+7.4 Dummies that LVS keeps
+--------------------------
+
+The first input_stage layout failed LVS with one nfet and one pfet too many.
+Its dummies shared a column with their neighbouring finger, so their source
+and drain carried that finger's net (IN, P2M) while the gate sat on the
+supply, and netgen keeps such a device. It drops a dummy only when gate,
+source and drain are one net. The XN2 dummies are now tied wholly to IN in
+li, and XP2M moved to a diffusion of its own, because a dummy tied to P2M
+would have put about 2 pF on that node.
+
+7.5 Model bins of the finger size
+---------------------------------
+
+With the input diode drawn as four fingers of 16/16 and the copies still a
+single 64/16 device in the schematic, the rise copy ratio at 200 pA fell from
+0.968 to 0.925 (startup, tt). A schematic run with XP1M as four 16/16
+devices gave 0.901, so the cause is the model bins, which differ between a
+16 um and a 64 um finger. The copies are now drawn with the same fingers as
+the diode (16/16, cascodes 8/0.5), and with both cells extracted the ratio
+is 1.007.

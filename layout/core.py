@@ -174,12 +174,21 @@ def mos(pen, w, l, gates, cols, up, down, pad="left", lvt=False):
             pen.box("poly", gx, -ENDCAP, gx + l, bar_y)
             mains.append(gx)
             continue
-        # dummy, contacted below into its own bar
+        # dummy, contacted below
         assert l >= 0.5
         cx = gx + l / 2
         pen.box("poly", gx, -0.50, gx + l, w + ENDCAP)
         pen.box("licon", cx - CUT / 2, -0.42, cx + CUT / 2, -0.25)
         pen.box("npc", cx - 0.185, -0.52, cx + 0.185, -0.15)
+        if net not in down:
+            # Tied in li to its outer column, whose net it must carry: LVS
+            # drops a dummy only when gate, source and drain are one net.
+            edge = 0 if i == 0 else i + 1
+            assert cols[edge] == net
+            ex = edge * pitch + SD / 2
+            pen.box("li", ex - CUT / 2, -0.42, ex + CUT / 2, cuts[0])
+            pen.box("li", min(ex, cx) - 0.165, -0.42, max(ex, cx) + 0.165, -0.25)
+            continue
         lo, hi = levels[net]
         ym = (lo + hi) / 2
         pen.box("li", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, -0.17)
@@ -259,17 +268,118 @@ def ring(pen, kind, box):
 
 
 # ------------------------------------------------------------------------------
+# Switch and inverter columns
+# ------------------------------------------------------------------------------
+# A column is an nfet in the lower row and a pfet above it, flipped, so that
+# the nets listed as up on both face the channel between the rows.  S stands
+# for the source supply.  Nets listed as down leave past the rings.
+STEP = 3.0
+
+
+def place(cell, columns, kind, y):
+    devices = []
+    for k, (wn, wp, _, _, cols, up, down, *length) in enumerate(columns):
+        supply = "VSS" if kind == "n" else "VDD"
+        cols = [supply if net == "S" else net for net in cols]
+        down = [supply if net == "S" else net for net in down]
+        pen = Pen(cell, k * STEP, y, flip=(kind == "p"))
+        w = wn if kind == "n" else wp
+        devices.append(mos(pen, w, (length or [0.15])[0], [None], cols, up, down))
+    return devices
+
+
+def pfet_depth(w, up):
+    """Distance from a flipped pfet's diffusion edge to its last bar."""
+    return w + 0.93 + (len(up) - 1) * LEVEL + BAR
+
+
+class Tracks:
+    """Horizontal met1 tracks, drawn once every riser onto them is known."""
+
+    def __init__(self, pen):
+        self.pen = pen
+        self.spans = {}
+
+    def tap(self, net, y, x):
+        self.spans.setdefault((net, y), []).append(x)
+
+    def draw(self):
+        boxes = {}
+        for (net, y), xs in self.spans.items():
+            box = self.pen.box("met1", min(xs) - 0.16, y - BAR / 2, max(xs) + 0.16, y + BAR / 2)
+            boxes.setdefault(net, []).append(box)
+        return boxes
+
+
+def connect(top, tracks, columns, nfets, pfets, track, rn, rp, outer=None, split=None):
+    """Risers of the columns onto the channel, the rings and the outer tracks."""
+    split = split or {}
+    for k, (n, p, column) in enumerate(zip(nfets, pfets, columns)):
+        x0 = k * STEP
+        _, _, gn, gp, cols, up, down, *length = column
+        col1 = x0 + SD + (length or [0.15])[0] + SD / 2
+
+        # gates: one riser when both share the net, else the pfet's lane
+        # is moved 0.5 um left along its pad
+        if gn == gp:
+            drop(top, x0 - 0.435, mid(n["gate"]), track[gn], mid(p["gate"]))
+            tracks.tap(gn, track[gn], x0 - 0.435)
+        else:
+            drop(top, x0 - 0.435, mid(n["gate"]), track[gn])
+            reach(top, p["gate"], x0 - 0.935)
+            drop(top, x0 - 0.935, track[gp], mid(p["gate"]))
+            tracks.tap(gn, track[gn], x0 - 0.435)
+            tracks.tap(gp, track[gp], x0 - 0.935)
+
+        # channel side: one riser a net, shared by both rows
+        for i, net in enumerate(up):
+            x = x0 + 0.145 if cols.index(net) == 0 else col1
+            if len(up) == 2 and i == 1:
+                x = col1 + 0.2
+                reach(top, n[net], x)
+                reach(top, p[net], x)
+            if net in split:
+                drop(top, x, mid(n[net]), track[net])
+                drop(top, x, track[split[net]], mid(p[net]))
+                tracks.tap(net, track[split[net]], x)
+            else:
+                drop(top, x, mid(n[net]), track[net], mid(p[net]))
+            tracks.tap(net, track[net], x)
+
+        # outer side: supplies strap to their ring, other nets cross it
+        for i, net in enumerate(down):
+            if net == "S":
+                wire(top, "met1", x0 + 0.145, mid(n["VSS"]), x0 + 0.145, mid(rn[0]))
+                wire(top, "met1", x0 + 0.145, mid(p["VDD"]), x0 + 0.145, mid(rp[1]))
+                continue
+            x = x0 + 0.145 if cols.index(net) == 0 else col1
+            if i == 1:
+                x = col1 + 0.2
+                reach(top, n[net], x)
+                reach(top, p[net], x)
+            y_n, y_p = outer[net]
+            drop(top, x, mid(n[net]), y_n)
+            drop(top, x, mid(p[net]), y_p)
+            tracks.tap(net, y_n, x)
+            tracks.tap(net, y_p, x)
+
+
+def outline(devices, margin=0.6):
+    box = db.DBox()
+    for device in devices:
+        box += device["box"]
+    return box.enlarged(db.DVector(margin, 0))
+
+
+# ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
 def int_cap(layout):
     cell = layout.create_cell("int_cap")
     top = Pen(cell)
-    step = 3.0
 
-    # switch and inverter columns, nfet below and pfet above
-    # S is the source supply.  Nets up face the middle channel, nets down
-    # go out past the ring, which is where VG and IOUT run, so that the
-    # supply rings lie between them and the control wires.
+    # VG and IOUT leave outward past the rings, so that the supply rings
+    # lie between them and the control wires of the middle channel.
     columns = [
         # nfet  pfet  gate n   gate p   source/drain      up               down
         (0.42, 0.84, "RST",   "RST",   ["S", "RSTB"],    ["RSTB"],        ["S"]),
@@ -283,107 +393,36 @@ def int_cap(layout):
         (0.75, 0.75, "HLD",   "HLDB",  ["VG", "IOUT"],   [],              ["VG", "IOUT"]),
         (0.42, 0.42, "HLDB",  "HLD",   ["VG", "VG"],     [],              ["VG"]),
     ]
-
-    def nets(names, supply):
-        return [supply if n == "S" else n for n in names]
-
-    # nfet row
-    nfets = []
-    for k, (wn, _, gn, _, cols, up, down) in enumerate(columns):
-        pen = Pen(cell, k * step, 0)
-        nfets.append(mos(pen, wn, 0.15, [None], nets(cols, "VSS"), up, nets(down, "VSS")))
-    outline = db.DBox()
-    for dev in nfets:
-        outline += dev["box"]
-    rn = ring(top, "n", outline.enlarged(db.DVector(0.6, 0)))
+    nfets = place(cell, columns, "n", 0)
+    rn = ring(top, "n", outline(nfets))
 
     # middle channel
     # MID has a track at each edge, joined clear of the reset gate risers:
     # a MID riser beside RSTB or RSTD put 0.27 fC of reset charge onto VG.
     order = ["MID", "RST", "INTEG", "RSTB", "RSTD", "HLDB", "HLD", "VB", "INT", "MID pfet"]
     track = {net: rn[1].top + 0.6 + i * LEVEL for i, net in enumerate(order)}
-    channel_top = track[order[-1]] + BAR / 2
+    depth = max(pfet_depth(c[1], c[5]) for c in columns)
+    yp = track[order[-1]] + BAR / 2 + 0.5 + RING + CLEAR + depth
+    pfets = place(cell, columns, "p", yp)
+    rp = ring(top, "p", outline(pfets))
 
-    # pfet row, flipped so that its up nets face the channel
-    reach_p = max(wp + 0.93 + (len(up) - 1) * LEVEL + BAR
-                  for _, wp, _, _, _, up, _ in columns)
-    yp = channel_top + 0.5 + RING + CLEAR + reach_p
-    pfets = []
-    for k, (_, wp, _, gp, cols, up, down) in enumerate(columns):
-        pen = Pen(cell, k * step, yp, flip=True)
-        pfets.append(mos(pen, wp, 0.15, [None], nets(cols, "VDD"), up, nets(down, "VDD")))
-    outline = db.DBox()
-    for dev in pfets:
-        outline += dev["box"]
-    rp = ring(top, "p", outline.enlarged(db.DVector(0.6, 0)))
-
-    # outer channels, VG nearest the rings
-    outer_n = {"VG": rn[0].bottom - 0.6, "IOUT": rn[0].bottom - 1.1}
-    outer_p = {"VG": rp[1].top + 0.6, "IOUT": rp[1].top + 1.1}
-
-    spans = {}
-
-    def tap(net, x):
-        spans.setdefault(net, []).append(x)
-
-    for k, (n, p, column) in enumerate(zip(nfets, pfets, columns)):
-        x0 = k * step
-        _, _, gn, gp, cols, up, down = column
-
-        # gates: one riser when both share the net, else the pfet's lane
-        # is moved 0.5 um left along its pad
-        if gn == gp:
-            drop(top, x0 - 0.435, mid(n["gate"]), track[gn], mid(p["gate"]))
-            tap(gn, x0 - 0.435)
-        else:
-            drop(top, x0 - 0.435, mid(n["gate"]), track[gn])
-            reach(top, p["gate"], x0 - 0.935)
-            drop(top, x0 - 0.935, track[gp], mid(p["gate"]))
-            tap(gn, x0 - 0.435)
-            tap(gp, x0 - 0.935)
-
-        # channel side: one riser a net, shared by both rows
-        for i, net in enumerate(up):
-            x = x0 + (0.145 if cols.index(net) == 0 else 0.585)
-            if len(up) == 2 and i == 1:
-                x = x0 + 0.785
-                reach(top, n[net], x)
-                reach(top, p[net], x)
-            if net == "MID":
-                drop(top, x, mid(n[net]), track[net])
-                drop(top, x, track["MID pfet"], mid(p[net]))
-                tap("MID pfet", x)
-            else:
-                drop(top, x, mid(n[net]), track[net], mid(p[net]))
-            tap(net, x)
-
-        # outer side: supplies strap to their ring, VG and IOUT cross it
-        for i, net in enumerate(down):
-            if net == "S":
-                wire(top, "met1", x0 + 0.145, mid(n["VSS"]), x0 + 0.145, mid(rn[0]))
-                wire(top, "met1", x0 + 0.145, mid(p["VDD"]), x0 + 0.145, mid(rp[1]))
-                continue
-            x = x0 + (0.145 if cols.index(net) == 0 else 0.585)
-            if i == 1:
-                x = x0 + 0.785
-                reach(top, n[net], x)
-                reach(top, p[net], x)
-            drop(top, x, mid(n[net]), outer_n[net])
-            drop(top, x, mid(p[net]), outer_p[net])
-            tap("outer " + net, x)
-
-    x_mid = 7 * step + 1.0
+    # outer tracks, VG nearest the rings
+    outer = {"VG":   (rn[0].bottom - 0.6, rp[1].top + 0.6),
+             "IOUT": (rn[0].bottom - 1.1, rp[1].top + 1.1)}
+    tracks = Tracks(top)
+    connect(top, tracks, columns, nfets, pfets, track, rn, rp, outer, {"MID": "MID pfet"})
+    x_mid = 7 * STEP + 1.0
     drop(top, x_mid, track["MID"], track["MID pfet"])
-    tap("MID", x_mid)
-    tap("MID pfet", x_mid)
+    tracks.tap("MID", track["MID"], x_mid)
+    tracks.tap("MID", track["MID pfet"], x_mid)
 
     # capacitor right of the rows, top plate on VG
     right = max(rn[3].right, rp[3].right)
     x_vg, x_io = right + 1.0, right + 1.5
-    drop(top, x_vg, outer_n["VG"], outer_p["VG"])
-    drop(top, x_io, outer_n["IOUT"], outer_p["IOUT"])
-    tap("outer VG", x_vg)
-    tap("outer IOUT", x_io)
+    for net, x in (("VG", x_vg), ("IOUT", x_io)):
+        drop(top, x, *outer[net])
+        for y in outer[net]:
+            tracks.tap(net, y, x)
     side = 22.21
     cx0 = x_io + 2.2
     cy0 = (rn[0].bottom + rp[1].top) / 2 - side / 2
@@ -401,45 +440,263 @@ def int_cap(layout):
         top.box("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
 
     # VG into the top plate, well clear of the bottom plate on met3
-    y_vg = outer_p["VG"] - 1.0
-    wire(top, "met2", x_vg, outer_p["VG"], x_vg, y_vg)
+    y_vg = outer["VG"][1] - 1.0
+    wire(top, "met2", x_vg, outer["VG"][1], x_vg, y_vg)
     via2(top, x_vg, y_vg)
     via3(top, x_vg, y_vg)
     wire(top, "met4", x_vg, y_vg, cx0 + 1.0, y_vg, width=0.5)
 
     # INT into a tab of the bottom plate, since via2 must keep off capm
     x_int = cx0 - 0.8
-    tap("INT", x_int)
+    tracks.tap("INT", track["INT"], x_int)
     via1(top, x_int, track["INT"])
     via2(top, x_int, track["INT"])
     wire(top, "met3", x_int, track["INT"], cx0, track["INT"], width=0.5)
 
-    # channel tracks and ports
-    tracks = {}
-    for net, xs in spans.items():
-        if net.startswith("outer "):
-            name = net.split()[1]
-            for y in (outer_n[name], outer_p[name]):
-                tracks[net] = top.box("met1", min(xs) - 0.16, y - BAR / 2, max(xs) + 0.16, y + BAR / 2)
-            continue
-        y = track[net]
-        tracks[net] = top.box("met1", min(xs) - 0.16, y - BAR / 2, max(xs) + 0.16, y + BAR / 2)
-
-    for net in ["RST", "INTEG", "VB", "INT"]:
-        port(top, "met1", net, tracks[net])
-    bottom_vg = db.DBox(spans["outer VG"][0] - 0.16, outer_n["VG"] - BAR / 2,
-                        spans["outer VG"][0] + 0.16, outer_n["VG"] + BAR / 2)
-    bottom_io = db.DBox(spans["outer IOUT"][0] - 0.16, outer_n["IOUT"] - BAR / 2,
-                        spans["outer IOUT"][0] + 0.16, outer_n["IOUT"] + BAR / 2)
-    port(top, "met1", "VG", bottom_vg)
-    port(top, "met1", "IOUT", bottom_io)
+    # ports
+    boxes = tracks.draw()
+    for net in ["RST", "INTEG", "VB", "INT", "VG", "IOUT"]:
+        port(top, "met1", net, boxes[net][0])
     port(top, "met1", "VDD", rp[1])
     port(top, "met1", "VSS", rn[0])
     return cell
-# ------------------------------------------------------------------------------
-# Cells
-# ------------------------------------------------------------------------------
-CELLS = {"int_cap": int_cap}
+
+
+def input_stage(layout):
+    cell = layout.create_cell("input_stage")
+    top = Pen(cell)
+
+    # test-mode inverters and the two T-switches with their parks
+    columns = [
+        # nfet  pfet  gate n  gate p  source/drain        up                 down
+        (0.42, 0.84, "TM",   "TM",   ["S", "TMB"],       ["TMB"],           ["S"]),
+        (0.42, 0.84, "TMB",  "TMB",  ["S", "TMD"],       ["TMD"],           ["S"]),
+        (0.84, 0.84, "TMB",  "TMD",  ["PD", "PDM"],      ["PD", "PDM"],     []),
+        (0.84, 0.84, "TMB",  "TMD",  ["PDM", "IN"],      ["PDM", "IN"],     []),
+        (0.84, 0.84, "TMD",  "TMB",  ["PDM", "VB"],      ["PDM", "VB"],     []),
+        (0.84, 0.84, "TMD",  "TMB",  ["ATEST", "ATM"],   ["ATEST", "ATM"],  []),
+        (0.84, 0.84, "TMD",  "TMB",  ["ATM", "IN"],      ["ATM", "IN"],     []),
+        (0.84, 0.84, "TMB",  "TMD",  ["ATM", "VB"],      ["ATM", "VB"],     []),
+    ]
+
+    # nfet row: switches, then the NMOS pair and the NG decoupling
+    # XN2 is four fingers of 2/4 with a shorted dummy at each end, so that
+    # every finger sees the same neighbours; XN1 is one finger of the same
+    # size beside it.
+    nfets = place(cell, columns, "n", 0)
+    x_n1, x_n2, x_cng = 25.0, 31.6, 59.6
+    n1 = mos(Pen(cell, x_n1, 0), 2, 4, [None], ["VB", "NG"], ["NG", "VB"], [])
+    n2 = mos(Pen(cell, x_n2, 0), 2, 4, ["IN", None, None, None, None, "IN"],
+             ["IN", "IN", "GP", "IN", "GP", "IN", "IN"], ["GP", "IN"], [])
+    cng = mos(Pen(cell, x_cng, 0), 8, 8, [None], ["VB", "VB"], ["VB"], [])
+    rn = ring(top, "n", outline(nfets + [n1, n2, cng]))
+
+    # middle channel
+    order = ["TM", "TMB", "TMD", "PD", "PDM", "ATEST", "ATM", "IN", "VB", "NG", "GP"]
+    track = {net: rn[1].top + 0.6 + i * LEVEL for i, net in enumerate(order)}
+
+    # pfet row: switches, then the two cascodes over the middle of XN2,
+    # where their risers miss those of the nfets
+    x_p1c, x_p2c = 33.0, 37.0
+    depth = max([pfet_depth(c[1], c[5]) for c in columns] + [pfet_depth(8, ["GP"])])
+    yp = track[order[-1]] + BAR / 2 + 0.5 + RING + CLEAR + depth
+    pfets = place(cell, columns, "p", yp)
+    p1c = mos(Pen(cell, x_p1c, yp, flip=True), 8, 0.5, [None, None],
+              ["P1M", "GP", "P1M"], ["GP"], ["P1M"])
+    p2c = mos(Pen(cell, x_p2c, yp, flip=True), 4, 1, [None], ["P2M", "NG"], ["NG"], ["P2M"])
+    rp = ring(top, "p", outline(pfets + [p1c, p2c]))
+
+    # upper channel and the diode row above it
+    # XP1M is four fingers of 16/16 between dummies tied to VDD.  XP2M, one
+    # finger, sits on its own diffusion at the right end: beside XP1M its
+    # dummy would have to be tied to P2M, which would put 2 pF on P2M.
+    # The quarter copy needs no centroid, since its ratio only sets how
+    # closely IN follows VB.
+    upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["P1M", "P2M", "GP"])}
+    yc = upper["GP"] + BAR / 2 + 0.5 + RING + CLEAR + pfet_depth(16, ["P1M"])
+    main = mos(Pen(cell, 0, yc, flip=True), 16, 16, ["VDD"] + [None] * 4 + ["VDD"],
+               ["VDD", "VDD", "P1M", "VDD", "P1M", "VDD", "VDD"], ["P1M"], ["VDD"])
+    x_p2m = 99.5
+    p2m = mos(Pen(cell, x_p2m, yc, flip=True), 16, 16, [None], ["VDD", "P2M"], ["P2M"], ["VDD"],
+              pad="right")
+    rc = ring(top, "p", outline([main, p2m]))
+
+    tracks = Tracks(top)
+    connect(top, tracks, columns, nfets, pfets, track, rn, rp)
+
+    def riser(net, x, y_pin, y_track):
+        drop(top, x, y_pin, y_track)
+        tracks.tap(net, y_track, x)
+
+    # NMOS pair and decoupling
+    riser("NG", x_n1 - 0.435, mid(n1["gate"]), track["NG"])
+    riser("VB", x_n1 + 0.145, mid(n1["VB"]), track["VB"])
+    riser("NG", x_n1 + 4.435, mid(n1["NG"]), track["NG"])
+    riser("NG", x_n2 - 0.435, mid(n2["gate"]), track["NG"])
+    riser("GP", x_n2 + 8.725, mid(n2["GP"]), track["GP"])
+    riser("IN", x_n2 + 13.015, mid(n2["IN"]), track["IN"])
+    riser("NG", x_cng - 0.435, mid(cng["gate"]), track["NG"])
+    riser("VB", x_cng + 0.145, mid(cng["VB"]), track["VB"])
+
+    # cascodes
+    riser("GP", x_p1c - 0.435, mid(p1c["gate"]), track["GP"])
+    riser("GP", x_p1c + 0.935, mid(p1c["GP"]), track["GP"])
+    riser("P1M", x_p1c + 0.145, mid(p1c["P1M"]), upper["P1M"])
+    riser("GP", x_p2c - 0.435, mid(p2c["gate"]), track["GP"])
+    riser("NG", x_p2c + 1.435, mid(p2c["NG"]), track["NG"])
+    riser("P2M", x_p2c + 0.145, mid(p2c["P2M"]), upper["P2M"])
+
+    # diode row
+    riser("GP", -0.435, mid(main["gate"]), upper["GP"])
+    riser("P1M", 4 * 16.29 + 0.145, mid(main["P1M"]), upper["P1M"])
+    riser("GP", x_p2m + 17.015, mid(p2m["gate"]), upper["GP"])
+    riser("P2M", x_p2m + 16.435, mid(p2m["P2M"]), upper["P2M"])
+    for x in [k * 16.29 + 0.145 for k in (0, 3, 6)] + [x_p2m + 0.145]:
+        wire(top, "met1", x, mid(main["VDD"] if x < x_p2m else p2m["VDD"]), x, mid(rc[1]))
+
+    # GP down past the cascode row, and the two n-well rings joined
+    x_gp = rp[3].right + 1.0
+    drop(top, x_gp, track["GP"], upper["GP"])
+    tracks.tap("GP", track["GP"], x_gp)
+    tracks.tap("GP", upper["GP"], x_gp)
+    x_vdd = max(rp[2].left, rc[2].left) + 0.145
+    drop(top, x_vdd, mid(rp[1]), mid(rc[0]))
+
+    # ports
+    boxes = tracks.draw()
+    for net in ["PD", "ATEST", "TM", "VB", "GP"]:
+        port(top, "met1", net, boxes[net][0])
+    port(top, "met1", "VDD", rc[1])
+    port(top, "met1", "VSS", rn[0])
+    return cell
+
+
+def updown_copy(layout):
+    cell = layout.create_cell("updown_copy")
+    top = Pen(cell)
+
+    # park delay inverters, the park and the four steering switches
+    columns = [
+        # nfet  pfet  gate n   gate p   source/drain       up                down   L
+        (0.42, 0.84, "INTEG", "INTEG", ["S", "D1"],       ["D1"],           ["S"], 0.5),
+        (0.42, 0.84, "D1",    "D1",    ["S", "D2"],       ["D2"],           ["S"], 0.5),
+        (0.42, 0.84, "D2",    "D2",    ["S", "PARK"],     ["PARK"],         ["S"], 0.5),
+        (0.42, 0.84, "PARK",  "PARK",  ["S", "PARKB"],    ["PARKB"],        ["S"]),
+        (0.84, 0.84, "PARK",  "PARKB", ["IOUT", "VB"],    ["IOUT", "VB"],   []),
+        (0.84, 0.84, "SW",    "SWB",   ["FALL", "IOUT"],  ["FALL", "IOUT"], []),
+        (0.84, 0.84, "SWB",   "SW",    ["FALL", "VB"],    ["FALL", "VB"],   []),
+        (0.84, 0.84, "SWB",   "SW",    ["RISE", "IOUT"],  ["RISE", "IOUT"], []),
+        (0.84, 0.84, "SW",    "SWB",   ["RISE", "VB"],    ["RISE", "VB"],   []),
+    ]
+
+    # NMOS mirror, ND and NO as fingers A A B B B B A A between dummies
+    # ND (A) and NO (B) share their centroid, so a linear gradient across
+    # the row cancels, and each pair of fingers shares its drain.  The
+    # dummies are tied wholly to VSS, which LVS drops.
+    mirror_cols = ["S", "S", "A", "S", "B", "S", "B", "S", "A", "S", "S"]
+    nm = mos(Pen(cell, 0, 0), 10, 16, ["VSS"] + [None] * 8 + ["VSS"],
+             [{"S": "VSS", "A": "ND", "B": "NO"}[c] for c in mirror_cols],
+             ["ND", "NO"], ["VSS"])
+    rnm = ring(top, "n", outline([nm]))
+    lower = {net: rnm[1].top + 0.6 + i * LEVEL for i, net in enumerate(["ND", "NO", "RD"])}
+
+    # nfet row: switches, then the two NMOS cascodes as four fingers each
+    y_s = lower["RD"] + BAR / 2 + 0.5 + RING + CLEAR + 0.96
+    nfets = place(cell, columns, "n", y_s)
+    x_ndc, x_noc = 32.0, 38.0
+    ndc = mos(Pen(cell, x_ndc, y_s), 10, 0.5, [None] * 4,
+              ["ND", "RD", "ND", "RD", "ND"], ["RD"], ["ND"])
+    noc = mos(Pen(cell, x_noc, y_s), 10, 0.5, [None] * 4,
+              ["NO", "RISE", "NO", "RISE", "NO"], ["RISE"], ["NO"])
+    rn = ring(top, "n", outline(nfets + [ndc, noc]))
+
+    # middle channel, IOUT kept two tracks from SW and SWB
+    order = ["INTEG", "D1", "D2", "PARK", "PARKB", "SW", "SWB", "FALL", "RISE", "VB",
+             "IOUT", "RD"]
+    track = {net: rn[1].top + 0.6 + i * LEVEL for i, net in enumerate(order)}
+    top_m = track[order[-1]] + BAR / 2
+
+    # pfet row: switches flipped, then the PMOS cascodes upright, so that
+    # their drains face the middle channel and GP stays out of it
+    depth = max(pfet_depth(c[1], c[5]) for c in columns)
+    yp = top_m + 0.5 + RING + CLEAR + depth
+    pfets = place(cell, columns, "p", yp)
+    x_fc, x_rc = 50.0, 55.0
+    y_c = top_m + 0.5 + RING + CLEAR + 0.96
+    fc = mos(Pen(cell, x_fc, y_c), 8, 0.5, [None, None], ["FM", "FALL", "FM"], ["FM"], ["FALL"])
+    rc = mos(Pen(cell, x_rc, y_c), 8, 0.5, [None, None], ["RM", "RD", "RM"], ["RM"], ["RD"])
+    rp = ring(top, "p", outline(pfets + [fc, rc]))
+
+    # upper channel and the PMOS copies, fingers A A B B B B A A as below
+    # The fingers are 16/16 and the cascodes 8/0.5, as in the input stage,
+    # because the models are binned by finger size and a different split
+    # moves the copy ratio by several percent.
+    upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["FM", "RM", "GP"])}
+    ym = upper["GP"] + BAR / 2 + 0.5 + RING + CLEAR + pfet_depth(16, ["FM", "RM"])
+    pm = mos(Pen(cell, 0, ym, flip=True), 16, 16, ["VDD"] + [None] * 8 + ["VDD"],
+             [{"S": "VDD", "A": "FM", "B": "RM"}[c] for c in mirror_cols],
+             ["FM", "RM"], ["VDD"])
+    rpm = ring(top, "p", outline([pm]))
+
+    tracks = Tracks(top)
+    connect(top, tracks, columns, nfets, pfets, track, rn, rp)
+
+    def riser(net, x, y_pin, y_track):
+        drop(top, x, y_pin, y_track)
+        tracks.tap(net, y_track, x)
+
+    # NMOS mirror: risers at the right-hand A and B fingers, clear of the
+    # cascodes above
+    pitch_nm = 16.29
+    riser("RD", -0.435, mid(nm["gate"]), lower["RD"])
+    riser("ND", 8 * pitch_nm + 0.145, mid(nm["ND"]), lower["ND"])
+    riser("NO", 6 * pitch_nm + 0.145, mid(nm["NO"]), lower["NO"])
+    for k in (0, 5, 10):
+        x = k * pitch_nm + 0.145
+        wire(top, "met1", x, mid(nm["VSS"]), x, mid(rnm[0]))
+
+    # NMOS cascodes
+    for x0, device, drain, source in ((x_ndc, ndc, "RD", "ND"), (x_noc, noc, "RISE", "NO")):
+        riser("RD", x0 - 0.435, mid(device["gate"]), track["RD"])
+        riser(drain, x0 + 0.935, mid(device[drain]), track[drain])
+        riser(source, x0 + 0.145, mid(device[source]), lower[source])
+
+    # PMOS cascodes
+    for x0, device, drain, source in ((x_fc, fc, "FALL", "FM"), (x_rc, rc, "RD", "RM")):
+        riser("GP", x0 - 0.435, mid(device["gate"]), upper["GP"])
+        riser(drain, x0 + 0.935, mid(device[drain]), track[drain])
+        riser(source, x0 + 0.145, mid(device[source]), upper[source])
+
+    # PMOS copies
+    riser("GP", -0.435, mid(pm["gate"]), upper["GP"])
+    riser("FM", 8 * pitch_nm + 0.145, mid(pm["FM"]), upper["FM"])
+    riser("RM", 6 * pitch_nm + 0.145, mid(pm["RM"]), upper["RM"])
+    for k in (0, 5, 10):
+        x = k * pitch_nm + 0.145
+        wire(top, "met1", x, mid(pm["VDD"]), x, mid(rpm[1]))
+
+    # RD between the channels, right of the nfet row
+    x_rd = rn[3].right + 1.0
+    drop(top, x_rd, lower["RD"], track["RD"])
+    tracks.tap("RD", lower["RD"], x_rd)
+    tracks.tap("RD", track["RD"], x_rd)
+
+    # rings of one supply joined at the left
+    x_vss = max(rnm[2].left, rn[2].left) + 0.145
+    drop(top, x_vss, mid(rnm[1]), mid(rn[0]))
+    x_vdd = max(rp[2].left, rpm[2].left) + 0.145
+    drop(top, x_vdd, mid(rp[1]), mid(rpm[0]))
+
+    # ports
+    boxes = tracks.draw()
+    for net in ["SW", "SWB", "INTEG", "IOUT", "VB", "GP"]:
+        port(top, "met1", net, boxes[net][0])
+    port(top, "met1", "VDD", rpm[1])
+    port(top, "met1", "VSS", rnm[0])
+    return cell
+
+
+CELLS = {"int_cap": int_cap, "input_stage": input_stage, "updown_copy": updown_copy}
 
 def main(names):
     os.makedirs("build/gds", exist_ok=True)

@@ -4,6 +4,9 @@
 * The including deck drives VSUPPLY (VDDS to 0), IPH (PDJ to VSS), VSWS (the
 * steering level at SWS) and VIOUTS (the IOUT level).
 
+.include $ROOT/cells/input_stage.sp
+.include $ROOT/cells/updown_copy.sp
+
 * supply, 0.5 ohm each side
 RVDD     VDDS    VDD     0.5
 RVSS     VSS     0       0.5

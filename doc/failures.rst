@@ -170,17 +170,32 @@ The first input_stage layout failed LVS with one nfet and one pfet too many.
 Its dummies shared a column with their neighbouring finger, so their source
 and drain carried that finger's net (IN, P2M) while the gate sat on the
 supply, and netgen keeps such a device. It drops a dummy only when gate,
-source and drain are one net. The XN2 dummies are now tied wholly to IN in
-li, and XP2M moved to a diffusion of its own, because a dummy tied to P2M
-would have put about 2 pF on that node.
+source and drain are one net. XP2M now sits on a diffusion of its own, since
+a dummy tied wholly to P2M would put about 2 pF on that node, and XN2 has no
+dummies, since the ratio of XN1 to XN2 only sets how closely IN follows VB.
+Every remaining dummy is tied wholly to its supply.
 
-7.5 Model bins of the finger size
----------------------------------
+7.5 Finger width of the copies
+------------------------------
 
 With the input diode drawn as four fingers of 16/16 and the copies still a
 single 64/16 device in the schematic, the rise copy ratio at 200 pA fell from
 0.968 to 0.925 (startup, tt). A schematic run with XP1M as four 16/16
-devices gave 0.901, so the cause is the model bins, which differ between a
-16 um and a 64 um finger. The copies are now drawn with the same fingers as
-the diode (16/16, cascodes 8/0.5), and with both cells extracted the ratio
-is 1.007.
+devices gave 0.942 against 1.010 for one 64/16 device, both with
+gmin = 1e-15, so the models themselves depend on the finger width. The
+copies are now drawn with the same fingers as the diode (16/16, cascodes
+8/0.5), and with both cells extracted the ratio is 0.999.
+
+7.6 gmin in the copy ratio
+--------------------------
+
+With both cells extracted, copy_sweep gave a ratio spread of 1.15% at
+ss_cold (0.71% on the schematic) and 1.00% at tt, against the 1% row. Both
+copies gained a current of 4 to 7 pA that did not change with temperature.
+The cause is ngspice's default gmin of 1e-12 S across every junction, which
+draws about 1 pA from GP and IN for each drain finger at about 1 V, and the
+drawn cells have more fingers than the schematic. With gmin = 1e-15 in the
+same runs the ratios at 200 pA of the schematic and the extraction agree
+within 0.1%, and the spread at ss_cold is 1.16% extracted and 1.43% on the
+schematic. copy_sweep and startup run at the default gmin, so their figures
+at 200 pA and 1 nA carry this error. The row stays open.

@@ -174,21 +174,13 @@ def mos(pen, w, l, gates, cols, up, down, pad="left", lvt=False):
             pen.box("poly", gx, -ENDCAP, gx + l, bar_y)
             mains.append(gx)
             continue
-        # dummy, contacted below
+        # dummy, contacted below into its own bar
+        # LVS drops a dummy only when its gate, source and drain are one net.
         assert l >= 0.5
         cx = gx + l / 2
         pen.box("poly", gx, -0.50, gx + l, w + ENDCAP)
         pen.box("licon", cx - CUT / 2, -0.42, cx + CUT / 2, -0.25)
         pen.box("npc", cx - 0.185, -0.52, cx + 0.185, -0.15)
-        if net not in down:
-            # Tied in li to its outer column, whose net it must carry: LVS
-            # drops a dummy only when gate, source and drain are one net.
-            edge = 0 if i == 0 else i + 1
-            assert cols[edge] == net
-            ex = edge * pitch + SD / 2
-            pen.box("li", ex - CUT / 2, -0.42, ex + CUT / 2, cuts[0])
-            pen.box("li", min(ex, cx) - 0.165, -0.42, max(ex, cx) + 0.165, -0.25)
-            continue
         lo, hi = levels[net]
         ym = (lo + hi) / 2
         pen.box("li", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, -0.17)
@@ -480,14 +472,13 @@ def input_stage(layout):
     ]
 
     # nfet row: switches, then the NMOS pair and the NG decoupling
-    # XN2 is four fingers of 2/4 with a shorted dummy at each end, so that
-    # every finger sees the same neighbours; XN1 is one finger of the same
-    # size beside it.
+    # XN2 is four fingers of 2/4 and XN1 one finger of the same size beside
+    # it.  They take no dummies, because their ratio only sets how closely
+    # IN follows VB.
     nfets = place(cell, columns, "n", 0)
     x_n1, x_n2, x_cng = 25.0, 31.6, 59.6
     n1 = mos(Pen(cell, x_n1, 0), 2, 4, [None], ["VB", "NG"], ["NG", "VB"], [])
-    n2 = mos(Pen(cell, x_n2, 0), 2, 4, ["IN", None, None, None, None, "IN"],
-             ["IN", "IN", "GP", "IN", "GP", "IN", "IN"], ["GP", "IN"], [])
+    n2 = mos(Pen(cell, x_n2, 0), 2, 4, [None] * 4, ["IN", "GP", "IN", "GP", "IN"], ["GP", "IN"], [])
     cng = mos(Pen(cell, x_cng, 0), 8, 8, [None], ["VB", "VB"], ["VB"], [])
     rn = ring(top, "n", outline(nfets + [n1, n2, cng]))
 
@@ -533,8 +524,8 @@ def input_stage(layout):
     riser("VB", x_n1 + 0.145, mid(n1["VB"]), track["VB"])
     riser("NG", x_n1 + 4.435, mid(n1["NG"]), track["NG"])
     riser("NG", x_n2 - 0.435, mid(n2["gate"]), track["NG"])
-    riser("GP", x_n2 + 8.725, mid(n2["GP"]), track["GP"])
-    riser("IN", x_n2 + 13.015, mid(n2["IN"]), track["IN"])
+    riser("GP", x_n2 + 4.435, mid(n2["GP"]), track["GP"])
+    riser("IN", x_n2 + 8.725, mid(n2["IN"]), track["IN"])
     riser("NG", x_cng - 0.435, mid(cng["gate"]), track["NG"])
     riser("VB", x_cng + 0.145, mid(cng["VB"]), track["VB"])
 

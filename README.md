@@ -62,9 +62,9 @@ fixed-seed samples at tt. The clean-clone CI runs since gave the same table.
 | 3 uA reads MAX | overrange | MAX = 1 | k = 249, MAX = 0 (ss_cold) | missed |
 | comparator delay at 1 V/us | comparator_trip | 5 ns | 11.1 ns | missed |
 
-The model, the logic bench, the flow, the comparator layout and the planted faults are
-not built yet. Every missed row and every part not built is listed with its
-reason in signoff/pending, which CI prints.
+The model, the logic bench, the flow, the comparator layout and the planted
+faults are not built yet. Every missed row and every part not built is listed
+with its reason in signoff/pending, which CI prints.
 
 ## 3 Set-up
 

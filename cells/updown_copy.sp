@@ -64,11 +64,4 @@ XPKP  IOUT  PARKB VB    VDD  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.
 XPDN  IOUT  PARKB IOUT  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDP  IOUT  PARK  IOUT  VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate
-CWGP  GP    VSS   30f
-CWFA  FALL  VSS   5f
-CWRI  RISE  VSS   5f
-CWRD  RD    VSS   5f
-CWIO  IOUT  VSS   5f
-
 .ends updown_copy

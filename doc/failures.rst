@@ -127,9 +127,9 @@ stretch row never fails and a pending row must have something failing under
 it. The stretch figure is now carried by the pending key of the model.
 
 7 Comparator redesign
-=====================
+==============
 
-7.1 Resistor-loaded complementary comparator
+9.1 Resistor-loaded complementary comparator
 --------------------------------------------
 
 The comparator was rebuilt as two paths into one high-impedance node. The
@@ -203,7 +203,7 @@ tail, which leaves that device in triode until the crossing. Shorter delay at
 the same matching needs more first-stage current than the 20 uA allows, or a
 first stage that is kept out of saturation.
 
-7.2 Mismatch samples of the two testbenches
+9.2 Mismatch samples of the two testbenches
 -------------------------------------------
 
 comparator_mismatch and mismatch give the same spread but not the same
@@ -213,7 +213,7 @@ input stage, the copy and the buffer. Seeds 1 to 8 read 2.26, 3.61, 0.14,
 2.28, 1.92, 1.14, 4.72 and 0.12 mV in mismatch, and 0.38, 0.98, 2.64, 2.81,
 2.42, 3.59, 1.82 and 2.99 mV in comparator_mismatch.
 
-7.3 Three-stage preamplifier comparator
+9.3 Three-stage preamplifier comparator
 ---------------------------------------
 
 The third design keeps resistor loads in the first stage but lowers them, so
@@ -371,3 +371,77 @@ latch_runts stopped a few of its 60 transients at their last point with
 "timestep too small" on a runt source, with a 20 ps step limit. A 25 ps limit
 ran 74 trial runs and every corner without it. A run that stops early still
 ends in an ngspice error, which voids it.
+=======
+9 Layout
+========
+
+9.1 First DRC misses of the device drawing
+------------------------------------------
+
+A lone nfet in a p-tap ring, drawn with klayout.db, first failed on four
+points. The ring's p implant was one filled box, so it covered the n
+diffusion (nsdm_psdm_overlap). A drain bar over one contact column was
+0.29 x 0.26 um, under the 0.083 um2 met1 area, and bars are now at least
+0.36 um long. A dummy gate's poly contact sat 0.23 um from the p diffusion,
+where Magic asks 0.235 um (licon.9 + psdm.5a), and it now sits 0.25 um away.
+In int_cap, a via2 under capm broke Magic's capm.8 (0.1 um), so INT enters a
+tab of the bottom plate outside capm, and a via1 and a via2 pad 15 nm apart
+left a met2 notch (m2.2).
+
+9.2 Top plate met4 in the extraction
+------------------------------------
+
+With met4 over the whole capm, the extracted int_cap measured 1.044 pF at
+0.9 V (capacitance, tt), against 1.000 pF on the schematic. Magic counts met4
+over capm as met4 to the bottom plate, 43 fF here, although capm screens that
+field in silicon. The top plate is now contacted by one column of via3 under
+a 0.6 um met4 strip, and the extraction gives 1.004 pF.
+
+9.3 Reset charge from MID coupling
+----------------------------------
+
+The extracted int_cap left 0.27 fC on VG at the reset opening (capacitance,
+tt), against 0.011 fC on the schematic and the channel's 0.2 fC row. A run of
+the schematic with the extracted MID couplings added (1.0 fF to RSTD, 1.1 fF
+to RSTB) gave 0.25 fC, and one with the same total to VSS gave 0.04 fC, so the
+coupling from the reset drive into MID is the cause, not the load. Splitting
+the MID riser, so that no MID wire runs beside a reset gate riser, brought it
+to 0.245 fC. The remaining coupling is inside the drawn switches, and the row
+stays open.
+
+9.4 Dummies that LVS keeps
+--------------------------
+
+The first input_stage layout failed LVS with one nfet and one pfet too many.
+Its dummies shared a column with their neighbouring finger, so their source
+and drain carried that finger's net (IN, P2M) while the gate sat on the
+supply, and netgen keeps such a device. It drops a dummy only when gate,
+source and drain are one net. XP2M now sits on a diffusion of its own, since
+a dummy tied wholly to P2M would put about 2 pF on that node, and XN2 has no
+dummies, since the ratio of XN1 to XN2 only sets how closely IN follows VB.
+Every remaining dummy is tied wholly to its supply.
+
+9.5 Finger width of the copies
+------------------------------
+
+With the input diode drawn as four fingers of 16/16 and the copies still a
+single 64/16 device in the schematic, the rise copy ratio at 200 pA fell from
+0.968 to 0.925 (startup, tt). A schematic run with XP1M as four 16/16
+devices gave 0.942 against 1.010 for one 64/16 device, both with
+gmin = 1e-15, so the models themselves depend on the finger width. The
+copies are now drawn with the same fingers as the diode (16/16, cascodes
+8/0.5), and with both cells extracted the ratio is 0.999.
+
+9.6 gmin in the copy ratio
+--------------------------
+
+With both cells extracted, copy_sweep gave a ratio spread of 1.15% at
+ss_cold (0.71% on the schematic) and 1.00% at tt, against the 1% row. Both
+copies gained a current of 4 to 7 pA that did not change with temperature.
+The cause is ngspice's default gmin of 1e-12 S across every junction, which
+draws about 1 pA from GP and IN for each drain finger at about 1 V, and the
+drawn cells have more fingers than the schematic. With gmin = 1e-15 in the
+same runs the ratios at 200 pA of the schematic and the extraction agree
+within 0.1%, and the spread at ss_cold is 1.16% extracted and 1.43% on the
+schematic. copy_sweep and startup run at the default gmin, so their figures
+at 200 pA and 1 nA carry this error. The row stays open.

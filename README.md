@@ -62,9 +62,9 @@ fixed-seed samples at tt. The clean-clone CI runs since gave the same table.
 | 3 uA reads MAX | overrange | MAX = 1 | k = 249, MAX = 0 (ss_cold) | missed |
 | comparator delay at 1 V/us | comparator_trip | 5 ns | 11.1 ns | missed |
 
-The model, the logic bench, the flow, the layout and the planted faults are
-not built yet. Every missed row and every part not built is listed with its
-reason in signoff/pending, which CI prints.
+The model, the logic bench, the flow, the comparator layout and the planted
+faults are not built yet. Every missed row and every part not built is listed
+with its reason in signoff/pending, which CI prints.
 
 ## 3 Set-up
 
@@ -89,3 +89,7 @@ list and is not a sign-off.
 doc/design_review.rst holds the review findings with their coverage, and
 doc/failures.rst the design failures met with their cause and fix.
 doc/cpu_time.rst records the run time of every testbench.
+
+The drawn leaves are built by layout/core.py (`make layout`, which `make build`
+runs) into build/gds/. The images doc/layout_CELL.png are generated from that
+GDS by layout/plot.py (`make plots`) and are committed with it.

@@ -55,7 +55,7 @@ XM7P  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 * Compensation
 * ------------------------------------------------------------------------------
 
-* Miller capacitor, about 0.8 pF, with a triode nulling resistor
+* Miller capacitor, about 0.5 pF, with a triode nulling resistor
 * The resistor is kept near 1/gm of the driver at tt. A longer device puts
 * the zero low at ss, where the triode resistance rises, and costs margin.
 XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42

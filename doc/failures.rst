@@ -445,3 +445,98 @@ same runs the ratios at 200 pA of the schematic and the extraction agree
 within 0.1%, and the spread at ss_cold is 1.16% extracted and 1.43% on the
 schematic. copy_sweep and startup run at the default gmin, so their figures
 at 200 pA and 1 nA carry this error. The row stays open.
+
+10 Channel loop
+===============
+
+10.1 Loop delay and the lead
+----------------------------
+
+With the first-cut comparators the loop delay from INT to the copy swap was
+about 15 ns, and 1 uA read -2.46% at ss_cold. A 15 kohm res_high_po lead in
+series with the MIM, bypassed by a 1 pF MIM, brought the 1 uA error to +0.25%
+at tt (linearity). With the resistor-loaded comparator of section 7.1 (about
+40 ns) and the integrator recompensated for its load, 1 uA read -7.07% at tt
+with a 45 kohm lead, so the whole delay was about 84 ns. An 84 kohm lead then
+gave -0.60%, +0.96% and -2.17% at tt, ss_cold and ff_hot. The lead's time
+constant follows the resistor and MIM corners (about +27% at ss_cold and -24%
+at ff_hot), while the delay moves only a few ns, so the 1 uA error spreads
+across those corners in proportion to the lead. A 3 uA conversion at ss_cold
+with 87 kohm read k = 161 without MAX, and 4 and 10 uA read 153 and 170,
+because the lead step of I R at each turn was a large part of the 1 V span.
+With the faster comparator of section 7.3 and a 0.5 pF Miller capacitor the
+whole delay is about 47 ns (1 uA read +2.38% at tt with 60 kohm), and the
+lead is 49 kohm, which balances ss_cold against ff_hot. The remedy for the
+spread is a shorter delay, not a larger lead.
+
+
+10.2 Single-point latch flips in the channel transient
+------------------------------------------------------
+
+At ff_hot the 100 nA conversion of the linearity testbench read k = 13
+instead of 11 (gain 1.335). The waveforms showed one accepted time point,
+after a step of about 1 ns near a turn, at which the whole bounce latch, its
+filter and SW were flipped while UP and DOWN were low, followed by the true
+turn 5 ns later. The counter took both edges. The flip is a solver artifact,
+not a runt, because no input of the latch moved. Gear integration alone did
+not remove it (the same point recurred with the default gmin), and trtol = 1
+changed nothing. With gmin lowered to 1e-15 and Gear integration, four
+linearity runs at ff_hot and ss_cold had no SW pulse shorter than 20 ns. The
+channel harness carries both options. The latch runt testbench covers the
+circuit's own behaviour.
+
+
+10.3 Dark offset
+----------------
+
+Darkness read -6.04 pA at tt (rebuilt current less the diode's dark
+current). The waveforms showed two parts. During integration INT drifted by
+-0.88 mV, because ngspice's default gmin (1e-12 S across every junction)
+drew about 9 pA from VG and the input node. At the start of integration INT
+stepped by +0.38 mV, because the IOUT park opens while the hold switch
+already joins IOUT to VG, so the park's channel charge on the IOUT side
+landed on VG. With gmin at 1e-15 the figure was +3.37 pA. Half-size dummies
+on IOUT (0.42 um, clocked in antiphase) overcorrected the step to -0.18 mV
+with the 0.84 um park, and with the park widened to 1.26 um the step is
++0.18 mV and darkness reads +1.37 pA at tt.
+
+10.4 gmin in the channel testbenches
+------------------------------------
+
+The dim testbench at ff_hot and 70 C read -5.83% with the default gmin, +2.19%
+with gmin = 1e-15 and +2.19% with gmin = 1e-16 (Gear integration in all three,
+signoff sim of dim at ff_hot, first-cut comparators, 15 kohm lead,
+schematic). The linearity testbench at ff_hot read +0.98%,
++0.17% and +0.67% at 1 nA, 10 nA and 1 uA with gmin = 1e-15; with the default
+gmin the same run took a latch flip (above) and is not a fair comparison. The
+figures are independent of gmin at and below 1e-15, so the channel harness
+uses 1e-15.
+
+
+10.5 Integrator loop with the comparators' load
+-----------------------------------------------
+
+The integrator_loop testbench first modelled the comparator and buffer input
+by a 0.2 pF MIM. With the two resistor-loaded comparators on INT (about
+2.1 pF at 0.4 V) the measured loop gain showed a second crossing near 10 MHz.
+The peak stayed when the comparators had their own bias, when a 5 kohm
+resistor was placed ahead of each comparator input and when the integrator's
+reference was filtered, and it vanished when the supply resistance was made
+negligible. The eight loop copies of the testbench shared one supply through
+0.5 ohm, so the AC supply current of one copy's comparators reached the
+others and corrupted the combined loop gain. Each copy now has its own supply.
+With the real loads the first-cut integrator then had 36 to 41 degrees of
+margin, so its output stage was doubled to 16 uA. With the larger input pair
+and the comparators of section 7.3 the Miller capacitor is 0.5 pF, which gives
+62 degrees at ff_hot and more at the other corners (integrator_loop). A
+capacitor of 0.35 pF gave 46 degrees at ff_hot.
+
+
+10.6 Integrator offset
+----------------------
+
+With 30 samples at tt the integrator offset (VG less VTL) was 7.5 mV at
+1 sigma, not the 3.9 mV that the 16 um2 low-threshold pair alone gives,
+because its 1 um2 NMOS mirror adds as much. A pair of W = 32 um, L = 2 um and
+a mirror of W = 4 um, L = 2 um (with the driver at the mirror's length) give
+2.4 mV at 1 sigma.

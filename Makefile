@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC   := logic/conversion_timer.sv logic/bounce_counter.sv logic/bounce_logic.sv
-DRAWN   := int_cap
+DRAWN   := int_cap comparator
 GDS     := $(DRAWN:%=build/gds/%.gds)
 PLOTS   := $(DRAWN:%=doc/layout_%.png)
 

@@ -75,17 +75,4 @@ XPI1 XC   O4   VDD  VDD  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 ad=0.24  as=0
 XNI2 OUT  XC   VSS  VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XPI2 OUT  XC   VDD  VDD  sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* wire load estimate
-CWINP INP  VSS  5f
-CWINN INN  VSS  5f
-CWA1  A1   VSS  3f
-CWA2  A2   VSS  3f
-CWB1  B1   VSS  3f
-CWB2  B2   VSS  3f
-CWF1  F1   VSS  3f
-CWF2  F2   VSS  3f
-CWO3  O3   VSS  2f
-CWO4  O4   VSS  2f
-CWOUT OUT  VSS  10f
-
 .ends comparator

@@ -437,9 +437,354 @@ def int_cap(layout):
     port(top, "met1", "VSS", rn[0])
     return cell
 # ------------------------------------------------------------------------------
+# Interdigitated finger rows and poly resistors
+# ------------------------------------------------------------------------------
+LAYERS.update({"polyres": (66, 13), "rpm": (86, 20)})
+
+RES_W     = 0.35   # res_high_po width
+RES_HEAD  = 2.08   # contact head, licon slot 0.19 x 2.0
+RES_PITCH = 0.83   # strip pitch, poly.9 spacing 0.48
+
+
+def fingers(pen, w, l, gates, cols, up, down, lvt=False):
+    """Fingers on one diffusion, each gate contacted above on its own net.
+
+    gates holds the net of each finger and cols the net of each source/drain
+    column.  Gate nets in up get met1 tracks above (first net nearest), and
+    source/drain nets in down get bars below.  A dummy is a finger whose gate
+    and both columns are one net.  Returns tracks as "g:NET", bars by net and
+    the outline as "box", in cell coordinates.
+    """
+    assert len(cols) == len(gates) + 1
+    assert l >= 0.5
+    pitch = l + SD
+    width = len(cols) * SD + len(gates) * l
+    pen.box("diff", 0, 0, width, w)
+    if lvt:
+        pen.box("lvtn", -0.18, -0.18, width + 0.18, w + 0.18)
+
+    # cuts along each column
+    count = int((w - 0.12 - CUT) / CPITCH + 1e-6) + 1
+    span = CUT + (count - 1) * CPITCH
+    cuts = [(w - span) / 2 + k * CPITCH for k in range(count)]
+
+    contact = w + 0.33                # poly licon, clear of the diffusion
+    top0 = contact + 0.55
+    bot0 = -0.45
+    levels = {}
+    for k, net in enumerate(up):
+        levels["g:" + net] = (top0 + k * LEVEL, top0 + k * LEVEL + BAR)
+    for k, net in enumerate(down):
+        levels[net] = (bot0 - k * LEVEL - BAR, bot0 - k * LEVEL)
+    reach = {key: [] for key in levels}
+
+    # source/drain columns, strapped below
+    for j, net in enumerate(cols):
+        cx = j * pitch + SD / 2
+        for y in cuts:
+            pen.box("licon", cx - CUT / 2, y, cx + CUT / 2, y + CUT)
+        lo, hi = levels[net]
+        ym = (lo + hi) / 2
+        pen.box("li", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, cuts[-1] + CUT + 0.08)
+        pen.box("mcon", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, ym + CUT / 2)
+        reach[net].append(cx)
+
+    # gate fingers, contacted above
+    for i, net in enumerate(gates):
+        gx = SD + i * pitch
+        cx = gx + l / 2
+        pen.box("poly", gx, -ENDCAP, gx + l, contact + CUT + 0.08)
+        pen.box("licon", cx - CUT / 2, contact, cx + CUT / 2, contact + CUT)
+        pen.box("npc", cx - 0.185, contact - 0.10, cx + 0.185, contact + CUT + 0.10)
+        lo, hi = levels["g:" + net]
+        ym = (lo + hi) / 2
+        pen.box("li", cx - CUT / 2, contact - 0.08, cx + CUT / 2, ym + CUT / 2)
+        pen.box("mcon", cx - CUT / 2, ym - CUT / 2, cx + CUT / 2, ym + CUT / 2)
+        reach["g:" + net].append(cx)
+
+    # Every bar runs past both ends, so that risers of many nets find room
+    # beside a small device.
+    pins = {}
+    for key, xs in reach.items():
+        lo, hi = levels[key]
+        pins[key] = pen.box("met1", min(min(xs) - 0.145, -0.5), lo, max(max(xs) + 0.145, width + 0.5), hi)
+    pins["box"] = pen.bounds
+    return pins
+
+
+def res_strip(pen, x, l):
+    """res_high_po strip of body length l with its bottom at 0; returns its heads (li)."""
+    top = l + 2 * RES_HEAD
+    pen.box("poly", x, 0, x + RES_W, top)
+    pen.box("npc", x - 0.095, -0.095, x + RES_W + 0.095, top + 0.095)
+    pen.box("polyres", x, RES_HEAD, x + RES_W, RES_HEAD + l)
+    heads = []
+    for y0 in (0, l + RES_HEAD):
+        pen.box("licon", x + 0.08, y0 + 0.08, x + 0.27, y0 + 2.08)
+        heads.append(pen.box("li", x, y0 - 0.08 * (y0 > 0), x + RES_W, y0 + 2.16 - 0.08 * (y0 > 0)))
+    return heads
+
+
+def res_row(pen, x0, plan):
+    """Strips side by side from x0, and their implants.
+
+    plan holds ("dummy", l) for a dummy strip tied to VSS at both heads, or
+    (l, segments, first, last) for a resistor folded into an even number of
+    strips, with both terminals on the bottom heads.  Returns (net, met1 pad)
+    for every terminal.
+    """
+    pins = []
+    x = x0
+    tallest = 0.0
+    for item in plan:
+        if item[0] == "dummy":
+            l = item[1]
+            res_strip(pen, x, l)
+            for y in (0.095, l + 2 * RES_HEAD - 0.265):
+                pen.box("mcon", x + 0.09, y, x + 0.26, y + CUT)
+            strap = pen.box("met1", x + 0.015, 0.02, x + 0.335, l + 2 * RES_HEAD - 0.02)
+            pins.append(("VSS", db.DBox(strap.left, strap.bottom, strap.right, strap.bottom + 0.32)))
+            tallest = max(tallest, l)
+            x += RES_PITCH
+            continue
+        l, segments, first, last = item
+        assert segments % 2 == 0
+        xs = []
+        for k in range(segments):
+            res_strip(pen, x, l)
+            xs.append(x)
+            x += RES_PITCH
+        # links between neighbours, alternately on top and bottom heads
+        for k in range(segments - 1):
+            y0 = l + 2 * RES_HEAD - 0.5 if k % 2 == 0 else 0
+            pen.box("li", xs[k], y0, xs[k + 1] + RES_W, y0 + 0.5)
+        for net, sx in ((first, xs[0]), (last, xs[-1])):
+            pen.box("mcon", sx + 0.09, 0.095, sx + 0.26, 0.265)
+            pins.append((net, pen.box("met1", sx + 0.015, 0.02, sx + 0.335, 0.34)))
+        tallest = max(tallest, l)
+    right = x - RES_PITCH + RES_W
+    top = tallest + 2 * RES_HEAD
+    pen.box("psdm", x0 - 0.11, -0.11, right + 0.11, top + 0.11)
+    pen.box("rpm", x0 - 0.46, -0.2, right + 0.46, top + 0.2)
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+def comparator(layout):
+    cell = layout.create_cell("comparator")
+    top = Pen(cell)
+    gap = 3.0
+    pins = []          # (net, box, preferred x), in top coordinates
+    labels = {}
+
+    def block(name, kind, supply, draw):
+        """Devices of one ring in a child cell; returns it with its pins."""
+        child = layout.create_cell("comparator_" + name)
+        pen = Pen(child)
+        found = draw(child)
+        outline = db.DBox()
+        for _, box, _ in found:
+            outline += box
+        for dev in draw.boxes:
+            outline += dev
+        sides = ring(pen, kind, outline)
+        for net, box, _ in found:
+            if net == supply and box.top < outline.bottom + 1.5:
+                # supply bars below a device strap down to the ring
+                x = box.left + 0.145
+                wire(pen, "met1", x, mid(box), x, mid(sides[0]))
+        found = [item for item in found
+                 if not (item[0] == supply and item[1].top < outline.bottom + 1.5)]
+        found.append((supply, sides[1], None))
+        return child, found
+
+    def device(found, boxes, dev, nets):
+        """Collects a device's pins, renamed from its keys to nets."""
+        for key, net in nets.items():
+            found.append((net, dev[key], None))
+        boxes.append(dev["box"])
+
+    # nfet rows
+    def draw_n1(child):
+        found, draw_n1.boxes = [], []
+        gates = ["TN"] + ["INP"] * 2 + ["INN"] * 4 + ["INP"] * 2 + ["TN"]
+        cols = ["TN", "TN", "A1", "TN", "A2", "TN", "A2", "TN", "A1", "TN", "TN"]
+        pair = fingers(Pen(child), 5, 3, gates, cols, ["INP", "INN", "TN"], ["TN", "A1", "A2"])
+        device(found, draw_n1.boxes, pair,
+               {"g:INP": "INP", "g:INN": "INN", "g:TN": "TN", "TN": "TN", "A1": "A1", "A2": "A2"})
+        x = pair["box"].right + gap
+        tail = mos(Pen(child, x, 0), 4, 2, [None] * 4, ["VSS", "TN", "VSS", "TN", "VSS"], ["TN"], ["VSS"])
+        device(found, draw_n1.boxes, tail, {"gate": "NB", "TN": "TN", "VSS": "VSS"})
+        return found
+
+    def draw_n2(child):
+        found, draw_n2.boxes = [], []
+        x = 0.6
+        for tail_net, gate_a, gate_b, drain_a, drain_b, lvt in (
+                ("S2N", "A1", "A2", "F1", "F2", False),
+                ("S2P", "B1", "B2", "F1", "F2", True)):
+            tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", tail_net, "VSS"], [tail_net], ["VSS"])
+            device(found, draw_n2.boxes, tail, {"gate": "NB", tail_net: tail_net, "VSS": "VSS"})
+            x = tail["box"].right + gap
+            gates = [tail_net] + [gate_a] * 2 + [gate_b] * 4 + [gate_a] * 2 + [tail_net]
+            cols = [tail_net, tail_net, drain_a, tail_net, drain_b, tail_net,
+                    drain_b, tail_net, drain_a, tail_net, tail_net]
+            pair = fingers(Pen(child, x, 0), 2, 1, gates, cols,
+                           [gate_a, gate_b, tail_net], [tail_net, drain_a, drain_b], lvt)
+            device(found, draw_n2.boxes, pair,
+                   {"g:" + gate_a: gate_a, "g:" + gate_b: gate_b, "g:" + tail_net: tail_net,
+                    tail_net: tail_net, drain_a: drain_a, drain_b: drain_b})
+            x = pair["box"].right + gap + 0.6
+        return found
+
+    def draw_n3(child):
+        found, draw_n3.boxes = [], []
+        x = 0.6
+        tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", "S3", "VSS"], ["S3"], ["VSS"])
+        device(found, draw_n3.boxes, tail, {"gate": "NB", "S3": "S3", "VSS": "VSS"})
+        x = tail["box"].right + gap
+        pair = fingers(Pen(child, x, 0), 1, 0.5, ["F2", "F1"], ["G3", "S3", "O3"],
+                       ["F2", "F1"], ["S3", "G3", "O3"])
+        device(found, draw_n3.boxes, pair,
+               {"g:F2": "F2", "g:F1": "F1", "S3": "S3", "G3": "G3", "O3": "O3"})
+        x = pair["box"].right + gap + 0.6
+        for w, l, gate, drain in ((4, 2, "NB", "O4"), (0.42, 0.15, "O4", "XC"), (1, 0.15, "XC", "OUT")):
+            dev = mos(Pen(child, x, 0), w, l, [None], ["VSS", drain], [drain], ["VSS"])
+            device(found, draw_n3.boxes, dev, {"gate": gate, drain: drain, "VSS": "VSS"})
+            x = dev["box"].right + gap + 0.6
+        return found
+
+    # pfet rows, drawn upright and placed flipped
+    def draw_p1(child):
+        found, draw_p1.boxes = [], []
+        gates = ["TP"] + ["INP"] * 2 + ["INN"] * 4 + ["INP"] * 2 + ["TP"]
+        cols = ["TP", "TP", "B1", "TP", "B2", "TP", "B2", "TP", "B1", "TP", "TP"]
+        pair = fingers(Pen(child), 25, 3, gates, cols, ["INP", "INN", "TP"], ["B1", "B2", "TP"], True)
+        device(found, draw_p1.boxes, pair,
+               {"g:INP": "INP", "g:INN": "INN", "g:TP": "TP", "TP": "TP", "B1": "B1", "B2": "B2"})
+        return found
+
+    def draw_p2(child):
+        found, draw_p2.boxes = [], []
+        x = 0.6
+        tail = mos(Pen(child, x, 0), 6, 2, [None] * 4, ["VDD", "TP", "VDD", "TP", "VDD"], ["TP"], ["VDD"])
+        device(found, draw_p2.boxes, tail, {"gate": "PB", "TP": "TP", "VDD": "VDD"})
+        x = tail["box"].right + gap
+        load = fingers(Pen(child, x, 0), 1, 0.5, ["G3", "G3"], ["G3", "VDD", "O3"],
+                       ["G3"], ["G3", "O3", "VDD"], True)
+        device(found, draw_p2.boxes, load, {"g:G3": "G3", "G3": "G3", "O3": "O3", "VDD": "VDD"})
+        x = load["box"].right + gap + 0.6
+        for w, l, gate, drain, lvt in ((1, 0.5, "O3", "O4", True), (0.84, 0.15, "O4", "XC", False),
+                                       (2, 0.15, "XC", "OUT", False)):
+            dev = mos(Pen(child, x, 0), w, l, [None], ["VDD", drain], [drain], ["VDD"], lvt=lvt)
+            device(found, draw_p2.boxes, dev, {"gate": gate, drain: drain, "VDD": "VDD"})
+            x = dev["box"].right + gap + 0.6
+        return found
+
+    made = {}
+    for name, kind, supply, draw in (("n1", "n", "VSS", draw_n1), ("n2", "n", "VSS", draw_n2),
+                                     ("n3", "n", "VSS", draw_n3), ("p1", "p", "TP", draw_p1),
+                                     ("p2", "p", "VDD", draw_p2)):
+        made[name] = block(name, kind, supply, draw)
+
+    # placement: nfets below the track channel, pfets flipped above it
+    def place(name, trans):
+        child, found = made[name]
+        cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        placed = [(net, trans * box, x) for net, box, x in found]
+        pins.extend(placed)
+        return trans * child.dbbox()
+
+    def row_n(names):
+        x, tops = 0.0, []
+        for name in names:
+            box = made[name][0].dbbox()
+            tops.append(box.top)
+        y = -max(tops)
+        for name in names:
+            box = made[name][0].dbbox()
+            placed = place(name, db.DTrans(db.DVector(snap(x - box.left), snap(y))))
+            x = placed.right + 2.0
+        return x
+
+    def row_p(names, y):
+        x = 0.0
+        for name in names:
+            box = made[name][0].dbbox()
+            placed = place(name, db.DTrans(db.DTrans.M0, db.DVector(snap(x - box.left), snap(y + box.top))))
+            x = placed.right + 3.0
+        return x
+
+    right_n = row_n(["n1", "n2", "n3"])
+
+    nets = ["INP", "INN", "TN", "TP", "A1", "A2", "B1", "B2", "BM", "F1", "F2",
+            "S2N", "S2P", "S3", "G3", "O3", "O4", "XC", "OUT", "NB", "PB", "VDD", "VSS"]
+    pitch = 0.9
+    track = {net: 1.5 + k * pitch for k, net in enumerate(nets)}
+    channel_top = track[nets[-1]] + 1.5
+    right_p = row_p(["p1", "p2"], channel_top)
+
+    # load resistors right of the pfets, terminals facing the channel
+    rows = Pen(cell, snap(max(right_p, right_n) + 2.0), snap(channel_top + 0.5))
+    plan_a = [("dummy", 10), (10, 10, "VDD", "A1"), (10, 10, "A2", "VDD"), ("dummy", 10)]
+    plan_b = [("dummy", 10), (10, 10, "BM", "B1"), (10, 10, "B2", "BM"), ("dummy", 10)]
+    plan_f = [("dummy", 9.375), (9.375, 16, "VDD", "F1"), (9.375, 16, "F2", "VDD"), ("dummy", 9.375)]
+    plan_c = [(10.625, 8, "BM", "VSS")]
+    x = 0.0
+    for plan in (plan_a, plan_b, plan_f, plan_c):
+        found = res_row(rows, x, plan)
+        pins.extend((net, box, None) for net, box in found)
+        x = rows.bounds.right - rows.trans.disp.x + 2.5
+
+    # risers from every pin to its net's track
+    risers = []
+
+    def free(net, x, lo, hi):
+        for other, ox, olo, ohi in risers:
+            if other != net and abs(ox - x) < 0.5 and lo < ohi + 0.4 and olo < hi + 0.4:
+                return False
+        return True
+
+    order = sorted(pins, key=lambda item: item[1].width())
+    used = {}
+    for net, box, prefer in order:
+        y = mid(box)
+        lo, hi = min(y, track[net]), max(y, track[net])
+        left, right = box.left + 0.16, box.right - 0.16
+        if right < left:
+            left = right = box.center().x
+        start = box.center().x if prefer is None else prefer
+        steps = int((right - left) / 0.05) + 1
+        candidates = sorted((snap(left + k * 0.05) for k in range(steps)),
+                            key=lambda value: abs(value - start))
+        x = next((value for value in candidates if free(net, value, lo, hi)), None)
+        if x is None:
+            raise RuntimeError(f"no riser room for {net} at {box}")
+        risers.append((net, x, lo, hi))
+        via1(top, x, y)
+        wire(top, "met2", x, y, x, track[net])
+        via2(top, x, track[net])
+        used.setdefault(net, []).append(x)
+        labels.setdefault(net, box)
+
+    for net, xs in used.items():
+        y = track[net]
+        top.box("met3", min(xs) - 0.25, y - 0.25, max(xs) + 0.25, y + 0.25)
+
+    # ports on the met1 of their first pin
+    for net in ["INP", "INN", "OUT", "NB", "PB", "VDD", "VSS"]:
+        port(top, "met1", net, labels[net])
+
+    cell.flatten(-1, True)
+    return cell
+
+
+# ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
-CELLS = {"int_cap": int_cap}
+CELLS = {"int_cap": int_cap, "comparator": comparator}
 
 def main(names):
     os.makedirs("build/gds", exist_ok=True)

@@ -743,7 +743,8 @@ def comparator(layout):
 
     def free(net, x, lo, hi):
         for other, ox, olo, ohi in risers:
-            if other != net and abs(ox - x) < 0.5 and lo < ohi + 0.4 and olo < hi + 0.4:
+            shared = other == net and abs(ox - x) < 1e-6
+            if not shared and abs(ox - x) < 0.5 and lo < ohi + 0.4 and olo < hi + 0.4:
                 return False
         return True
 

@@ -726,44 +726,61 @@ def comparator(layout):
     channel_top = track[nets[-1]] + 1.5
     right_p = row_p(["p1", "p2"], channel_top)
 
-    # load resistors right of the pfets, terminals facing the channel
-    rows = Pen(cell, snap(max(right_p, right_n) + 2.0), snap(channel_top + 0.5))
+    # load resistors beside the pfets, terminals facing the channel
+    loads = layout.create_cell("comparator_loads")
+    rows = Pen(loads)
     plan_a = [("dummy", 10), (10, 10, "VDD", "A1"), (10, 10, "A2", "VDD"), ("dummy", 10)]
     plan_b = [("dummy", 10), (10, 10, "BM", "B1"), (10, 10, "B2", "BM"), ("dummy", 10)]
     plan_f = [("dummy", 9.375), (9.375, 16, "VDD", "F1"), (9.375, 16, "F2", "VDD"), ("dummy", 9.375)]
     plan_c = [(10.625, 8, "BM", "VSS")]
     x = 0.0
+    resistors = []
     for plan in (plan_a, plan_b, plan_f, plan_c):
-        found = res_row(rows, x, plan)
-        pins.extend((net, box, None) for net, box in found)
-        x = rows.bounds.right - rows.trans.disp.x + 2.5
+        resistors += res_row(rows, x, plan)
+        x = rows.bounds.right + 2.5
 
     # risers from every pin to its net's track
-    risers = []
-
-    def free(net, x, lo, hi):
+    def free(risers, net, x, lo, hi):
         for other, ox, olo, ohi in risers:
             shared = other == net and abs(ox - x) < 1e-6
             if not shared and abs(ox - x) < 0.5 and lo < ohi + 0.4 and olo < hi + 0.4:
                 return False
         return True
 
+    def allocate(order):
+        risers = []
+        for net, box, prefer in order:
+            y = mid(box)
+            lo, hi = min(y, track[net]), max(y, track[net])
+            left, right = box.left + 0.16, box.right - 0.16
+            if right < left:
+                left = right = box.center().x
+            start = box.center().x if prefer is None else prefer
+            steps = int((right - left) / 0.05) + 1
+            candidates = sorted((snap(left + k * 0.05) for k in range(steps)),
+                                key=lambda value: abs(value - start))
+            x = next((value for value in candidates if free(risers, net, value, lo, hi)), None)
+            if x is None:
+                return None
+            risers.append((net, x, lo, hi))
+        return risers
+
+    # The resistors have fixed terminals, so they go first, and the row
+    # slides right from the pfets until every other riser finds room.
     order = sorted(pins, key=lambda item: item[1].width())
+    shift = right_p + 2.0
+    while True:
+        trans = db.DTrans(db.DVector(snap(shift), snap(channel_top + 0.5)))
+        moved = [(net, trans * box, None) for net, box in resistors]
+        risers = allocate(moved + order)
+        if risers is not None:
+            break
+        shift += 0.25
+    cell.insert(db.DCellInstArray(loads.cell_index(), trans))
+
     used = {}
-    for net, box, prefer in order:
+    for (net, box, _), (_, x, _, _) in zip(moved + order, risers):
         y = mid(box)
-        lo, hi = min(y, track[net]), max(y, track[net])
-        left, right = box.left + 0.16, box.right - 0.16
-        if right < left:
-            left = right = box.center().x
-        start = box.center().x if prefer is None else prefer
-        steps = int((right - left) / 0.05) + 1
-        candidates = sorted((snap(left + k * 0.05) for k in range(steps)),
-                            key=lambda value: abs(value - start))
-        x = next((value for value in candidates if free(net, value, lo, hi)), None)
-        if x is None:
-            raise RuntimeError(f"no riser room for {net} at {box}")
-        risers.append((net, x, lo, hi))
         via1(top, x, y)
         wire(top, "met2", x, y, x, track[net])
         via2(top, x, track[net])

@@ -408,3 +408,31 @@ coupling from the reset drive into MID is the cause, not the load. Splitting
 the MID riser, so that no MID wire runs beside a reset gate riser, brought it
 to 0.245 fC. The remaining coupling is inside the drawn switches, and the row
 stays open.
+
+9.4 Supply strap across the bars of a finger row
+------------------------------------------------
+
+The first LVS of the comparator found TP, B1 and B2 on one net. The
+p-pair row has its source and drain bars below the diffusion, and the supply
+bar of a row is strapped straight down to its ring, so with TP nearest the
+diffusion the strap crossed the B1 and B2 bars. A supply bar must be the
+outermost bar of its row, and the p pair now lists TP last.
+
+9.5 Dummy resistors and risers of one net
+-----------------------------------------
+
+A dummy strip is dropped by LVS only when both ends and its body are on one
+net, so every dummy res_high_po strip is strapped over its length in met1 and
+tied to VSS. A dummy whose riser missed its strap stayed in the layout as a
+seventh resistor. Two risers of the same net 0.2 um apart left a met2 gap
+under 0.14 um (m2.2 and Magic's met2.2), so risers of one net either share an
+x or keep the 0.5 um pitch of risers of different nets.
+
+9.6 Folded res_high_po strips
+-----------------------------
+
+Magic extracts each straight strip as res_high_po_0p35 with l equal to the
+length of the resistor marker (66/13) between the contact slots, and LVS adds
+the strips in series. The kit's model gives every strip its own head of about
+0.7 kohm with its own mismatch, so a 100 kohm load in ten strips carries about
+7 kohm of heads where the schematic's single device carries one.

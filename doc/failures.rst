@@ -129,7 +129,7 @@ it. The stretch figure is now carried by the pending key of the model.
 7 Comparator redesign
 ==============
 
-9.1 Resistor-loaded complementary comparator
+7.1 Resistor-loaded complementary comparator
 --------------------------------------------
 
 The comparator was rebuilt as two paths into one high-impedance node. The
@@ -203,7 +203,7 @@ tail, which leaves that device in triode until the crossing. Shorter delay at
 the same matching needs more first-stage current than the 20 uA allows, or a
 first stage that is kept out of saturation.
 
-9.2 Mismatch samples of the two testbenches
+7.2 Mismatch samples of the two testbenches
 -------------------------------------------
 
 comparator_mismatch and mismatch give the same spread but not the same
@@ -213,7 +213,7 @@ input stage, the copy and the buffer. Seeds 1 to 8 read 2.26, 3.61, 0.14,
 2.28, 1.92, 1.14, 4.72 and 0.12 mV in mismatch, and 0.38, 0.98, 2.64, 2.81,
 2.42, 3.59, 1.82 and 2.99 mV in comparator_mismatch.
 
-9.3 Three-stage preamplifier comparator
+7.3 Three-stage preamplifier comparator
 ---------------------------------------
 
 The third design keeps resistor loads in the first stage but lowers them, so
@@ -446,9 +446,36 @@ within 0.1%, and the spread at ss_cold is 1.16% extracted and 1.43% on the
 schematic. copy_sweep and startup run at the default gmin, so their figures
 at 200 pA and 1 nA carry this error. The row stays open.
 
-10 Channel loop
-===============
+9.7 Supply strap across the bars of a finger row
+------------------------------------------------
 
+The first LVS of the comparator found TP, B1 and B2 on one net. The
+p-pair row has its source and drain bars below the diffusion, and the supply
+bar of a row is strapped straight down to its ring, so with TP nearest the
+diffusion the strap crossed the B1 and B2 bars. A supply bar must be the
+outermost bar of its row, and the p pair now lists TP last.
+
+9.8 Dummy resistors and risers of one net
+-----------------------------------------
+
+A dummy strip is dropped by LVS only when both ends and its body are on one
+net, so every dummy res_high_po strip is strapped over its length in met1 and
+tied to VSS. A dummy whose riser missed its strap stayed in the layout as a
+seventh resistor. Two risers of the same net 0.2 um apart left a met2 gap
+under 0.14 um (m2.2 and Magic's met2.2), so risers of one net either share an
+x or keep the 0.5 um pitch of risers of different nets.
+
+9.9 Folded res_high_po strips
+-----------------------------
+
+Magic extracts each straight strip as res_high_po_0p35 with l equal to the
+length of the resistor marker (66/13) between the contact slots, and LVS adds
+the strips in series. The kit's model gives every strip its own head of about
+0.7 kohm with its own mismatch, so a 100 kohm load in ten strips carries about
+7 kohm of heads where the schematic's single device carries one.
+
+10 Channel loop
+========
 10.1 Loop delay and the lead
 ----------------------------
 
@@ -540,3 +567,4 @@ With 30 samples at tt the integrator offset (VG less VTL) was 7.5 mV at
 because its 1 um2 NMOS mirror adds as much. A pair of W = 32 um, L = 2 um and
 a mirror of W = 4 um, L = 2 um (with the driver at the mirror's length) give
 2.4 mV at 1 sigma.
+=======

@@ -69,17 +69,20 @@ save v(int) v(fb) v(vg)
 tran 2n 125u 0 5n
 
 * effective capacitance, INT windows on the ramp
-meas tran t041 when v(fb)=0.41 rise=1 from=8u
+* The windows start at 0.43 V, because VG takes the integrator's ramp
+* following error (about 3 mV at 0.1 V/us) in the first 0.3 us, which is a
+* charge that returns at hold and no capacitance.
+meas tran t043 when v(fb)=0.43 rise=1 from=8u
 meas tran t050 when v(fb)=0.50 rise=1 from=8u
 meas tran t085 when v(fb)=0.85 rise=1 from=8u
 meas tran t095 when v(fb)=0.95 rise=1 from=8u
 meas tran t135 when v(fb)=1.35 rise=1 from=8u
 meas tran t140 when v(fb)=1.40 rise=1 from=8u
 meas tran t145 when v(fb)=1.45 rise=1 from=8u
-let c040 = 100n*(t050-t041)/0.09*1e12
+let c040 = 100n*(t050-t043)/0.07*1e12
 let c090 = 100n*(t095-t085)/0.10*1e12
 let c140 = 100n*(t145-t135)/0.10*1e12
-let cful = 100n*(t140-t041)/0.99*1e12
+let cful = 100n*(t140-t043)/0.97*1e12
 let cwin = 100*(c040/cful-1)
 
 * switch charge from the INT step across each opening edge

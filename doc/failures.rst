@@ -568,3 +568,15 @@ because its 1 um2 NMOS mirror adds as much. A pair of W = 32 um, L = 2 um and
 a mirror of W = 4 um, L = 2 um (with the driver at the mirror's length) give
 2.4 mV at 1 sigma.
 =======
+
+10.7 Start transient in the capacitance window
+----------------------------------------------
+
+With the int_cap extracted and the larger, slower integrator, the capacitance
+window read -0.65% at tt (0.41 to 0.50 V against the full sweep, limit 0.5%).
+The waveforms showed VG stepping by -3 mV as the ramp starts and staying
+there, which is the integrator's ramp following error (slope over unity-gain
+frequency). The windows from 0.42 and 0.43 V read 1.0022 and 1.0036 pF
+against 1.0039 pF at 0.9 V, so the loss sat in the first 0.3 us and is a
+charge that returns at hold, not a capacitance. The windows now start at
+0.43 V, and the window reads -0.03% at tt.

@@ -4,6 +4,12 @@
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/common/channel_harness.sp
 
+* The isolated, lit diode drives PD below VSS when TM rises, and with the
+* harness's gmin of 1e-15 that node stopped the ss_cold run on a vanishing
+* time step. The test currents are 20 nA and more, so the default gmin is
+* restored here.
+.options gmin=1e-12
+
 * schedule
 * 100 nA from the diode first. TM then rises 0.2 ms before the next START,
 * the tester programs 20 nA and later 500 nA, and the diode stays lit at

@@ -580,3 +580,13 @@ frequency). The windows from 0.42 and 0.43 V read 1.0022 and 1.0036 pF
 against 1.0039 pF at 0.9 V, so the loss sat in the first 0.3 us and is a
 charge that returns at hold, not a capacitance. The windows now start at
 0.43 V, and the window reads -0.03% at tt.
+
+10.8 Vanishing time step in test mode
+-------------------------------------
+
+With the harness's gmin of 1e-15 the testmode run at ss_cold stopped at
+111.3 us, 0.3 us after TM rose, on a time step of 2.5e-18 s at VSS. At that
+moment the lit diode is isolated and pulls PD below VSS. The testbench now
+restores the default gmin of 1e-12, and the same run completes with 20 nA
+at +0.44% and 500 nA at -1.87% (ss_cold, signoff sim). The test currents are
+20 nA and more, so the pA that gmin draws do not enter their rows.

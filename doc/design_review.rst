@@ -159,8 +159,10 @@ Each was checked on the circuit as built.
 ===========================
 
 The review of the revision after the first cut gave findings 16 to 24. The
-table below holds those whose testbench exists, with figures from
-``signoff sim`` of each testbench on the schematic at tt, ss_cold and ff_hot.
+table below keeps each with the fix taken and the testbench or run that
+covers it. Its figures are worst over tt, ss_cold and ff_hot in the full
+sign-off run named in the README's results section, with the input stage,
+copy, int_cap and comparator extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -173,26 +175,79 @@ table below holds those whose testbench exists, with figures from
      - Covered by
    * - 16
      - Every traversal is longer than 1 V by twice the slope times the loop
-       delay, so the error grows with the current.
+       delay, so the error grows with the current, and the extraction adds
+       delay.
      - serious
-     - Cancel the delay with a lead or shorten the loop.
-     - ``loop_delay`` prints the delay from INT crossing VTH or VTL to the
-       copy swap at IOUT, at 0.1 and 1 V/us, with no row. Worst of the two
-       thresholds 7.8 to 10.1 ns at 0.1 V/us and 9.3 to 12.3 ns at 1 V/us
-       over the three corners. Exists.
+     - A lead resistor in series with the MIM (res_high_po, bypassed by a
+       1 pF MIM), sized for the whole loop delay of the extracted core
+       (comparator, latch, steering and the integrator's ramp following).
+     - ``linearity`` error_1u at every corner. ``loop_delay`` prints the delay
+       from INT crossing a threshold to the copy swap at 0.1 and 1 V/us with
+       no row. The error budget of the loop delay is in the error budget
+       document, section 2. The lead's time constant follows the resistor and
+       MIM corners while the delay does not, so the 1 uA error spreads over
+       the corners.
+   * - 17
+     - An unbypassed lead put a pole inside the integrator loop, and at ff_hot
+       1 uA read 9.9% high with SW pulses of 2 to 3 ns.
+     - serious
+     - The lead is bypassed by a 1 pF MIM, and the integrator was
+       recompensated for the comparators' load (16 uA output stage, 0.5 pF
+       Miller capacitor). Single-point latch flips that the solver accepted
+       were traced and removed by Gear integration and gmin = 1e-15 (failure
+       notes, section 10.2).
+     - ``integrator_loop`` in reset and in integration with the lead, both
+       comparators, the latch inputs and the residue buffer on INT
+       (integrator_phase_margin). The ff_hot linearity run.
+   * - 18
+     - The comparators' trip spacing was 51.9 mV at 3 sigma.
+     - serious
+     - Three comparator designs within 20 uA, recorded in the failure notes,
+       section 7. The third, a three-stage resistor-loaded preamplifier with
+       pairs of 60 and 300 um2 a device, meets the spacing on the schematic.
+     - ``mismatch`` (comparator_spacing, schematic in the channel
+       configuration) and ``comparator_mismatch`` in the comparator's own
+       configuration, on the extracted comparators.
+   * - 19
+     - 3 uA at ss_cold read k = 249 without MAX.
+     - moderate
+     - Not mended. At ss_cold 3, 4 and 10 uA all read near 250, and at tt
+       10 uA reads 250, so the copy current saturates near 2.8 uA at 1.62 V
+       and 0 C: the input stage runs out of headroom, independent of the lead.
+     - ``overrange`` at 3, 4 and 10 uA at every corner (overrange_max),
+       listed as pending.
+   * - 20
+     - A conversion 0.2 ms after TM falls reads 200 pA about eight times high.
+     - moderate
+     - The input start-up time applies after TM falls.
+     - ``testmode_exit`` at every corner.
+   * - 21
+     - Darkness read -6.8 pA at tt.
+     - serious
+     - Two causes found in the waveforms (failure notes, section 10.3): the
+       default gmin across every junction, and the IOUT park opening while
+       the hold switch joins IOUT to VG. The harness uses gmin = 1e-15, and
+       the park is 1.26 um with half-size dummies on IOUT.
+     - ``darkness`` dark_excess at every corner, limit 6 pA (0.2 fC at the
+       end of SETTLE and at hold, and 1 pA of leakage on each of VG and the
+       input node).
    * - 22
      - A runt on UP or DOWN during integration might turn the latch part way,
        so the filter passes a full SW pulse and the counter takes two edges.
      - serious
-     - Show it, and mend the latch if it fails.
+     - Shown harmless, no change to the latch.
      - ``latch_runts`` drives runts of 0.1 to 3 ns through the comparator's
        output stage on UP and DOWN from either state and bisects the width
-       that just turns the latch. Row latch_runts_integrate: no returning
-       pulse at any corner. Exists.
+       that just turns the latch (latch_runts_integrate, no returning pulse).
    * - 23
      - The drawn copy's locked row was its mismatch, which a capacitance
        extraction cannot move.
      - moderate
      - The row is the charge into IOUT at a turn of SW, within 1 fC.
-     - ``copy_edge`` on the schematic reads -0.11 to -0.12 fC (mean of both
-       turns) at every corner. The row lives in the copy's own configuration.
+     - ``copy_edge`` in the copy's own configuration, on the extracted copy.
+   * - 24
+     - The error budget set the 100 nA line's delay term to zero and left the
+       buffer pair step out of the 10 nA column.
+     - minor
+     - The budget is redone with the chosen loop delay and the lead.
+     - The error budget document, and ``linearity`` at every corner.

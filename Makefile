@@ -66,8 +66,8 @@ test: build signoff unit
 # Corner crossings, outside CI
 # ------------------------------------------------------------------------------
 # Each block's shortest testbench at the crossing corners of
-# benches/crossings/crossings.toml. One bench runs its corners in turn, and
-# up to four benches run at once, because one bench's runs share a folder.
+# benches/crossings/crossings.toml, on the schematic. One bench runs its corners in turn, and
+# up to three benches run at once, because one bench's runs share a folder.
 CROSS_BENCHES := startup copy_sweep capacitance integrator_loop comparator_trip \
                  latch_race settle buffer_loop
 CROSS_CORNERS := ss_hot ff_low_hot sf_low_cold sf_high_hot fs_low_cold \
@@ -75,9 +75,9 @@ CROSS_CORNERS := ss_hot ff_low_hot sf_low_cold sf_high_hot fs_low_cold \
 
 crossings: build
 	@mkdir -p build/crossings
-	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 4 -I{} sh -c \
+	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
 	    'for corner in $(CROSS_CORNERS); do \
-	        signoff sim benches/crossings/crossings.toml {} --corner $$corner \
+	        signoff sim benches/crossings/crossings.toml {} --corner $$corner --schematic \
 	            > build/crossings/{}.$$corner.log 2>&1 || echo "{} $$corner: run failed"; \
 	     done'
 	@grep -h '^row' build/crossings/*.log | sort > build/crossings/rows.txt

@@ -26,6 +26,15 @@ current is 1 pF x VR / 100 us.
                                                                                           --> COUNT[7:0], MAX, DONE
 ```
 
+The loop from INT through a comparator, the latch and the steering switch to
+the integrator's response takes several tens of ns, so every traversal would
+run past its threshold by the slope times that delay. A res_high_po lead
+resistor in series with the MIM, bypassed by a second 1 pF MIM, makes INT lead
+the capacitor voltage by I x R, so each comparator trips R x 1 pF early and
+cancels the delay to first order. The residue is read in HOLD with no current
+in the resistor. The lead follows the resistor and MIM corners while the
+delay does not, so the cancellation is exact only near tt.
+
 TM must be stable 0.2 ms before START when test mode is entered. After TM
 falls, and after power-up, START must wait the input start-up time (50 ms at
 200 pA), because the input stage recovers only through the diode current.
@@ -33,6 +42,14 @@ falls, and after power-up, START must wait the input start-up time (50 ms at
 The blocks are hand-written SPICE subcircuits in cells/, one a file, and the
 logic is SystemVerilog in logic/, run inside the channel testbenches through
 ngspice's d_cosim with Icarus.
+
+The input stage, the up/down copy, int_cap and the comparator are drawn by
+one klayout.db script, layout/core.py. Each has a configuration of its own in
+signoff/ (DRC in the kit's KLayout deck and in Magic, LVS, and its locked row
+on the extracted cell), and the channel testbenches simulate their
+extractions. The copy mirrors are common-centroid with dummies, and the
+comparator's input pairs are interdigitated with dummies at the row ends.
+The layout plots in doc/ are generated from the GDS.
 
 ## 2 Results
 

@@ -5,6 +5,7 @@
 # Usage: core.py [CELL ...]   (every cell when none is named)
 # Writes build/gds/CELL.gds with the top cell named as the subcircuit.
 
+import math
 import os
 import sys
 
@@ -828,7 +829,6 @@ def comparator(layout):
     cell = layout.create_cell("comparator")
     top = Pen(cell)
     gap = 3.0
-    pins = []          # (net, box, preferred x), in top coordinates
     labels = {}
 
     def block(name, kind, supply, draw):
@@ -841,6 +841,13 @@ def comparator(layout):
             outline += box
         for dev in draw.boxes:
             outline += dev
+
+        # An outline of odd 5 nm steps would centre the ring's contacts off
+        # grid, so it is widened to whole 10 nm steps.
+        width = math.ceil(round(outline.width() / 0.01, 3)) * 0.01
+        height = math.ceil(round(outline.height() / 0.01, 3)) * 0.01
+        outline = db.DBox(outline.left, outline.bottom, snap(outline.left + width),
+                          snap(outline.bottom + height))
         sides = ring(pen, kind, outline)
         for net, box, _ in found:
             if net == supply and box.top < outline.bottom + 1.5:
@@ -850,7 +857,18 @@ def comparator(layout):
         found = [item for item in found
                  if not (item[0] == supply and item[1].top < outline.bottom + 1.5)]
         found.append((supply, sides[1], None))
-        return child, found
+        return child, found, False
+
+    def turned(made_block):
+        """A block whose drain bars, below its devices, face the channel.
+
+        Its inputs then rise from the left end of their tracks rather than
+        across the devices.
+        """
+        child, found, _ = made_block
+        found = [(net, box, box.left + 0.16 if net in ("INP", "INN") else prefer)
+                 for net, box, prefer in found]
+        return child, found, True
 
     def device(found, boxes, dev, nets):
         """Collects a device's pins, renamed from its keys to nets."""
@@ -858,138 +876,143 @@ def comparator(layout):
             found.append((net, dev[key], None))
         boxes.append(dev["box"])
 
-    # nfet rows
+    def pair_row(child, x, w, l, tail, inputs, drains, lvt=False, outer=False):
+        """Interdigitated pair with a dummy at each end.
+
+        The tail bar runs between the two drain bars, which would otherwise
+        couple across the whole row, unless it must be outermost.
+        """
+        in_a, in_b = inputs
+        out_a, out_b = drains
+        gates = [tail] + [in_a] * 2 + [in_b] * 4 + [in_a] * 2 + [tail]
+        cols = [tail, tail, out_a, tail, out_b, tail, out_b, tail, out_a, tail, tail]
+        return fingers(Pen(child, x, 0), w, l, gates, cols,
+                       [in_a, in_b, tail], [out_a, out_b, tail] if outer else [out_a, tail, out_b], lvt)
+
+    def pair_nets(tail, inputs, drains):
+        nets = {"g:" + net: net for net in inputs + (tail,)}
+        nets.update({net: net for net in drains + (tail,)})
+        return nets
+
+    # first-stage nfets, tail left of the pair
     def draw_n1(child):
         found, draw_n1.boxes = [], []
-        gates = ["TN"] + ["INP"] * 2 + ["INN"] * 4 + ["INP"] * 2 + ["TN"]
-        cols = ["TN", "TN", "A1", "TN", "A2", "TN", "A2", "TN", "A1", "TN", "TN"]
-        pair = fingers(Pen(child), 5, 3, gates, cols, ["INP", "INN", "TN"], ["TN", "A1", "A2"])
-        device(found, draw_n1.boxes, pair,
-               {"g:INP": "INP", "g:INN": "INN", "g:TN": "TN", "TN": "TN", "A1": "A1", "A2": "A2"})
-        x = pair["box"].right + gap
-        tail = mos(Pen(child, x, 0), 4, 2, [None] * 4, ["VSS", "TN", "VSS", "TN", "VSS"], ["TN"], ["VSS"])
+        tail = mos(Pen(child, 0.6, 0), 4, 2, [None] * 4, ["VSS", "TN", "VSS", "TN", "VSS"], ["TN"], ["VSS"])
         device(found, draw_n1.boxes, tail, {"gate": "NB", "TN": "TN", "VSS": "VSS"})
+        x = tail["box"].right + gap
+        pair = pair_row(child, x, 5, 3, "TN", ("INP", "INN"), ("A1", "A2"))
+        device(found, draw_n1.boxes, pair, pair_nets("TN", ("INP", "INN"), ("A1", "A2")))
         return found
 
-    def draw_n2(child):
-        found, draw_n2.boxes = [], []
-        x = 0.6
-        for tail_net, gate_a, gate_b, drain_a, drain_b, lvt in (
-                ("S2N", "A1", "A2", "F1", "F2", False),
-                ("S2P", "B1", "B2", "F1", "F2", True)):
+    # second-stage pairs, one in each row
+    def second(tail_net, inputs, lvt):
+        def draw(child):
+            found, draw.boxes = [], []
+            pair = pair_row(child, 0.6, 2, 1, tail_net, inputs, ("F1", "F2"), lvt)
+            device(found, draw.boxes, pair, pair_nets(tail_net, inputs, ("F1", "F2")))
+            x = pair["box"].right + gap
             tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", tail_net, "VSS"], [tail_net], ["VSS"])
-            device(found, draw_n2.boxes, tail, {"gate": "NB", tail_net: tail_net, "VSS": "VSS"})
-            x = tail["box"].right + gap
-            gates = [tail_net] + [gate_a] * 2 + [gate_b] * 4 + [gate_a] * 2 + [tail_net]
-            cols = [tail_net, tail_net, drain_a, tail_net, drain_b, tail_net,
-                    drain_b, tail_net, drain_a, tail_net, tail_net]
-            pair = fingers(Pen(child, x, 0), 2, 1, gates, cols,
-                           [gate_a, gate_b, tail_net], [tail_net, drain_a, drain_b], lvt)
-            device(found, draw_n2.boxes, pair,
-                   {"g:" + gate_a: gate_a, "g:" + gate_b: gate_b, "g:" + tail_net: tail_net,
-                    tail_net: tail_net, drain_a: drain_a, drain_b: drain_b})
-            x = pair["box"].right + gap + 0.6
-        return found
+            device(found, draw.boxes, tail, {"gate": "NB", tail_net: tail_net, "VSS": "VSS"})
+            return found
+        return draw
 
     def draw_n3(child):
         found, draw_n3.boxes = [], []
         x = 0.6
-        tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", "S3", "VSS"], ["S3"], ["VSS"])
-        device(found, draw_n3.boxes, tail, {"gate": "NB", "S3": "S3", "VSS": "VSS"})
-        x = tail["box"].right + gap
         pair = fingers(Pen(child, x, 0), 1, 0.5, ["F2", "F1"], ["G3", "S3", "O3"],
                        ["F2", "F1"], ["S3", "G3", "O3"])
         device(found, draw_n3.boxes, pair,
                {"g:F2": "F2", "g:F1": "F1", "S3": "S3", "G3": "G3", "O3": "O3"})
-        x = pair["box"].right + gap + 0.6
+        x = pair["box"].right + gap
+        tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", "S3", "VSS"], ["S3"], ["VSS"])
+        device(found, draw_n3.boxes, tail, {"gate": "NB", "S3": "S3", "VSS": "VSS"})
+        x = tail["box"].right + gap + 0.6
         for w, l, gate, drain in ((4, 2, "NB", "O4"), (0.42, 0.15, "O4", "XC"), (1, 0.15, "XC", "OUT")):
             dev = mos(Pen(child, x, 0), w, l, [None], ["VSS", drain], [drain], ["VSS"])
             device(found, draw_n3.boxes, dev, {"gate": gate, drain: drain, "VSS": "VSS"})
             x = dev["box"].right + gap + 0.6
         return found
 
-    # pfet rows, drawn upright and placed flipped
-    def draw_p1(child):
-        found, draw_p1.boxes = [], []
-        gates = ["TP"] + ["INP"] * 2 + ["INN"] * 4 + ["INP"] * 2 + ["TP"]
-        cols = ["TP", "TP", "B1", "TP", "B2", "TP", "B2", "TP", "B1", "TP", "TP"]
-        pair = fingers(Pen(child), 25, 3, gates, cols, ["INP", "INN", "TP"], ["B1", "B2", "TP"], True)
-        device(found, draw_p1.boxes, pair,
-               {"g:INP": "INP", "g:INN": "INN", "g:TP": "TP", "TP": "TP", "B1": "B1", "B2": "B2"})
+    # pfets, drawn upright and placed flipped
+    def draw_pt(child):
+        found, draw_pt.boxes = [], []
+        tail = mos(Pen(child, 0.6, 0), 6, 2, [None] * 4, ["VDD", "TP", "VDD", "TP", "VDD"], ["TP"], ["VDD"])
+        device(found, draw_pt.boxes, tail, {"gate": "PB", "TP": "TP", "VDD": "VDD"})
         return found
 
-    def draw_p2(child):
-        found, draw_p2.boxes = [], []
+    def draw_p3(child):
+        found, draw_p3.boxes = [], []
         x = 0.6
-        tail = mos(Pen(child, x, 0), 6, 2, [None] * 4, ["VDD", "TP", "VDD", "TP", "VDD"], ["TP"], ["VDD"])
-        device(found, draw_p2.boxes, tail, {"gate": "PB", "TP": "TP", "VDD": "VDD"})
-        x = tail["box"].right + gap
         load = fingers(Pen(child, x, 0), 1, 0.5, ["G3", "G3"], ["G3", "VDD", "O3"],
                        ["G3"], ["G3", "O3", "VDD"], True)
-        device(found, draw_p2.boxes, load, {"g:G3": "G3", "G3": "G3", "O3": "O3", "VDD": "VDD"})
+        device(found, draw_p3.boxes, load, {"g:G3": "G3", "G3": "G3", "O3": "O3", "VDD": "VDD"})
         x = load["box"].right + gap + 0.6
         for w, l, gate, drain, lvt in ((1, 0.5, "O3", "O4", True), (0.84, 0.15, "O4", "XC", False),
                                        (2, 0.15, "XC", "OUT", False)):
             dev = mos(Pen(child, x, 0), w, l, [None], ["VDD", drain], [drain], ["VDD"], lvt=lvt)
-            device(found, draw_p2.boxes, dev, {"gate": gate, drain: drain, "VDD": "VDD"})
+            device(found, draw_p3.boxes, dev, {"gate": gate, drain: drain, "VDD": "VDD"})
             x = dev["box"].right + gap + 0.6
         return found
 
-    made = {}
-    for name, kind, supply, draw in (("n1", "n", "VSS", draw_n1), ("n2", "n", "VSS", draw_n2),
-                                     ("n3", "n", "VSS", draw_n3), ("p1", "p", "TP", draw_p1),
-                                     ("p2", "p", "VDD", draw_p2)):
-        made[name] = block(name, kind, supply, draw)
+    # PMOS pair, well on TP; the ring's strap needs TP as its outermost bar
+    def draw_p1(child):
+        found, draw_p1.boxes = [], []
+        pair = pair_row(child, 0, 25, 3, "TP", ("INP", "INN"), ("B1", "B2"), True, outer=True)
+        device(found, draw_p1.boxes, pair, pair_nets("TP", ("INP", "INN"), ("B1", "B2")))
+        return found
 
-    # placement: nfets below the track channel, pfets flipped above it
-    def place(name, trans):
-        child, found = made[name]
-        cell.insert(db.DCellInstArray(child.cell_index(), trans))
-        placed = [(net, trans * box, x) for net, box, x in found]
-        pins.extend(placed)
-        return trans * child.dbbox()
+    def loads(name, plans):
+        child = layout.create_cell("comparator_" + name)
+        pen = Pen(child)
+        found, x = [], 0.0
+        for plan in plans:
+            found += [(net, box, None) for net, box in res_row(pen, x, plan)]
+            x = pen.bounds.right + 2.5
+        return child, found, True
 
-    def row_n(names):
-        x, tops = 0.0, []
-        for name in names:
-            box = made[name][0].dbbox()
-            tops.append(box.top)
-        y = -max(tops)
-        for name in names:
-            box = made[name][0].dbbox()
-            placed = place(name, db.DTrans(db.DVector(snap(x - box.left), snap(y))))
-            x = placed.right + 2.0
-        return x
+    # Two strips a load keep the heads, and their mismatch, to two a load.
+    made = {
+        "n1":  turned(block("n1", "n", "VSS", draw_n1)),
+        "n2a": block("n2a", "n", "VSS", second("S2N", ("A1", "A2"), False)),
+        "n2b": block("n2b", "n", "VSS", second("S2P", ("B1", "B2"), True)),
+        "n3":  block("n3", "n", "VSS", draw_n3),
+        "pt":  block("pt", "p", "VDD", draw_pt),
+        "p3":  block("p3", "p", "VDD", draw_p3),
+        "p1":  turned(block("p1", "p", "TP", draw_p1)),
+        "ra":  loads("ra", [[("dummy", 50), (50, 2, "VDD", "A1"), (50, 2, "A2", "VDD"), ("dummy", 50)]]),
+        "rb":  loads("rb", [[("dummy", 50), (50, 2, "BM", "B1"), (50, 2, "B2", "BM"), ("dummy", 50)],
+                            [(42.5, 2, "BM", "VSS")]]),
+        "rf":  loads("rf", [[("dummy", 37.5), (37.5, 4, "VDD", "F1"), (37.5, 4, "F2", "VDD"),
+                             ("dummy", 37.5)]]),
+    }
 
-    def row_p(names, y):
-        x = 0.0
-        for name in names:
-            box = made[name][0].dbbox()
-            placed = place(name, db.DTrans(db.DTrans.M0, db.DVector(snap(x - box.left), snap(y + box.top))))
-            x = placed.right + 3.0
-        return x
-
-    right_n = row_n(["n1", "n2", "n3"])
-
+    # rows either side of the track channel, loads beside the drains they load
+    lower = ["n1", "ra", "n2a", "n3"]
+    upper = ["pt", "p1", "rb", "n2b", "rf", "p3"]
     nets = ["INP", "INN", "TN", "TP", "A1", "A2", "B1", "B2", "BM", "F1", "F2",
             "S2N", "S2P", "S3", "G3", "O3", "O4", "XC", "OUT", "NB", "PB", "VDD", "VSS"]
     pitch = 0.9
     track = {net: 1.5 + k * pitch for k, net in enumerate(nets)}
     channel_top = track[nets[-1]] + 1.5
-    right_p = row_p(["p1", "p2"], channel_top)
 
-    # load resistors beside the pfets, terminals facing the channel
-    loads = layout.create_cell("comparator_loads")
-    rows = Pen(loads)
-    plan_a = [("dummy", 10), (10, 10, "VDD", "A1"), (10, 10, "A2", "VDD"), ("dummy", 10)]
-    plan_b = [("dummy", 10), (10, 10, "BM", "B1"), (10, 10, "B2", "BM"), ("dummy", 10)]
-    plan_f = [("dummy", 9.375), (9.375, 16, "VDD", "F1"), (9.375, 16, "F2", "VDD"), ("dummy", 9.375)]
-    plan_c = [(10.625, 8, "BM", "VSS")]
-    x = 0.0
-    resistors = []
-    for plan in (plan_a, plan_b, plan_f, plan_c):
-        resistors += res_row(rows, x, plan)
-        x = rows.bounds.right + 2.5
+    def floorplan(spread):
+        placed = []
+        for names, upper_row in ((lower, False), (upper, True)):
+            x = 0.0
+            for name in names:
+                child, found, facing = made[name]
+                box = child.dbbox()
+                if upper_row and facing:
+                    trans = db.DTrans(db.DVector(snap(x - box.left), snap(channel_top + 0.3 - box.bottom)))
+                elif upper_row:
+                    trans = db.DTrans(db.DTrans.M0, db.DVector(snap(x - box.left), snap(channel_top + box.top)))
+                elif facing:
+                    trans = db.DTrans(db.DTrans.M0, db.DVector(snap(x - box.left), snap(box.bottom - 0.3)))
+                else:
+                    trans = db.DTrans(db.DVector(snap(x - box.left), snap(-box.top)))
+                placed.append((name, trans))
+                x = (trans * box).right + gap + spread
+        return placed
 
     # risers from every pin to its net's track
     def free(risers, net, x, lo, hi):
@@ -1017,21 +1040,32 @@ def comparator(layout):
             risers.append((net, x, lo, hi))
         return risers
 
-    # The resistors have fixed terminals, so they go first, and the row
-    # slides right from the pfets until every other riser finds room.
-    order = sorted(pins, key=lambda item: item[1].width())
-    shift = right_p + 2.0
+    # Risers on a long bar start from the middle of the net's pins, so that
+    # each track stays short.  Fixed resistor terminals go first.
+    spread = 0.0
     while True:
-        trans = db.DTrans(db.DVector(snap(shift), snap(channel_top + 0.5)))
-        moved = [(net, trans * box, None) for net, box in resistors]
-        risers = allocate(moved + order)
+        placed = floorplan(spread)
+        pins = []
+        for name, trans in placed:
+            pins += [(net, trans * box, None if prefer is None else (trans * db.DPoint(prefer, 0)).x)
+                     for net, box, prefer in made[name][1]]
+        centres = {}
+        for net, box, _ in pins:
+            centres.setdefault(net, []).append(box.center().x)
+        order = []
+        for net, box, prefer in sorted(pins, key=lambda item: item[1].width()):
+            xs = sorted(centres[net])
+            order.append((net, box, xs[len(xs) // 2] if prefer is None else prefer))
+        risers = allocate(order)
         if risers is not None:
             break
-        shift += 0.25
-    cell.insert(db.DCellInstArray(loads.cell_index(), trans))
+        spread += 0.5
+
+    for name, trans in placed:
+        cell.insert(db.DCellInstArray(made[name][0].cell_index(), trans))
 
     used = {}
-    for (net, box, _), (_, x, _, _) in zip(moved + order, risers):
+    for (net, box, _), (_, x, _, _) in zip(order, risers):
         y = mid(box)
         via1(top, x, y)
         wire(top, "met2", x, y, x, track[net])

@@ -897,7 +897,7 @@ def comparator(layout):
     # first-stage nfets, tail left of the pair
     def draw_n1(child):
         found, draw_n1.boxes = [], []
-        tail = mos(Pen(child, 0.6, 0), 4, 2, [None] * 4, ["VSS", "TN", "VSS", "TN", "VSS"], ["TN"], ["VSS"])
+        tail = mos(Pen(child, 0.6, 0), 8, 2, [None] * 2, ["VSS", "TN", "VSS"], ["TN"], ["VSS"])
         device(found, draw_n1.boxes, tail, {"gate": "NB", "TN": "TN", "VSS": "VSS"})
         x = tail["box"].right + gap
         pair = pair_row(child, x, 5, 3, "TN", ("INP", "INN"), ("A1", "A2"))
@@ -911,7 +911,7 @@ def comparator(layout):
             pair = pair_row(child, 0.6, 2, 1, tail_net, inputs, ("F1", "F2"), lvt)
             device(found, draw.boxes, pair, pair_nets(tail_net, inputs, ("F1", "F2")))
             x = pair["box"].right + gap
-            tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", tail_net, "VSS"], [tail_net], ["VSS"])
+            tail = mos(Pen(child, x, 0), 8, 2, [None], ["VSS", tail_net], [tail_net], ["VSS"])
             device(found, draw.boxes, tail, {"gate": "NB", tail_net: tail_net, "VSS": "VSS"})
             return found
         return draw
@@ -924,7 +924,7 @@ def comparator(layout):
         device(found, draw_n3.boxes, pair,
                {"g:F2": "F2", "g:F1": "F1", "S3": "S3", "G3": "G3", "O3": "O3"})
         x = pair["box"].right + gap
-        tail = mos(Pen(child, x, 0), 4, 2, [None] * 2, ["VSS", "S3", "VSS"], ["S3"], ["VSS"])
+        tail = mos(Pen(child, x, 0), 8, 2, [None], ["VSS", "S3"], ["S3"], ["VSS"])
         device(found, draw_n3.boxes, tail, {"gate": "NB", "S3": "S3", "VSS": "VSS"})
         x = tail["box"].right + gap + 0.6
         for w, l, gate, drain in ((4, 2, "NB", "O4"), (0.42, 0.15, "O4", "XC"), (1, 0.15, "XC", "OUT")):
@@ -933,10 +933,14 @@ def comparator(layout):
             x = dev["box"].right + gap + 0.6
         return found
 
+    # The tails are single wide fingers.  The kit's mismatch of a narrow
+    # finger is well above its share of the whole device, and four 6 um
+    # fingers of XTP tripled the spread of the lower trip point.
+
     # pfets, drawn upright and placed flipped
     def draw_pt(child):
         found, draw_pt.boxes = [], []
-        tail = mos(Pen(child, 0.6, 0), 6, 2, [None] * 4, ["VDD", "TP", "VDD", "TP", "VDD"], ["TP"], ["VDD"])
+        tail = mos(Pen(child, 0.6, 0), 24, 2, [None], ["VDD", "TP"], ["TP"], ["VDD"])
         device(found, draw_pt.boxes, tail, {"gate": "PB", "TP": "TP", "VDD": "VDD"})
         return found
 

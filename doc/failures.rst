@@ -474,6 +474,63 @@ the strips in series. The kit's model gives every strip its own head of about
 0.7 kohm with its own mismatch, so a 100 kohm load in ten strips carries about
 7 kohm of heads where the schematic's single device carries one.
 
+9.10 Compact comparator floorplan
+---------------------------------
+
+The comparator is now drawn in two rows either side of the track channel,
+with each load beside the drains it loads. The lower row holds the NMOS tail
+and pair, the A loads and the second-stage NMOS pair (XM2A, XM2B), and the
+upper row holds the PMOS tail, the PMOS pair, the B loads with XRBC, the
+second-stage lvt pair (XQ2A, XQ2B), the F loads and the third-stage pfets.
+The first-stage pairs face the channel with their drain bars, so B1, B2, A1
+and A2 no longer rise across the devices. The tail bar runs between the two
+drain bars of the NMOS pairs. Every first-stage load is two strips of 50 um
+and every F load four strips of 37.5 um, so a load carries two or four heads
+instead of ten or sixteen.
+
+The extracted netlist was run with its parts changed one at a time
+(mismatch, tt, 30 samples). Without any parasitic capacitance the lower trip
+point spread as much as with it (5.0 and 5.1 mV at 1 sigma), and the 0.17 pF
+of well on TP changed neither trip point. Merging the four 6 um fingers of
+XTP into one device brought the spread to 2.1 mV, because the kit's mismatch
+of a narrow finger is well above its share of the whole device. The tails are
+now single wide fingers (XTN two of 8 um).
+
+The following table lists the extracted figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Spacing, 3 sigma of 30 samples (mV)
+     - Lower trip sigma (mV)
+     - Delay at 1 V/us (ns)
+     - Extracted capacitance on A1, B1, F1 (fF)
+   * - previous floorplan
+     - 20.5
+     - 5.8
+     - 61.9
+     - 32, 45, 32
+   * - rows with loads beside the drains
+     - 17.0
+     - 5.1
+     - 42.3
+     - 18, 30, 22
+   * - tails as single fingers
+     - 6.82
+     - 1.66
+     - 38.1
+     - 19, 31, 24
+
+The spread now matches the schematic's within 0.4 mV, and the remaining error
+is the mean, 1.9 mV against 0.9 mV on the schematic. Removing the extracted
+capacitance of G3, O3, O4, XC, OUT and S3 alone brings the mean back to
+0.9 mV, so the third stage's wiring across the channel is what is left. A
+well drawn just around the PMOS pair, with n-taps at its ends, failed Magic's
+LU.3, because the middle drain columns lie more than 15 um from a tap
+contact, so the pair keeps its full ring. Rows of the channel shared between
+nets whose tracks do not overlap were not drawn. The rows stay open.
+
 10 Channel loop
 ========
 10.1 Loop delay and the lead

@@ -78,7 +78,7 @@ crossings: build
 	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
 	    'for corner in $(CROSS_CORNERS); do \
 	        signoff sim benches/crossings/crossings.toml {} --corner $$corner --schematic \
-	            > build/crossings/{}.$$corner.log 2>&1 || echo "{} $$corner: run failed"; \
+	            > build/crossings/{}.$$corner.log 2>&1 || echo "{} $$corner: a row missed or the run failed"; \
 	     done'
 	@grep -h '^row' build/crossings/*.log | sort > build/crossings/rows.txt
 	@grep -c 'missed' build/crossings/rows.txt || true

@@ -69,7 +69,7 @@ XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * RL x 1 pF early and cancels the loop delay to first order. The residue is
 * read with no current in RL. CB bypasses RL above 1/(RL CB), which keeps the
 * feedback capacitive at crossover. Its bottom plate faces INT.
-XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=48
+XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=69.3
 XCB   FB    INT   sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * wire load estimate

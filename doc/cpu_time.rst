@@ -1,94 +1,122 @@
 .. ----------------------------------------------------------------------------
-.. cpu_time.rst  run time of each testbench at tt
+.. cpu_time.rst  run time of each testbench
 .. ----------------------------------------------------------------------------
 
 =====================================
 LEAP-BOUNCE testbench run times
 =====================================
 
-The times below are the wall time of each tt run inside one full
-``signoff run signoff/leap_bounce.toml`` on an 8-core machine, with one
-ngspice thread a run and eight runs at a time. They were taken from the
-creation time of each run's deck and the last write of its log, so they
-include the start of ngspice and the post script. ngspice's own CPU time
-was not captured in these runs. A separate ``signoff sim`` of the channel
-testbench alone took 34.4 s of user CPU time. The whole run took 8 min 1 s
-of wall time (52.6 min of user CPU time).
+The times below are the wall time of each testbench inside one full
+``signoff run signoff/leap_bounce.toml`` on commit e81269e, on an 8-core
+machine with one ngspice thread a run and eight runs at a time, with the
+input stage, copy, int_cap and comparators extracted. They were taken from
+the modification times of each run's deck and its last log, so they include
+the start of ngspice and the post script, and runs that shared the machine
+slow each other. ngspice's own CPU time was not captured. The whole run took
+20 min 15 s of wall time, including the fault run of the integrator.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Conversions or runs
-     - Wall time (s)
-   * - channel
-     - one at 100 nA
-     - 31
-   * - darkness
-     - one at 0 A
-     - 24
-   * - dim (70 C)
-     - 100 nA and 200 pA
-     - 66
-   * - odd_counts
-     - 100 nA, 15 nA, 35 nA
-     - 76
+     - tt (s)
+     - Slowest corner (s)
    * - back_to_back
      - three, with a wait
-     - 107
-   * - overrange
-     - one at 3 uA
-     - 118
-   * - testmode
-     - three
-     - 127
-   * - testmode_exit
-     - three, with a 50 ms wait
-     - 135
-   * - linearity
-     - four
-     - 165
-   * - ripple
-     - two
-     - 174
-   * - latch_race
-     - 230 races
-     - 82
+     - 244
+     - 260
+   * - back_to_back_dim
+     - three, with a 50 ms wait, 70 C
+     - 324
+     - 341
+   * - buffer_loop
+     - one
+     - 1
+     - 2
+   * - buffer_offset
+     - one
+     - 0
+     - 1
    * - capacitance
      - one
-     - 4
-   * - comparator_trip, integrator_loop, settle, buffer_loop,
-       buffer_offset, copy_sweep, startup, one mismatch sample
-     - one each
-     - 1 to 3
-
-The 100 nA channel transient is within its budget of one CPU minute. The 3 uA
-overrange conversion (about 300 bounces) takes about two minutes, and no
-testbench exceeds ten minutes.
-
-The testbenches below were added after that run. Their times are the wall
-time of one ``signoff sim`` at tt on the same machine, with at most one other
-run of the project at a time, except back_to_back_dim, which was timed at
-ff_hot and 70 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench
-     - Conversions or runs
-     - Wall time (s)
-   * - back_to_back_dim (ff_hot, 70 C)
-     - three, with a 50 ms wait
-     - 161
+     - 6
+     - 6
+   * - channel
+     - one at 100 nA
+     - 61
+     - 61
+   * - comparator_trip
+     - one
+     - 7
+     - 8
+   * - copy_sweep
+     - one
+     - 1
+     - 1
+   * - darkness
+     - one at 0 A
+     - 43
+     - 44
+   * - dim
+     - 100 nA and 200 pA, 70 C
+     - 97
+     - 115
+   * - integrator_loop
+     - eight loop copies, AC
+     - 53
+     - 53
+   * - latch_race
+     - 230 races
+     - 85
+     - 92
    * - latch_runts
      - 60 runts
-     - 85
-   * - loop_delay
-     - four threshold crossings
-     - 12
-   * - copy_edge
-     - two turns and two checks
-     - 8
+     - 84
+     - 84
+   * - linearity
+     - four
+     - 275
+     - 287
+   * - mismatch
+     - one sample (30 at tt)
+     - 5
+     - 5
+   * - odd_counts
+     - 100 nA, 15 nA, 35 nA
+     - 133
+     - 133
+   * - overrange
+     - one at 3, 4 or 10 uA (three runs a corner)
+     - 228
+     - 291
+   * - ripple
+     - two
+     - 251
+     - 263
+   * - settle
+     - one
+     - 3
+     - 4
+   * - startup
+     - one, 60 ms
+     - 2
+     - 3
    * - startup_step
      - one
      - 1
+     - 3
+   * - testmode
+     - three
+     - 173
+     - 174
+   * - testmode_exit
+     - three, with a 50 ms wait
+     - 284
+     - 285
+
+The 100 nA channel transient took 61 s of wall time here, shared with seven
+other runs. A separate run of the first-cut channel testbench alone took
+34.4 s of user CPU time, so the budget of one CPU minute still holds, but it
+was not remeasured alone on the extracted core. No testbench exceeds ten
+minutes. The four drawn leaves' own configurations were not timed.

@@ -54,34 +54,60 @@ The layout plots in doc/ are generated from the GDS.
 ## 2 Results
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
-from the full `signoff run signoff/leap_bounce.toml` on the netlists of commit
-9ad3ee2, all on the schematic (no layout exists yet). Mismatch rows are 30
-fixed-seed samples at tt. The clean-clone CI runs since gave the same table.
+from one full `signoff run signoff/leap_bounce.toml` on commit e81269e, with
+the input stage, the up/down copy, int_cap and both comparators extracted
+(capacitance only) and every other block on its schematic. Mismatch rows are
+30 fixed-seed samples at tt. Limits are those of the specification and the
+project's own rows.
 
-| Row | Testbench | Limit | Worst (schematic) | Status |
+| Row | Testbench | Limit | Worst (extracted core) | Status |
 |---|---|---|---|---|
-| gain at 100 nA, tt | channel | 0.95 to 1.05 | 0.997 | met |
-| gain at 100 nA, every corner | channel | 0.80 to 1.20 | 1.131 (ff_hot) | met |
-| error at 1 nA | linearity | +-3% | -0.30% | met |
-| error at 10 nA | linearity | +-3% | 0.33% | met |
-| error at 1 uA | linearity | +-3% | -2.46% (ss_cold) | met |
-| error at 200 pA, 70 C | dim | +-10% | -3.43% (ff_hot) | met |
-| ripple shift | ripple | +-1% (stretch 0.3%) | 0.73% | met, stretch missed |
-| residue settling | settle | 2 us | 1.14 us | met |
-| buffer phase margin | buffer_loop | 50 deg | 57.8 deg | met |
-| integrator phase margin | integrator_loop | 50 deg | 62.7 deg | met |
-| start-up at 200 pA | startup | 50 ms | 35.4 ms (ss_cold) | met |
-| test mode, 20 nA | testmode | +-3% | 0.26% | met |
-| test mode, 500 nA | testmode | +-3% | -1.36% | met |
-| supply current at 1 uA, tt | linearity | 120 uA | 94.4 uA | met |
-| trip spacing, 3 sigma | mismatch | +-6 mV | 51.9 mV | missed |
-| up/down copy, 3 sigma | mismatch | +-3% | 2.31% | met |
-| 3 uA reads MAX | overrange | MAX = 1 | k = 249, MAX = 0 (ss_cold) | missed |
-| comparator delay at 1 V/us | comparator_trip | 5 ns | 11.1 ns | missed |
+| gain at 100 nA, tt | channel | >= 0.95 and <= 1.05 | 0.993982 (tt) | met |
+| gain at 100 nA, every corner | channel | >= 0.8 and <= 1.2 | 1.12375 (ff_hot) | met |
+| error at 1 nA | linearity | >= -3 and <= 3 | 1.01226 % (ff_hot) | met |
+| error at 10 nA | linearity | >= -3 and <= 3 | 0.524878 % (ff_hot) | met |
+| error at 1 uA | linearity | >= -3 and <= 3 | -2.4648 % (ff_hot) | met |
+| error at 200 pA, 70 C | dim | >= -10 and <= 10 | 1.67767 % (ss_cold) | met |
+| ripple shift | ripple | >= -1 and <= 1 | 1.20059 % (ss_cold) | missed |
+| residue settling | settle | <= 2 | 1.13996 us (ss_cold) | met |
+| buffer phase margin | buffer_loop | >= 50 | 57.7588 deg (ss_cold) | met |
+| integrator phase margin | integrator_loop | >= 50 | 59.5014 deg (ff_hot) | met |
+| start-up at 200 pA | startup | <= 50 | 35.9855 ms (ss_cold) | met |
+| 1 uA to 200 pA step | startup_step | <= 50 | 6.00626 ms (tt) | met |
+| test mode, 20 nA | testmode | >= -3 and <= 3 | 0.27396 % (ff_hot) | met |
+| test mode, 500 nA | testmode | >= -3 and <= 3 | -1.18613 % (ff_hot) | met |
+| 200 pA after test mode | testmode_exit | >= -3 and <= 3 | -0.150788 % (ss_cold) | met |
+| supply current at 1 uA, tt | linearity | <= 120 | 93.2921 uA (tt) | met |
+| trip spacing, 3 sigma | mismatch | >= -6 and <= 6 | 7.376894 mV (tt, 3sigma of 30 samples) | missed |
+| up/down copy, 3 sigma | mismatch | >= -3 and <= 3 | 2.296374 % (tt, 3sigma of 30 samples) | met |
+| integrator offset, 3 sigma | mismatch | >= -5 and <= 5 | -7.912525 mV (tt, 3sigma of 30 samples) | missed |
+| error at 15 nA (k = 1) | odd_counts | >= -3 and <= 3 | 0.493715 % (ff_hot) | met |
+| error at 35 nA (k = 3) | odd_counts | >= -3 and <= 3 | 0.358949 % (ff_hot) | met |
+| 3, 4 and 10 uA read MAX | overrange | >= 1 | 0 (tt bright=4u) | missed |
+| darkness excess | darkness | >= -6 and <= 6 | 7.2666 pA (ff_hot) | missed |
+| 1 nA after 1 uA | back_to_back | >= -1 and <= 1 | -0.180141 % (ss_cold) | met |
+| 200 pA after 1 uA, 70 C | back_to_back_dim | >= -3 and <= 3 | -0.181808 % (ff_hot) | met |
+| copy ratio spread 1 nA to 1 uA | copy_sweep | <= 1 | 1.15237 % (ff_hot) | missed |
+| capacitance 0.43 to 0.5 V | capacitance | >= -0.5 and <= 0.5 | -0.188963 % (ss_cold) | met |
+| reset charge | capacitance | >= -0.2 and <= 0.2 | 0.308174 fC (ss_cold) | missed |
+| hold charge | capacitance | >= -0.2 and <= 0.2 | 0.083391 fC (ss_cold) | met |
+| comparator delay at 1 V/us | comparator_trip | <= 5 | 45.62 ns (ff_hot) | missed |
+| upper trip point | comparator_trip | >= -2 and <= 2 | 0.176 mV (ss_cold) | met |
+| lower trip point | comparator_trip | >= -2 and <= 2 | 0.5749 mV (ff_hot) | met |
+| runts at INTEG falling | latch_race | <= 0 | 0 (tt) | met |
+| runts during integration | latch_runts | <= 0 | 0 (tt) | met |
+| buffer offset step | buffer_offset | >= -1 and <= 1 | -0.0636028 mV (ss_cold) | met |
 
-The model, the logic bench, the flow, the comparator layout and the planted
-faults are not built yet. Every missed row and every part not built is listed
-with its reason in signoff/pending, which CI prints.
+Each drawn leaf's own configuration (DRC in the kit's KLayout deck and in
+Magic, LVS, and its locked row on the extraction) was run on the same commit.
+The input stage (start-up 35.0 ms at ss_cold), the copy (turn charge
+-0.87 fC at tt, limit 1 fC) and int_cap (1.004 pF at tt) pass. The comparator passes DRC and LVS,
+and its extracted trip spacing is 6.82 mV at 3 sigma against 6 mV.
+
+The model, the logic bench, the flow, the model's circuit fault, the logic
+fault and the datasheet are not built yet. Every missed row and every part
+not built is listed with its reason in signoff/pending, which CI prints. The
+corner crossings are recorded in doc/crossings.rst.
 
 ## 3 Set-up
 
@@ -103,8 +129,9 @@ list and is not a sign-off.
 
 ## 4 Documents
 
-doc/design_review.rst holds the review findings with their coverage, and
-doc/failures.rst the design failures met with their cause and fix.
+doc/design_review.rst holds the review findings with their coverage,
+doc/failures.rst the design failures met with their cause and fix, and
+doc/error_budget.rst the error budget with the chosen loop delay and lead.
 doc/cpu_time.rst records the run time of every testbench.
 
 The drawn leaves are built by layout/core.py (`make layout`, which `make build`

@@ -48,9 +48,9 @@ linearity run with a 60 kohm lead that read -1.14% at 1 uA. The lead is
 70 kohm of res_high_po (W = 0.35 um, L = 69.3 um) with the 1 pF MIM, so R C
 is 70 ns at tt. The resistor and MIM corners move R C by about +27% at
 ss_cold and -24% at ff_hot, while the delay moves only by the comparator's
-few ns, so the residual is about -4 ns at tt, -23 ns at ss_cold and +15 ns at
-ff_hot. The full sign-off run of commit e81269e read +0.93% (tt), +2.15%
-(ss_cold) and -2.46% (ff_hot) at 1 uA. The lead was sized to balance
+few ns. The full sign-off run of commit e81269e read +0.93% (tt), +2.15%
+(ss_cold) and -2.46% (ff_hot) at 1 uA, so the residual t_d - R C is about
+-5 ns at tt, -12 ns at ss_cold and +14 ns at ff_hot. The lead was sized to balance
 ss_cold against ff_hot, so the row holds at every corner with about 0.5% to
 spare, not the 1.5% that the first revision aimed at.
 
@@ -72,9 +72,9 @@ the mismatch testbench of the same run (30 samples at tt).
      - 10 nA
      - 1 uA
    * - Residual loop delay, worst corner
-     - +-23 ns
-     - 0.5%
-     - 0.5%
+     - +14 ns at ff_hot
+     - 0.3%
+     - 0.3%
      - 2.5%
    * - Trip points against VTL or VTH, systematic
      - 0.6 mV measured
@@ -102,14 +102,14 @@ the mismatch testbench of the same run (30 samples at tt).
      - 0.01%
      - 0
    * - Leakage onto VG and the input node, 70 C
-     - 7.3 pA darkness excess at ff_hot, measured
+     - 7.3 pA darkness excess at ff_hot, measured, which also holds the two charges above
      - 0.7%
      - 0.07%
      - 0
    * - Systematic sum
      -
-     - 1.9%
-     - 0.8%
+     - 1.7%
+     - 0.6%
      - 2.5%
    * - Up/down copy mismatch, 3 sigma
      - 2.30%, measured
@@ -133,8 +133,8 @@ the mismatch testbench of the same run (30 samples at tt).
      - 0
    * - Total, systematic plus random
      -
-     - 3.4%
-     - 2.9%
+     - 3.1%
+     - 2.8%
      - 2.5%
 
 The 1 nA total exceeds the 3% row by this accounting, although the measured

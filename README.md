@@ -107,7 +107,7 @@ and its extracted trip spacing is 6.82 mV at 3 sigma against 6 mV.
 The model, the logic bench, the flow, the model's circuit fault, the logic
 fault and the datasheet are not built yet. Every missed row and every part
 not built is listed with its reason in signoff/pending, which CI prints. The
-corner crossings are recorded in doc/crossings.rst.
+corner crossings are recorded in the corner crossings document in doc/.
 
 ## 3 Set-up
 
@@ -129,10 +129,10 @@ list and is not a sign-off.
 
 ## 4 Documents
 
-doc/design_review.rst holds the review findings with their coverage,
-doc/failures.rst the design failures met with their cause and fix, and
-doc/error_budget.rst the error budget with the chosen loop delay and lead.
-doc/cpu_time.rst records the run time of every testbench.
+The documents in doc/ are the design review (the review findings with their
+coverage), the design failure notes (each failure met, with its cause and
+fix), the error budget (with the chosen loop delay and lead), the corner
+crossings and the testbench run times.
 
 The drawn leaves are built by layout/core.py (`make layout`, which `make build`
 runs) into build/gds/. The images doc/layout_CELL.png are generated from that

@@ -26,7 +26,9 @@ XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4  L=2   ad=1.16 as=
 * Output stage
 * ------------------------------------------------------------------------------
 
-* driver, sixteen times the mirror at its length so that the first stage sees no systematic offset
+* driver, sixteen times the mirror at its length
+* The ratio matches the first stage's current density, so it sees no
+* systematic offset.
 XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * load, 16 uA
@@ -56,8 +58,9 @@ XM7P  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 * ------------------------------------------------------------------------------
 
 * Miller capacitor, about 0.5 pF, with a triode nulling resistor
-* The resistor is kept near 1/gm of the driver at tt. A longer device puts
-* the zero low at ss, where the triode resistance rises, and costs margin.
+* The resistor was sized near 1/gm of the first-cut driver and was not
+* resized with the wider driver. A longer device puts the zero low at ss,
+* where the triode resistance rises, and costs margin.
 XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 

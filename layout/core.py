@@ -1090,7 +1090,7 @@ def comparator(layout):
 
 
 # ------------------------------------------------------------------------------
-# Cells
+# Cell table
 # ------------------------------------------------------------------------------
 CELLS = {"int_cap": int_cap, "input_stage": input_stage, "updown_copy": updown_copy,
          "comparator": comparator}

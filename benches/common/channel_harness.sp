@@ -10,9 +10,10 @@
 
 * solver
 * gmin is lowered because the default 1e-12 S across every junction draws
-* several pA from VG and the input node, as much as the dim signal. Gear
-* integration is used because trapezoidal steps of about 1 ns near a turn
-* were seen to accept a lone point with the whole latch flipped.
+* several pA from VG and the input node, as much as the dim signal. Runs
+* with the default gmin accepted, after steps of about 1 ns near a turn, a
+* lone point with the whole latch flipped, with trapezoidal and with Gear
+* integration alike. Gear with the low gmin showed none in the runs made.
 .options gmin=1e-15 method=gear
 
 * supply, 0.5 ohm each side

@@ -25,8 +25,10 @@ XN1   FP1   OUT   TN    VSS   sky130_fd_pr__nfet_01v8_lvt W=20 L=2   ad=5.8  as=
 XN2   FP2   INP   TN    VSS   sky130_fd_pr__nfet_01v8_lvt W=20 L=2   ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * PMOS pair, on below about 0.9 V
-XP1   FN1   OUT   TP    VDD   sky130_fd_pr__pfet_01v8_lvt W=40 L=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
-XP2   FN2   INP   TP    VDD   sky130_fd_pr__pfet_01v8_lvt W=40 L=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The pair sits in its own well on TP. With the well at VDD the body effect
+* moved TP with supply ripple, and the gate capacitance carried it onto INT.
+XP1   FN1   OUT   TP    TP    sky130_fd_pr__pfet_01v8_lvt W=40 L=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
+XP2   FN2   INP   TP    TP    sky130_fd_pr__pfet_01v8_lvt W=40 L=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ------------------------------------------------------------------------------
 * Summing stage
@@ -90,8 +92,9 @@ XBC1  VCN   VCN   VSS   VSS   sky130_fd_pr__nfet_01v8     W=1  L=8   ad=0.29 as=
 XBD   VCP   NB    VSS   VSS   sky130_fd_pr__nfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XBD1  VCP   VCP   VDD   VDD   sky130_fd_pr__pfet_01v8     W=1  L=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-* wire load estimate
+* wire and well load estimate
 CWINP INP   VSS   10f
+CWTP  TP    VSS   40f
 CWOUT OUT   VSS   20f
 CWC   C     VSS   5f
 CWD   D     VSS   5f

@@ -17,11 +17,17 @@ XC1   VG    INT   sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 * Control inverters
 * ------------------------------------------------------------------------------
 
-* RSTB is the complement and RSTD the buffered true level
+* RSTB is the complement and RSTD the buffered true level. RSTB2 and RSTD2
+* repeat them one and two stages later, so that the INT side and the park
+* act only after the VG side is open.
 XIR1N RSTB  RST   VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIR1P RSTB  RST   VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIR2N RSTD  RSTB  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIR2P RSTD  RSTB  VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIR3N RSTB2 RSTD  VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIR3P RSTB2 RSTD  VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIR4N RSTD2 RSTB2 VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIR4P RSTD2 RSTB2 VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 XIH1N HLDB  INTEG VSS   VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIH1P HLDB  INTEG VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -34,22 +40,23 @@ XIH2P HLD   HLDB  VDD   VDD   sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0
 
 * VG side, kept small because only its charge reaches VG
 XRGN  VG    RSTD  MID   VSS   sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XRGP  VG    RSTB  MID   VDD   sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XRGP  VG    RSTB2 MID   VDD   sky130_fd_pr__pfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * dummies on VG
-* MID is a small node, so nearly all of the switch charge leaves toward VG.
-* The minimum-width dummies are balanced against it by the switch width
-* (0.65 um), not by the usual half size.
-XRDN  VG    RSTB  VG    VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The INT side still holds MID while the VG side opens, so the switch charge
+* divides between VG and MID. The dummies and the switch width are balanced
+* for the drawn cell, whose coupling from MID to RSTD (about 0.9 fF) returns
+* some of the charge that the schematic alone leaves on VG.
+XRDN  VG    RSTB2 VG    VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRDP  VG    RSTD  VG    VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INT side
-XRIN  MID   RSTD  INT   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRIP  MID   RSTB  INT   VDD   sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRIN  MID   RSTD2 INT   VSS   sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRIP  MID   RSTB2 INT   VDD   sky130_fd_pr__pfet_01v8 W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * middle node parked at VB while open
-XRPN  MID   RSTB  VB    VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRPP  MID   RSTD  VB    VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRPN  MID   RSTB2 VB    VSS   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRPP  MID   RSTD2 VB    VDD   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Hold switch

@@ -377,12 +377,14 @@ def int_cap(layout):
         # nfet  pfet  gate n   gate p   source/drain      up               down
         (0.42, 0.84, "RST",   "RST",   ["S", "RSTB"],    ["RSTB"],        ["S"]),
         (0.42, 0.84, "RSTB",  "RSTB",  ["S", "RSTD"],    ["RSTD"],        ["S"]),
+        (0.42, 0.84, "RSTD",  "RSTD",  ["S", "RSTB2"],   ["RSTB2"],       ["S"]),
+        (0.42, 0.84, "RSTB2", "RSTB2", ["S", "RSTD2"],   ["RSTD2"],       ["S"]),
         (0.42, 0.84, "INTEG", "INTEG", ["S", "HLDB"],    ["HLDB"],        ["S"]),
         (0.42, 0.84, "HLDB",  "HLDB",  ["S", "HLD"],     ["HLD"],         ["S"]),
-        (0.42, 0.42, "RSTB",  "RSTD",  ["VB", "MID"],    ["VB", "MID"],   []),
-        (2.00, 2.00, "RSTD",  "RSTB",  ["INT", "MID"],   ["INT", "MID"],  []),
-        (0.65, 0.65, "RSTD",  "RSTB",  ["MID", "VG"],    ["MID"],         ["VG"]),
-        (0.42, 0.42, "RSTB",  "RSTD",  ["VG", "VG"],     [],              ["VG"]),
+        (0.42, 0.42, "RSTB2", "RSTD2", ["VB", "MID"],    ["VB", "MID"],   []),
+        (2.00, 2.00, "RSTD2", "RSTB2", ["INT", "MID"],   ["INT", "MID"],  []),
+        (0.65, 0.65, "RSTD",  "RSTB2", ["MID", "VG"],    ["MID"],         ["VG"]),
+        (0.42, 0.42, "RSTB2", "RSTD",  ["VG", "VG"],     [],              ["VG"]),
         (0.75, 0.75, "HLD",   "HLDB",  ["VG", "IOUT"],   [],              ["VG", "IOUT"]),
         (0.42, 0.42, "HLDB",  "HLD",   ["VG", "VG"],     [],              ["VG"]),
     ]
@@ -390,9 +392,11 @@ def int_cap(layout):
     rn = ring(top, "n", outline(nfets))
 
     # middle channel
-    # MID has a track at each edge, joined clear of the reset gate risers:
-    # a MID riser beside RSTB or RSTD put 0.27 fC of reset charge onto VG.
-    order = ["MID", "RST", "INTEG", "RSTB", "RSTD", "HLDB", "HLD", "VB", "INT", "MID pfet"]
+    # MID has a track at each edge, joined clear of the reset gate risers.
+    # RSTB must stay away from MID, because it switches while the VG side is
+    # still closed and its coupling into MID ends on VG (about 0.3 fC a fF).
+    order = ["MID", "RST", "INTEG", "RSTB", "RSTD", "RSTB2", "RSTD2", "HLDB", "HLD", "VB", "INT",
+             "MID pfet"]
     track = {net: rn[1].top + 0.6 + i * LEVEL for i, net in enumerate(order)}
     depth = max(pfet_depth(c[1], c[5]) for c in columns)
     yp = track[order[-1]] + BAR / 2 + 0.5 + RING + CLEAR + depth
@@ -404,7 +408,7 @@ def int_cap(layout):
              "IOUT": (rn[0].bottom - 1.1, rp[1].top + 1.1)}
     tracks = Tracks(top)
     connect(top, tracks, columns, nfets, pfets, track, rn, rp, outer, {"MID": "MID pfet"})
-    x_mid = 7 * STEP + 1.0
+    x_mid = 9 * STEP + 1.0
     drop(top, x_mid, track["MID"], track["MID pfet"])
     tracks.tap("MID", track["MID"], x_mid)
     tracks.tap("MID", track["MID pfet"], x_mid)

@@ -916,21 +916,29 @@ def comparator(layout):
             return found
         return draw
 
+    # Third stage in columns, each nfet below the pfet that shares its drain
+    # or gate, so that its nets cross the channel straight.  O3 and O4 are
+    # slow nodes, so G3 and O3 rise from opposite ends of their bars, and
+    # XT4 keeps O4 away from its own gate pad and from the O3 pad of XM4.
+    third = [0.6]
+    for right in (1.87 + 0.5, 2.58 + 0.6, 0.73):
+        third.append(third[-1] + right + gap + 0.6)
+    lanes = {"G3": third[0] - 0.3, "S3": third[0] + 0.95, "O3": third[0] + 2.2}
+
     def draw_n3(child):
         found, draw_n3.boxes = [], []
-        x = 0.6
-        pair = fingers(Pen(child, x, 0), 1, 0.5, ["F2", "F1"], ["G3", "S3", "O3"],
+        pair = fingers(Pen(child, third[0], 0), 1, 0.5, ["F2", "F1"], ["G3", "S3", "O3"],
                        ["F2", "F1"], ["S3", "G3", "O3"])
-        device(found, draw_n3.boxes, pair,
-               {"g:F2": "F2", "g:F1": "F1", "S3": "S3", "G3": "G3", "O3": "O3"})
-        x = pair["box"].right + gap
+        device(found, draw_n3.boxes, pair, {"g:F2": "F2", "g:F1": "F1"})
+        found += [(net, pair[net], lanes[net]) for net in ("G3", "S3", "O3")]
+        sink = mos(Pen(child, third[1], 0), 4, 2, [None], ["O4", "VSS"], ["O4"], ["VSS"], "right")
+        device(found, draw_n3.boxes, sink, {"gate": "NB", "O4": "O4", "VSS": "VSS"})
+        for x, (w, gate, drain) in zip(third[2:], ((0.42, "O4", "XC"), (1, "XC", "OUT"))):
+            dev = mos(Pen(child, x, 0), w, 0.15, [None], ["VSS", drain], [drain], ["VSS"])
+            device(found, draw_n3.boxes, dev, {"gate": gate, drain: drain, "VSS": "VSS"})
+        x = dev["box"].right + gap + 0.6
         tail = mos(Pen(child, x, 0), 8, 2, [None], ["VSS", "S3"], ["S3"], ["VSS"])
         device(found, draw_n3.boxes, tail, {"gate": "NB", "S3": "S3", "VSS": "VSS"})
-        x = tail["box"].right + gap + 0.6
-        for w, l, gate, drain in ((4, 2, "NB", "O4"), (0.42, 0.15, "O4", "XC"), (1, 0.15, "XC", "OUT")):
-            dev = mos(Pen(child, x, 0), w, l, [None], ["VSS", drain], [drain], ["VSS"])
-            device(found, draw_n3.boxes, dev, {"gate": gate, drain: drain, "VSS": "VSS"})
-            x = dev["box"].right + gap + 0.6
         return found
 
     # The tails are single wide fingers.  The kit's mismatch of a narrow
@@ -946,16 +954,15 @@ def comparator(layout):
 
     def draw_p3(child):
         found, draw_p3.boxes = [], []
-        x = 0.6
-        load = fingers(Pen(child, x, 0), 1, 0.5, ["G3", "G3"], ["G3", "VDD", "O3"],
-                       ["G3"], ["G3", "O3", "VDD"], True)
-        device(found, draw_p3.boxes, load, {"g:G3": "G3", "G3": "G3", "O3": "O3", "VDD": "VDD"})
-        x = load["box"].right + gap + 0.6
-        for w, l, gate, drain, lvt in ((1, 0.5, "O3", "O4", True), (0.84, 0.15, "O4", "XC", False),
-                                       (2, 0.15, "XC", "OUT", False)):
+        load = fingers(Pen(child, third[0], 0), 1, 0.5, ["G3", "G3"], ["G3", "VDD", "O3"],
+                       ["G3"], ["O3", "G3", "VDD"], True)
+        device(found, draw_p3.boxes, load, {"VDD": "VDD"})
+        found += [(net, load[key], lanes[net]) for key, net in (("g:G3", "G3"), ("G3", "G3"), ("O3", "O3"))]
+        for x, (w, l, gate, drain, lvt) in zip(third[1:], ((1, 0.5, "O3", "O4", True),
+                                                           (0.84, 0.15, "O4", "XC", False),
+                                                           (2, 0.15, "XC", "OUT", False))):
             dev = mos(Pen(child, x, 0), w, l, [None], ["VDD", drain], [drain], ["VDD"], lvt=lvt)
             device(found, draw_p3.boxes, dev, {"gate": gate, drain: drain, "VDD": "VDD"})
-            x = dev["box"].right + gap + 0.6
         return found
 
     # PMOS pair, well on TP; the ring's strap needs TP as its outermost bar
@@ -994,18 +1001,23 @@ def comparator(layout):
     lower = ["n1", "ra", "n2a", "n3"]
     upper = ["pt", "p1", "rb", "n2b", "rf", "p3"]
     nets = ["INP", "INN", "TN", "TP", "A1", "A2", "B1", "B2", "BM", "F1", "F2",
-            "S2N", "S2P", "S3", "G3", "O3", "O4", "XC", "OUT", "NB", "PB", "VDD", "VSS"]
+            "S2N", "S3", "S2P", "O3", "G3", "O4", "OUT", "XC", "NB", "PB", "VDD", "VSS"]
     pitch = 0.9
     track = {net: 1.5 + k * pitch for k, net in enumerate(nets)}
     channel_top = track[nets[-1]] + 1.5
 
+    # The upper row goes first, so that n3 can be placed below p3 with their
+    # columns on the same x.
     def floorplan(spread):
         placed = []
-        for names, upper_row in ((lower, False), (upper, True)):
+        origin = {}
+        for names, upper_row in ((upper, True), (lower, False)):
             x = 0.0
             for name in names:
                 child, found, facing = made[name]
                 box = child.dbbox()
+                if name == "n3":
+                    x = max(x, origin["p3"] + box.left)
                 if upper_row and facing:
                     trans = db.DTrans(db.DVector(snap(x - box.left), snap(channel_top + 0.3 - box.bottom)))
                 elif upper_row:
@@ -1015,6 +1027,7 @@ def comparator(layout):
                 else:
                     trans = db.DTrans(db.DVector(snap(x - box.left), snap(-box.top)))
                 placed.append((name, trans))
+                origin[name] = trans.disp.x
                 x = (trans * box).right + gap + spread
         return placed
 

@@ -12,12 +12,14 @@ XTN  TN   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=16   L=2    ad=4.64  as=4
 XN1  A1   INP  TN   VSS  sky130_fd_pr__nfet_01v8     W=20   L=3    ad=5.8   as=5.8   pd=40.58  ps=40.58
 XN2  A2   INN  TN   VSS  sky130_fd_pr__nfet_01v8     W=20   L=3    ad=5.8   as=5.8   pd=40.58  ps=40.58
 
-* poly loads, 100 kohm, gain about 4
+* poly loads, 200 kohm, gain about 8
 * The loads are kept low so that A1 and A2 settle in a few ns and never pin
-* at a rail. L = 3 um rather than 5 um cuts the gate-to-drain charge that a
-* fast ramp pushes into the drains, which reads as delay.
-XRA1 VDD  A1   VSS  sky130_fd_pr__res_high_po   W=0.35 L=100
-XRA2 VDD  A2   VSS  sky130_fd_pr__res_high_po   W=0.35 L=100
+* at a rail, and high enough that the second-stage pairs, the idle one
+* included, add little offset. L = 3 um rather than 5 um cuts the
+* gate-to-drain charge that a fast ramp pushes into the drains, which reads
+* as delay.
+XRA1 VDD  A1   VSS  sky130_fd_pr__res_high_po   W=0.35 L=200
+XRA2 VDD  A2   VSS  sky130_fd_pr__res_high_po   W=0.35 L=200
 
 * ------------------------------------------------------------------------------
 * PMOS preamplifier, for inputs near 0.4 V
@@ -28,25 +30,27 @@ XTP  TP   PB   VDD  VDD  sky130_fd_pr__pfet_01v8     W=24   L=2    ad=6.96  as=6
 XP1  B1   INP  TP   TP   sky130_fd_pr__pfet_01v8_lvt W=100  L=3    ad=29    as=29    pd=200.58 ps=200.58
 XP2  B2   INN  TP   TP   sky130_fd_pr__pfet_01v8_lvt W=100  L=3    ad=29    as=29    pd=200.58 ps=200.58
 
-* poly loads, 100 kohm, on a common 85 kohm leg
+* poly loads, 200 kohm, on a common 35 kohm leg
 * The common leg lifts B1 and B2 to about 0.6 V for the low-threshold second
 * stage and adds no differential load.
-XRB1 B1   BM   VSS  sky130_fd_pr__res_high_po   W=0.35 L=100
-XRB2 B2   BM   VSS  sky130_fd_pr__res_high_po   W=0.35 L=100
-XRBC BM   VSS  VSS  sky130_fd_pr__res_high_po   W=0.35 L=85
+XRB1 B1   BM   VSS  sky130_fd_pr__res_high_po   W=0.35 L=200
+XRB2 B2   BM   VSS  sky130_fd_pr__res_high_po   W=0.35 L=200
+XRBC BM   VSS  VSS  sky130_fd_pr__res_high_po   W=0.35 L=35
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
 * Both pairs share the loads on F1 and F2. The pair of the idle path sees
-* equal gates, so it adds only common-mode current.
+* equal gates, but its mismatch still steers its current, so both pairs set
+* the offset at either threshold. 4 um2 a device is enough behind a
+* first-stage gain of 6 to 8, and keeps A1, A2, B1 and B2 light.
 XT2N S2N  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=8    L=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XM2A F1   A1   S2N  VSS  sky130_fd_pr__nfet_01v8     W=8    L=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XM2B F2   A2   S2N  VSS  sky130_fd_pr__nfet_01v8     W=8    L=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XM2A F1   A1   S2N  VSS  sky130_fd_pr__nfet_01v8     W=4    L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XM2B F2   A2   S2N  VSS  sky130_fd_pr__nfet_01v8     W=4    L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 XT2P S2P  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=8    L=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XQ2A F1   B1   S2P  VSS  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XQ2B F2   B2   S2P  VSS  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XQ2A F1   B1   S2P  VSS  sky130_fd_pr__nfet_01v8_lvt W=4    L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XQ2B F2   B2   S2P  VSS  sky130_fd_pr__nfet_01v8_lvt W=4    L=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * loads, 150 kohm
 XRF1 VDD  F1   VSS  sky130_fd_pr__res_high_po   W=0.35 L=150
@@ -55,12 +59,14 @@ XRF2 VDD  F2   VSS  sky130_fd_pr__res_high_po   W=0.35 L=150
 * ------------------------------------------------------------------------------
 * Third stage
 * ------------------------------------------------------------------------------
-* Small devices are enough here, behind a gain of about 20.
+* 2 um2 a device
+* At 0.5 um2 the pair and mirror added about 0.7 mV of lower trip sigma
+* while the PMOS first stage had a gain of 3.
 XT3  S3   NB   VSS  VSS  sky130_fd_pr__nfet_01v8     W=8    L=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
-XM3A G3   F2   S3   VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XM3B O3   F1   S3   VSS  sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XD3  G3   G3   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XM3  O3   G3   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=1    L=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XM3A G3   F2   S3   VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XM3B O3   F1   S3   VSS  sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XD3  G3   G3   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XM3  O3   G3   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=2    L=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * common-source stage
 * O3 cannot fall below S3, so it drives a PMOS that swings O4 rail to rail.

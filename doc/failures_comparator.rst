@@ -69,3 +69,110 @@ values fall on which device, and the lower trip sigma of the channel
 testbench moved from 1.58 mV to 1.88 mV with no change to any device. In
 that testbench 3 sigma of the spacing alone is 6.6 mV, so the remaining
 error is the spread and not the layout.
+
+9.12 First-stage gain and third-stage area
+------------------------------------------
+
+With the third stage in columns the spread was left. On the schematic
+(comparator_mismatch, tt, 60 samples) the lower trip point spread 1.48 mV.
+Setting the threshold mismatch of one device family to zero at a time, with
+the same samples, left 1.25 mV without the lvt pfets, 1.30 mV without the lvt
+nfets, 1.12 mV without the standard nfets and 1.45 mV without the resistors.
+The standard nfets were the largest part although the lower trip point is set
+by the PMOS pair, because the third-stage pair of 0.5 um2 and the idle NMOS
+pair of the second stage sat behind a first-stage gain of only 3.
+Enlarging the third-stage pair alone four times brought the lower trip sigma
+to 1.34 mV.
+
+The cell was changed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - Now
+   * - XRA1, XRA2, XRB1, XRB2
+     - 100 kohm
+     - 200 kohm, four strips of 50 um
+   * - XRBC
+     - 85 kohm
+     - 35 kohm, so that B1 and B2 stay near 0.6 V
+   * - XM2A, XM2B, XQ2A, XQ2B
+     - W = 8 um, L = 1 um
+     - W = 4 um, L = 1 um, four fingers of 1 um
+   * - XM3A, XM3B, XD3, XM3
+     - W = 1 um, L = 0.5 um
+     - W = 2 um, L = 1 um
+
+The larger loads double the first-stage gains (about 8 for the NMOS pair and
+6 for the PMOS pair), so every later stage counts for half. The smaller
+second-stage pairs keep the first-stage nodes light. With them at 8 um2 and
+both loads at 200 kohm the extracted delay at ff_hot rose to 48.4 ns, because
+at ff_hot the NMOS pair still conducts at VTL and A2 recovers slowly from the
+100 mV overdrive ahead of the step. XRA1 and XRA2 at 150 kohm gave 44.7 ns
+there, but an extracted lower trip sigma of 1.24 mV against 1.02 mV (150
+samples), since the NMOS path adds gain at VTL in the drawn cell.
+
+The extracted figures are listed below. The first two rows are the 30-sample
+rows of the two testbenches, and the third is comparator_mismatch over 150
+other seeds (1001 to 1150), which varies less with the drawing of the
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Third stage in columns
+     - Gain and area
+   * - comparator_mismatch spacing, mean, sigma (mV)
+     - 5.84, 0.97, 1.63
+     - 5.36, 1.39, 1.32
+   * - mismatch spacing, mean, sigma (mV)
+     - 7.38, 0.74, 2.21
+     - 5.09, 0.88, 1.40
+   * - comparator_mismatch, 150 samples (mV)
+     - not run
+     - 5.36, 1.13, 1.41
+   * - Lower trip sigma, both testbenches (mV)
+     - 1.61, 1.88
+     - 1.42, 1.12
+   * - Wiring on A2, B2, O3 (fF)
+     - 22.8, 33.1, 8.2
+     - 21.9, 33.2, 7.7
+
+The comparator_trip figures of the new cell follow, extracted and, in
+parentheses, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Delay at 1 V/us, up (ns)
+     - 28.0 (16.0)
+     - 30.1 (18.0)
+     - 29.7 (18.0)
+   * - Delay at 1 V/us, down (ns)
+     - 36.2 (24.0)
+     - 38.5 (26.4)
+     - 44.4 (28.4)
+   * - Upper trip point (mV)
+     - 0.09 (0.02)
+     - 0.12 (0.04)
+     - 0.05 (-0.01)
+   * - Lower trip point (mV)
+     - -0.10 (-0.01)
+     - -0.15 (-0.06)
+     - 0.71 (0.73)
+   * - Current at mid-rail (uA)
+     - 18.3
+     - 17.2
+     - 19.2
+
+Both spacing rows are now met and the delay is below that of the floorplan of
+section 9.10 (38.1 ns at tt, 45.6 ns at ff_hot). The input pairs are
+unchanged, so the load on INT is as before. The delay row of 5 ns is still
+missed by the same margin.

@@ -908,7 +908,7 @@ def comparator(layout):
     def second(tail_net, inputs, lvt):
         def draw(child):
             found, draw.boxes = [], []
-            pair = pair_row(child, 0.6, 2, 1, tail_net, inputs, ("F1", "F2"), lvt)
+            pair = pair_row(child, 0.6, 1, 1, tail_net, inputs, ("F1", "F2"), lvt)
             device(found, draw.boxes, pair, pair_nets(tail_net, inputs, ("F1", "F2")))
             x = pair["box"].right + gap
             tail = mos(Pen(child, x, 0), 8, 2, [None], ["VSS", tail_net], [tail_net], ["VSS"])
@@ -921,13 +921,13 @@ def comparator(layout):
     # slow nodes, so G3 and O3 rise from opposite ends of their bars, and
     # XT4 keeps O4 away from its own gate pad and from the O3 pad of XM4.
     third = [0.6]
-    for right in (1.87 + 0.5, 2.58 + 0.6, 0.73):
+    for right in (2.87 + 0.5, 2.58 + 0.6, 0.73):
         third.append(third[-1] + right + gap + 0.6)
-    lanes = {"G3": third[0] - 0.3, "S3": third[0] + 0.95, "O3": third[0] + 2.2}
+    lanes = {"G3": third[0] - 0.3, "S3": third[0] + 1.45, "O3": third[0] + 3.2}
 
     def draw_n3(child):
         found, draw_n3.boxes = [], []
-        pair = fingers(Pen(child, third[0], 0), 1, 0.5, ["F2", "F1"], ["G3", "S3", "O3"],
+        pair = fingers(Pen(child, third[0], 0), 2, 1, ["F2", "F1"], ["G3", "S3", "O3"],
                        ["F2", "F1"], ["S3", "G3", "O3"])
         device(found, draw_n3.boxes, pair, {"g:F2": "F2", "g:F1": "F1"})
         found += [(net, pair[net], lanes[net]) for net in ("G3", "S3", "O3")]
@@ -954,7 +954,7 @@ def comparator(layout):
 
     def draw_p3(child):
         found, draw_p3.boxes = [], []
-        load = fingers(Pen(child, third[0], 0), 1, 0.5, ["G3", "G3"], ["G3", "VDD", "O3"],
+        load = fingers(Pen(child, third[0], 0), 2, 1, ["G3", "G3"], ["G3", "VDD", "O3"],
                        ["G3"], ["O3", "G3", "VDD"], True)
         device(found, draw_p3.boxes, load, {"VDD": "VDD"})
         found += [(net, load[key], lanes[net]) for key, net in (("g:G3", "G3"), ("G3", "G3"), ("O3", "O3"))]
@@ -981,7 +981,8 @@ def comparator(layout):
             x = pen.bounds.right + 2.5
         return child, found, True
 
-    # Two strips a load keep the heads, and their mismatch, to two a load.
+    # Loads are folded into few long strips, as every strip adds a head with
+    # its own mismatch.
     made = {
         "n1":  turned(block("n1", "n", "VSS", draw_n1)),
         "n2a": block("n2a", "n", "VSS", second("S2N", ("A1", "A2"), False)),
@@ -990,9 +991,9 @@ def comparator(layout):
         "pt":  block("pt", "p", "VDD", draw_pt),
         "p3":  block("p3", "p", "VDD", draw_p3),
         "p1":  turned(block("p1", "p", "TP", draw_p1)),
-        "ra":  loads("ra", [[("dummy", 50), (50, 2, "VDD", "A1"), (50, 2, "A2", "VDD"), ("dummy", 50)]]),
-        "rb":  loads("rb", [[("dummy", 50), (50, 2, "BM", "B1"), (50, 2, "B2", "BM"), ("dummy", 50)],
-                            [(42.5, 2, "BM", "VSS")]]),
+        "ra":  loads("ra", [[("dummy", 50), (50, 4, "VDD", "A1"), (50, 4, "A2", "VDD"), ("dummy", 50)]]),
+        "rb":  loads("rb", [[("dummy", 50), (50, 4, "BM", "B1"), (50, 4, "B2", "BM"), ("dummy", 50)],
+                            [(17.5, 2, "BM", "VSS")]]),
         "rf":  loads("rf", [[("dummy", 37.5), (37.5, 4, "VDD", "F1"), (37.5, 4, "F2", "VDD"),
                              ("dummy", 37.5)]]),
     }

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. failures_comparator.rst  comparator layout notes, third-stage columns
+.. failures_comparator.rst  comparator notes, third-stage columns and gain
 .. ----------------------------------------------------------------------------
 
 9.11 Third stage in columns

@@ -593,19 +593,21 @@ def updown_copy(layout):
     rnm = ring(top, "n", outline([nm]))
     lower = {net: rnm[1].top + 0.6 + i * LEVEL for i, net in enumerate(["ND", "NO", "RD"])}
 
-    # nfet row: switches, then the two NMOS cascodes as four fingers each
+    # nfet row: switches, the two NMOS cascodes as four fingers each and
+    # the cascode bias diode
     y_s = lower["RD"] + BAR / 2 + 0.5 + RING + CLEAR + 0.96
     nfets = place(cell, columns, "n", y_s)
-    x_ndc, x_noc = 32.0, 38.0
+    x_ndc, x_noc, x_bn = 32.0, 38.0, 44.0
     ndc = mos(Pen(cell, x_ndc, y_s), 10, 0.5, [None] * 4,
               ["ND", "RD", "ND", "RD", "ND"], ["RD"], ["ND"])
     noc = mos(Pen(cell, x_noc, y_s), 10, 0.5, [None] * 4,
               ["NO", "RISE", "NO", "RISE", "NO"], ["RISE"], ["NO"])
-    rn = ring(top, "n", outline(nfets + [ndc, noc]))
+    bn = mos(Pen(cell, x_bn, y_s), 1, 8, [None], ["VSS", "VCN"], ["VCN"], ["VSS"])
+    rn = ring(top, "n", outline(nfets + [ndc, noc, bn]))
 
     # middle channel, IOUT kept two tracks from SW and SWB
     order = ["INTEG", "D1", "D2", "PARK", "PARKB", "SW", "SWB", "FALL", "RISE", "VB",
-             "IOUT", "RD"]
+             "IOUT", "RD", "VCN"]
     track = {net: rn[1].top + 0.6 + i * LEVEL for i, net in enumerate(order)}
     top_m = track[order[-1]] + BAR / 2
 
@@ -614,22 +616,28 @@ def updown_copy(layout):
     depth = max(pfet_depth(c[1], c[5]) for c in columns)
     yp = top_m + 0.5 + RING + CLEAR + depth
     pfets = place(cell, columns, "p", yp)
-    x_fc, x_rc = 50.0, 55.0
+    x_fc, x_rc, x_bc = 50.0, 55.0, 60.0
     y_c = top_m + 0.5 + RING + CLEAR + 0.96
     fc = mos(Pen(cell, x_fc, y_c), 8, 0.5, [None, None], ["FM", "FALL", "FM"], ["FM"], ["FALL"])
     rc = mos(Pen(cell, x_rc, y_c), 8, 0.5, [None, None], ["RM", "RD", "RM"], ["RM"], ["RD"])
-    rp = ring(top, "p", outline(pfets + [fc, rc]))
+    bc = mos(Pen(cell, x_bc, y_c), 4, 0.5, [None], ["BM", "VCN"], ["BM"], ["VCN"])
+    rp = ring(top, "p", outline(pfets + [fc, rc, bc]))
 
     # upper channel and the PMOS copies, fingers A A B B B B A A as below
     # The fingers are 16/16 and the cascodes 8/0.5, as in the input stage,
     # because the models are binned by finger size and a different split
     # moves the copy ratio by several percent.
-    upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["FM", "RM", "GP"])}
+    # The bias copy, one finger, sits on its own diffusion at the right end,
+    # since a dummy beside it would have to be tied to BM.
+    upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["FM", "RM", "BM", "GP"])}
     ym = upper["GP"] + BAR / 2 + 0.5 + RING + CLEAR + pfet_depth(16, ["FM", "RM"])
     pm = mos(Pen(cell, 0, ym, flip=True), 16, 16, ["VDD"] + [None] * 8 + ["VDD"],
              [{"S": "VDD", "A": "FM", "B": "RM"}[c] for c in mirror_cols],
              ["FM", "RM"], ["VDD"])
-    rpm = ring(top, "p", outline([pm]))
+    x_bm = 10 * 16.29 + 0.29 + 1.47
+    bm = mos(Pen(cell, x_bm, ym, flip=True), 16, 16, [None], ["VDD", "BM"], ["BM"], ["VDD"],
+             pad="right")
+    rpm = ring(top, "p", outline([pm, bm]))
 
     tracks = Tracks(top)
     connect(top, tracks, columns, nfets, pfets, track, rn, rp)
@@ -648,14 +656,19 @@ def updown_copy(layout):
         x = k * pitch_nm + 0.145
         wire(top, "met1", x, mid(nm["VSS"]), x, mid(rnm[0]))
 
-    # NMOS cascodes
+    # NMOS cascodes and their bias diode
     for x0, device, drain, source in ((x_ndc, ndc, "RD", "ND"), (x_noc, noc, "RISE", "NO")):
-        riser("RD", x0 - 0.435, mid(device["gate"]), track["RD"])
+        riser("VCN", x0 - 0.435, mid(device["gate"]), track["VCN"])
         riser(drain, x0 + 0.935, mid(device[drain]), track[drain])
         riser(source, x0 + 0.145, mid(device[source]), lower[source])
 
+    riser("VCN", x_bn - 0.435, mid(bn["gate"]), track["VCN"])
+    riser("VCN", x_bn + 8.435, mid(bn["VCN"]), track["VCN"])
+    wire(top, "met1", x_bn + 0.145, mid(bn["VSS"]), x_bn + 0.145, mid(rn[0]))
+
     # PMOS cascodes
-    for x0, device, drain, source in ((x_fc, fc, "FALL", "FM"), (x_rc, rc, "RD", "RM")):
+    for x0, device, drain, source in ((x_fc, fc, "FALL", "FM"), (x_rc, rc, "RD", "RM"),
+                                      (x_bc, bc, "VCN", "BM")):
         riser("GP", x0 - 0.435, mid(device["gate"]), upper["GP"])
         riser(drain, x0 + 0.935, mid(device[drain]), track[drain])
         riser(source, x0 + 0.145, mid(device[source]), upper[source])
@@ -667,6 +680,9 @@ def updown_copy(layout):
     for k in (0, 5, 10):
         x = k * pitch_nm + 0.145
         wire(top, "met1", x, mid(pm["VDD"]), x, mid(rpm[1]))
+    riser("GP", x_bm + 17.015, mid(bm["gate"]), upper["GP"])
+    riser("BM", x_bm + 16.435, mid(bm["BM"]), upper["BM"])
+    wire(top, "met1", x_bm + 0.145, mid(bm["VDD"]), x_bm + 0.145, mid(rpm[1]))
 
     # RD between the channels, right of the nfet row
     x_rd = rn[3].right + 1.0

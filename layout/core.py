@@ -627,17 +627,18 @@ def updown_copy(layout):
     # The fingers are 16/16 and the cascodes 8/0.5, as in the input stage,
     # because the models are binned by finger size and a different split
     # moves the copy ratio by several percent.
-    # The bias copy, one finger, sits on its own diffusion at the right end,
-    # since a dummy beside it would have to be tied to BM.
     upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["FM", "RM", "BM", "GP"])}
     ym = upper["GP"] + BAR / 2 + 0.5 + RING + CLEAR + pfet_depth(16, ["FM", "RM"])
     pm = mos(Pen(cell, 0, ym, flip=True), 16, 16, ["VDD"] + [None] * 8 + ["VDD"],
              [{"S": "VDD", "A": "FM", "B": "RM"}[c] for c in mirror_cols],
              ["FM", "RM"], ["VDD"])
-    x_bm = 10 * 16.29 + 0.29 + 1.47
-    bm = mos(Pen(cell, x_bm, ym, flip=True), 16, 16, [None], ["VDD", "BM"], ["BM"], ["VDD"],
-             pad="right")
-    rpm = ring(top, "p", outline([pm, bm]))
+    rpm = ring(top, "p", outline([pm]))
+
+    # bias copy, one finger in a ring of its own right of the cascode rows,
+    # where the cell is empty between the channels
+    x_bm, y_bm = 70.0, 22.0
+    bm = mos(Pen(cell, x_bm, y_bm), 16, 16, [None], ["VDD", "BM"], ["BM"], ["VDD"])
+    rbm = ring(top, "p", outline([bm]))
 
     tracks = Tracks(top)
     connect(top, tracks, columns, nfets, pfets, track, rn, rp)
@@ -680,9 +681,12 @@ def updown_copy(layout):
     for k in (0, 5, 10):
         x = k * pitch_nm + 0.145
         wire(top, "met1", x, mid(pm["VDD"]), x, mid(rpm[1]))
-    riser("GP", x_bm + 17.015, mid(bm["gate"]), upper["GP"])
+
+    # bias copy
+    riser("GP", x_bm - 0.435, mid(bm["gate"]), upper["GP"])
     riser("BM", x_bm + 16.435, mid(bm["BM"]), upper["BM"])
-    wire(top, "met1", x_bm + 0.145, mid(bm["VDD"]), x_bm + 0.145, mid(rpm[1]))
+    wire(top, "met1", x_bm + 0.145, mid(bm["VDD"]), x_bm + 0.145, mid(rbm[0]))
+    drop(top, x_bm + 8.0, mid(rbm[1]), mid(rpm[0]))
 
     # RD between the channels, right of the nfet row
     x_rd = rn[3].right + 1.0

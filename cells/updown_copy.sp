@@ -28,8 +28,9 @@ XNOC  RISE  VCN   NO    VSS  sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 
 * cascode bias, a quarter copy into a long diode
 * The cascodes hold ND and NO at one level whatever RD does. Self-cascoded,
 * RD (0.2 to 0.6 V from 1 nA to 1 uA) against RISE at 0.4 V moved the
-* ratio by 1.2% over that range.
-XBM   BM    GP    VDD   VDD  sky130_fd_pr__pfet_01v8 W=16 L=16  ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ratio by 1.2% over that range. XBM needs no matching, so it is short to
+* keep its gate off GP.
+XBM   BM    GP    VDD   VDD  sky130_fd_pr__pfet_01v8 W=4  L=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XBC   VCN   GP    BM    VDD  sky130_fd_pr__pfet_01v8 W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XBN   VCN   VCN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=1  L=8   ad=0.29 as=0.29 pd=2.58  ps=2.58
 

@@ -616,29 +616,24 @@ def updown_copy(layout):
     depth = max(pfet_depth(c[1], c[5]) for c in columns)
     yp = top_m + 0.5 + RING + CLEAR + depth
     pfets = place(cell, columns, "p", yp)
-    x_fc, x_rc, x_bc = 50.0, 55.0, 60.0
+    x_fc, x_rc, x_bc, x_bm = 50.0, 55.0, 60.0, 64.0
     y_c = top_m + 0.5 + RING + CLEAR + 0.96
     fc = mos(Pen(cell, x_fc, y_c), 8, 0.5, [None, None], ["FM", "FALL", "FM"], ["FM"], ["FALL"])
     rc = mos(Pen(cell, x_rc, y_c), 8, 0.5, [None, None], ["RM", "RD", "RM"], ["RM"], ["RD"])
     bc = mos(Pen(cell, x_bc, y_c), 4, 0.5, [None], ["BM", "VCN"], ["BM"], ["VCN"])
-    rp = ring(top, "p", outline(pfets + [fc, rc, bc]))
+    bm = mos(Pen(cell, x_bm, y_c), 4, 4, [None], ["VDD", "BM"], ["BM"], ["VDD"])
+    rp = ring(top, "p", outline(pfets + [fc, rc, bc, bm]))
 
     # upper channel and the PMOS copies, fingers A A B B B B A A as below
     # The fingers are 16/16 and the cascodes 8/0.5, as in the input stage,
     # because the models are binned by finger size and a different split
     # moves the copy ratio by several percent.
-    upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["FM", "RM", "BM", "GP"])}
+    upper = {net: rp[1].top + 0.6 + i * LEVEL for i, net in enumerate(["FM", "RM", "GP"])}
     ym = upper["GP"] + BAR / 2 + 0.5 + RING + CLEAR + pfet_depth(16, ["FM", "RM"])
     pm = mos(Pen(cell, 0, ym, flip=True), 16, 16, ["VDD"] + [None] * 8 + ["VDD"],
              [{"S": "VDD", "A": "FM", "B": "RM"}[c] for c in mirror_cols],
              ["FM", "RM"], ["VDD"])
     rpm = ring(top, "p", outline([pm]))
-
-    # bias copy, one finger in a ring of its own right of the cascode rows,
-    # where the cell is empty between the channels
-    x_bm, y_bm = 70.0, 22.0
-    bm = mos(Pen(cell, x_bm, y_bm), 16, 16, [None], ["VDD", "BM"], ["BM"], ["VDD"])
-    rbm = ring(top, "p", outline([bm]))
 
     tracks = Tracks(top)
     connect(top, tracks, columns, nfets, pfets, track, rn, rp)
@@ -667,12 +662,18 @@ def updown_copy(layout):
     riser("VCN", x_bn + 8.435, mid(bn["VCN"]), track["VCN"])
     wire(top, "met1", x_bn + 0.145, mid(bn["VSS"]), x_bn + 0.145, mid(rn[0]))
 
-    # PMOS cascodes
-    for x0, device, drain, source in ((x_fc, fc, "FALL", "FM"), (x_rc, rc, "RD", "RM"),
-                                      (x_bc, bc, "VCN", "BM")):
+    # PMOS cascodes and the bias copy
+    for x0, device, drain, source in ((x_fc, fc, "FALL", "FM"), (x_rc, rc, "RD", "RM")):
         riser("GP", x0 - 0.435, mid(device["gate"]), upper["GP"])
         riser(drain, x0 + 0.935, mid(device[drain]), track[drain])
         riser(source, x0 + 0.145, mid(device[source]), upper[source])
+
+    # BM joined in the row, since both devices are 4 um wide
+    riser("GP", x_bc - 0.435, mid(bc["gate"]), upper["GP"])
+    riser("VCN", x_bc + 0.935, mid(bc["VCN"]), track["VCN"])
+    riser("GP", x_bm - 0.435, mid(bm["gate"]), upper["GP"])
+    wire(top, "met1", x_bc + 0.145, mid(bc["BM"]), x_bm + 4.435, mid(bm["BM"]))
+    wire(top, "met1", x_bm + 0.145, mid(bm["VDD"]), x_bm + 0.145, mid(rp[0]))
 
     # PMOS copies
     riser("GP", -0.435, mid(pm["gate"]), upper["GP"])
@@ -681,12 +682,6 @@ def updown_copy(layout):
     for k in (0, 5, 10):
         x = k * pitch_nm + 0.145
         wire(top, "met1", x, mid(pm["VDD"]), x, mid(rpm[1]))
-
-    # bias copy
-    riser("GP", x_bm - 0.435, mid(bm["gate"]), upper["GP"])
-    riser("BM", x_bm + 16.435, mid(bm["BM"]), upper["BM"])
-    wire(top, "met1", x_bm + 0.145, mid(bm["VDD"]), x_bm + 0.145, mid(rbm[0]))
-    drop(top, x_bm + 8.0, mid(rbm[1]), mid(rpm[0]))
 
     # RD between the channels, right of the nfet row
     x_rd = rn[3].right + 1.0

@@ -662,13 +662,14 @@ def updown_copy(layout):
     riser("VCN", x_bn + 8.435, mid(bn["VCN"]), track["VCN"])
     wire(top, "met1", x_bn + 0.145, mid(bn["VSS"]), x_bn + 0.145, mid(rn[0]))
 
-    # PMOS cascodes and the bias copy
+    # PMOS cascodes
     for x0, device, drain, source in ((x_fc, fc, "FALL", "FM"), (x_rc, rc, "RD", "RM")):
         riser("GP", x0 - 0.435, mid(device["gate"]), upper["GP"])
         riser(drain, x0 + 0.935, mid(device[drain]), track[drain])
         riser(source, x0 + 0.145, mid(device[source]), upper[source])
 
-    # BM joined in the row, since both devices are 4 um wide
+    # bias copy and its cascode
+    # Both are 4 um wide, so their BM bars sit at one height and join in the row.
     riser("GP", x_bc - 0.435, mid(bc["gate"]), upper["GP"])
     riser("VCN", x_bc + 0.935, mid(bc["VCN"]), track["VCN"])
     riser("GP", x_bm - 0.435, mid(bm["gate"]), upper["GP"])

@@ -45,10 +45,15 @@ turn INT has fallen to 0.14 V, and it then rises at about 3.3 V/us, while
 4 uA on the high-corner MIM needs 3.6 V/us. VG falls to 0.09 V within
 0.15 us and stays there through the rise phase, so the rise copy sinks
 3.2 uA with its drain at 0.08 V. During each fall phase VG rises to 0.82 V
-and IOUT to 1.08 V, where the fall copy still delivers 3.98 uA. The count above full scale is set by
-the integrator's swing and slew, not by the copies. The copy_sweep
-testbench now prints the lower copy ratio at 4 uA over IOUT from 0.35 to
-0.45 V (ratio_4u), with a row of at least 0.95.
+and IOUT to 1.08 V, where the fall copy still delivers 3.98 uA. The count
+above full scale is set by the integrator's swing and slew, not by the
+copies. With the cell of section 9.13 the same run shows VG at 0.14 V and
+3.32 uA in the rise phases (medians from 20 to 30 us), and the overrange
+testbench reads k = 237, 222 and 217 at 3, 4 and 10 uA at ss_cold, none
+with MAX.
+
+The copy_sweep testbench now prints the lower copy ratio at 4 uA over IOUT
+from 0.35 to 0.45 V (ratio_4u), with a row of at least 0.95.
 
 9.12 Sources of the copy ratio spread
 -------------------------------------
@@ -100,9 +105,9 @@ section 9.5 is not the cause.
 9.13 Cascode bias for the rise mirror
 -------------------------------------
 
-The NMOS mirror was first varied in a schematic with the drawn fingers of
-both cells (four fingers of 10/16 and 10/0.5 for each side of the mirror),
-with gmin at 1e-14. The following table gives the rise copy's spread from
+The NMOS mirror was first varied in the copy harness with the extracted
+input stage and a schematic copy written as the drawn fingers (four of
+10/16 and four of 10/0.5 on each side of the mirror), with gmin at 1e-14. The following table gives the rise copy's spread from
 1 nA to 1 uA for each variant. The drawn fingers here carry their own
 diffusions, so the 70 C leakage and the ff_hot figures are higher than in
 the extraction.
@@ -169,15 +174,17 @@ junction carries about 0.01 pA. The figures of copy_sweep are given below.
      - 0.9980
      - 1.0000
    * - Rise and fall ratio at 10 uA, extracted
-     - 0.998, 1.001
-     - 0.996, 0.999
-     - 0.999, 1.001
+     - 0.9979, 1.0005
+     - 0.9959, 0.9987
+     - 0.9987, 1.0010
 
 The other figures of the copy and the input stage moved as follows (signoff
 sim with the copy and input stage extracted, commit cc22e96 against this
 cell). The mismatch samples are not the same draws, because the three new
 devices take their place in ngspice's random sequence ahead of the
-integrator and the comparators.
+integrator and the comparators. In the same runs the comparator spacing
+read 8.49 mV against 7.38 mV and the integrator offset -6.88 mV against
+-7.91 mV at 3 sigma, although neither cell changed.
 
 .. list-table::
    :header-rows: 1

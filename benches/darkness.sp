@@ -4,17 +4,25 @@
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/common/channel_harness.sp
 
+* schedule
+* The dark conversion runs first from the operating point. A 100 nA
+* conversion follows, because the excess is judged against the line through
+* the 100 nA result, as every error of the channel is, so that the MIM's
+* process corner does not count as dark charge. The wait covers the input
+* stage's climb from the dark current to 100 nA.
+.param wait100n=200u
 .param start1={1u}
-.param stop={start1 + 110u}
+.param start2={start1 + 110u + wait100n}
+.param stop={start2 + 110u}
 .csparam stop={stop}
 
 * stimulus
 VRIPPLE  VDDR    VDDS    0
-IPH      PDJ     VSS     0
+IPH      PDJ     VSS     PWL(0 0 {start1+110u} 0 {start1+110.1u} 100n)
 IATEST   ATESTN  0       0
 VTM      TMS     0       0
-VCLKRATE CLKRATE 0       PWL(0 1 {start1+110u} 1 {start1+110.1u} 0)
-VSTART   STARTA  0       PWL(0 0 {start1} 0 {start1+1n} {vdd} {start1+200n} {vdd} {start1+201n} 0)
+VCLKRATE CLKRATE 0       PWL(0 1 {start1+110u} 1 {start1+110.1u} 0 {start2-3u} 0 {start2-2.9u} 1 {start2+110u} 1 {start2+110.1u} 0)
+VSTART   STARTA  0       PWL(0 0 {start1} 0 {start1+1n} {vdd} {start1+200n} {vdd} {start1+201n} 0 {start2} 0 {start2+1n} {vdd} {start2+200n} {vdd} {start2+201n} 0)
 
 .control
 set num_threads=1
@@ -25,7 +33,7 @@ tran 10n $&stop 0 2u
 let code = (v(count7) gt 0.8)*128 + (v(count6) gt 0.8)*64 + (v(count5) gt 0.8)*32 + (v(count4) gt 0.8)*16 + (v(count3) gt 0.8)*8 + (v(count2) gt 0.8)*4 + (v(count1) gt 0.8)*2 + (v(count0) gt 0.8)
 let flag = v(max) gt 0.8
 let n = 0
-foreach tag dark
+foreach tag dark 100n
   let n = n + 1
   let t_on = -1
   let t_off = -1

@@ -142,10 +142,10 @@ def figures(bench, records):
         out["count_bright"] = bright["k"]
         out["bright_ua"] = bright["idiode"] * 1e6
     elif bench == "darkness":
-        (dark,) = need(records, "dark")
+        dark, reference = need(records, "dark", "100n")
         out["count_dark"] = dark["k"]
-        # rebuilt current less the diode's own dark current, in pA
-        out["dark_excess_pa"] = (rebuilt_current(dark) - dark["idiode"]) * 1e12
+        # rebuilt dark current on the 100 nA line, less the diode's own, in pA
+        out["dark_excess_pa"] = (rebuilt_current(dark) / gain(reference) - dark["idiode"]) * 1e12
     elif bench == "back_to_back":
         fresh, after_bright = need(records, "fresh_1n", "after_1u_1n")
         out["b2b_1n_pct"] = 100.0 * (gain(after_bright) / gain(fresh) - 1.0)

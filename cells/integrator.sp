@@ -8,60 +8,86 @@
 * Input stage
 * ------------------------------------------------------------------------------
 
-* tail, 2 uA
-XMT   TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+* tail, 3 uA
+* The tail over the Miller capacitor sets the slew rate, 6 V/us. Above full
+* scale INT must ramp faster than the light's slope so that the bounces keep
+* rising past 255, and with 2 uA a 4 uA input read 254 at tt.
+XMT1  TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMT2  TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMT3  TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * input pair, low-threshold so that it works at a common mode of 0.4 V
 * Odd counts carry twice the offset, so the pair and its mirror are sized
 * for about 2.4 mV at 1 sigma.
-XM1   MIR   VG    TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM2   X     VTL   TAIL  VDD   sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The pair sits in its own well on TAIL. With the well at VDD the body effect
+* moved TAIL by about a third of any supply ripple, and the gate capacitance
+* carried it onto VG faster than the loop could answer.
+XM1   MIR   VG    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM2   X     VTL   TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * mirror load
-XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=6  L=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=6  L=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-* driver, sixteen times the mirror at its length
-* The ratio matches the first stage's current density, so it sees no
-* systematic offset.
-XM6   INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
+* driver, 0.25 uA/um at the mirror's length
+* The density matches the mirror's, so the first stage sees no systematic
+* offset. Two units keep the mirror's model bin.
+XM6A  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM6B  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
 
-* load, 16 uA
-* Both comparators put up to 2 pF on INT, so the output pole needs this
-* current to stay above the loop's crossover.
+* load, 32 uA
+* The load is the only pull-up, and above full scale it must source the rise
+* copy's current as well as slew INT, its loads and the Miller capacitor at
+* the first stage's 4 V/us. With 16 uA the rise ramp slowed as the light grew
+* and a bright input read fewer bounces than full scale.
 * The unit is repeated rather than widened, because a wider device falls in
 * another model bin and carries about 20% less per micron.
-XM7A  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7B  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7C  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7D  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7E  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7F  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7G  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7H  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7I  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7J  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7K  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7L  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7M  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7N  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7O  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM7P  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL01  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL02  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL03  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL04  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL05  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL06  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL07  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL08  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL09  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL10  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL11  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL12  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL13  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL14  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL15  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL16  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL17  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL18  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL19  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL20  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL21  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL22  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL23  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL24  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL25  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL26  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL27  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL28  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL29  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL30  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL31  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL32  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
 
 * Miller capacitor, about 0.5 pF, with a triode nulling resistor
-* The resistor was sized near 1/gm of the first-cut driver and was not
-* resized with the wider driver. A longer device puts the zero low at ss,
-* where the triode resistance rises, and costs margin.
-XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.42 L=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+* At ss the triode resistance rises and puts the zero near the crossover,
+* which carried the loop out to 13 MHz with 35 degrees at 3 uA of tail. At
+* twice the first cut's width the zero stays above the crossover.
+XRZ   X     VDD   ZC    VSS   sky130_fd_pr__nfet_01v8     W=0.84 L=1   ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * ------------------------------------------------------------------------------
@@ -72,11 +98,12 @@ XCC   ZC    INT   sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * RL x 1 pF early and cancels the loop delay to first order. The residue is
 * read with no current in RL. CB bypasses RL above 1/(RL CB), which keeps the
 * feedback capacitive at crossover. Its bottom plate faces INT.
-XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=69.3
+XRL   INT   FB    VSS   sky130_fd_pr__res_high_po W=0.35 L=60.4
 XCB   FB    INT   sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
-* wire load estimate
+* wire and well load estimate
 CWX   X     VSS   5f
+CWTL  TAIL  VSS   40f
 CWVG  VG    VSS   5f
 CWINT INT   VSS   15f
 CWFB  FB    VSS   5f

@@ -201,3 +201,10 @@ fs_high_hot, against 2 mV, and the upper trip point and the spacing hold
 there. The slow PMOS first stage at fs is the likely cause, since the lower
 trip is the one on the PMOS path, but no further run was made. Neither is
 mended. Both are listed in signoff/pending.
+
+After the comparator's resize (failure notes, section 9.12) its shortest
+testbench was run again at fs_high_hot alone (signoff sim of comparator_trip
+on benches/crossings/crossings.toml, schematic). The lower trip point lies
+2.73 mV above VTL and the delay at 1 V/us is 55.5 ns. The other crossings
+were not rerun with the resized comparator or with the integrator of
+section 10.10.

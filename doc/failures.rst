@@ -4,7 +4,6 @@
 
 ==================================
 LEAP-BOUNCE design failure notes
-==================================
 
 Each note gives what was seen, its cause and the fix. Figures are from the
 schematic at tt unless a corner is named.
@@ -127,7 +126,7 @@ stretch row never fails and a pending row must have something failing under
 it. The stretch figure is now carried by the pending key of the model.
 
 7 Comparator redesign
-==============
+=====================
 
 7.1 Resistor-loaded complementary comparator
 --------------------------------------------
@@ -371,7 +370,6 @@ latch_runts stopped a few of its 60 transients at their last point with
 "timestep too small" on a runt source, with a 20 ps step limit. A 25 ps limit
 ran 74 trial runs and every corner without it. A run that stops early still
 ends in an ngspice error, which voids it.
-=======
 9 Layout
 ========
 
@@ -531,8 +529,530 @@ LU.3, because the middle drain columns lie more than 15 um from a tap
 contact, so the pair keeps its full ring. Rows of the channel shared between
 nets whose tracks do not overlap were not drawn. The rows stay open.
 
+9.11 Third stage in columns
+---------------------------
+
+On the floorplan of section 9.10 the third stage's nfets sat at the right end
+of the lower row and its pfets about 25 um further right in the upper row, so
+G3, O3, O4, XC and OUT each ran 20 to 32 um along the channel on neighbouring
+tracks. O3 carried 15.3 fF of wiring (6.9 fF of it to G3) and O4 11.6 fF
+(3.7 fF to XC and 2.3 fF to O3). Both are high-impedance nodes driven by
+1 uA, and on the 12 mV/us ramp of the mismatch testbenches their load reads
+as trip delay. The extracted netlist was simulated with these capacitors
+removed one group at a time (comparator_mismatch, tt, 30 samples). Without
+the O3 wiring the mean fell from 1.88 mV to 1.24 mV, and with the wiring
+moved to VSS instead of removed it fell to 1.30 mV, so the load and the
+coupling between the inverting nodes each account for about half.
+
+The third stage is now drawn in columns, with every nfet below the pfet that
+shares its drain or gate (pair under mirror, XT4 under XM4, and each output
+inverter's nfet under its pfet), and n3 is placed so that the columns line
+up across the channel. XT3 moved to the right end of n3. G3 and O3 rise from
+opposite ends of their bars, XT4 has its drain on the left and its gate pad
+on the right, so O4 no longer runs beside NB, and the tracks of O3 and O4
+are no longer neighbours. The F1 and F2 tracks grew by 14 um to reach the
+pair, which costs little because those nodes are loaded by 150 kohm.
+
+The extracted wiring and the figures at tt are given below. Spacing is the
+3 sigma figure of 30 samples in each testbench, and delay is from
+comparator_trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Floorplan of section 9.10
+     - Third stage in columns
+   * - Wiring on O3, O4 (fF)
+     - 15.3, 11.6
+     - 8.2, 8.5
+   * - comparator_mismatch spacing (mV)
+     - 6.82
+     - 5.84
+   * - mean, sigma (mV)
+     - 1.88, 1.65
+     - 0.97, 1.63
+   * - lower trip sigma (mV)
+     - 1.66
+     - 1.61
+   * - mismatch spacing, channel testbench (mV)
+     - 7.38
+     - 7.38
+   * - mean, sigma (mV)
+     - 1.04, 2.11
+     - 0.74, 2.21
+   * - lower trip sigma (mV)
+     - 1.58
+     - 1.88
+   * - Delay at 1 V/us, up and down (ns)
+     - 38.1 (down)
+     - 26.0, 32.4
+
+The mean is now within 0.1 mV of its value with no third-stage wiring at all
+(0.92 mV), and the comparator's own row is met. The channel testbench is not
+helped, because its samples spread the lower trip point more. Every change to
+the layout renumbers the extracted devices and so redraws which random
+values fall on which device, and the lower trip sigma of the channel
+testbench moved from 1.58 mV to 1.88 mV with no change to any device. In
+that testbench 3 sigma of the spacing alone is 6.6 mV, so the remaining
+error is the spread and not the layout.
+
+9.12 First-stage gain and third-stage area
+------------------------------------------
+
+With the third stage in columns the spread was left. On the schematic
+(comparator_mismatch, tt, 60 samples) the lower trip point spread 1.48 mV.
+Setting the threshold mismatch of one device family to zero at a time, with
+the same samples, left 1.25 mV without the lvt pfets, 1.30 mV without the lvt
+nfets, 1.12 mV without the standard nfets and 1.45 mV without the resistors.
+The standard nfets were the largest part although the lower trip point is set
+by the PMOS pair, because the third-stage pair of 0.5 um2 and the idle NMOS
+pair of the second stage sat behind a first-stage gain of only 3.
+Enlarging the third-stage pair alone four times brought the lower trip sigma
+to 1.34 mV.
+
+The cell was changed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - Now
+   * - XRA1, XRA2, XRB1, XRB2
+     - 100 kohm
+     - 200 kohm, four strips of 50 um
+   * - XRBC
+     - 85 kohm
+     - 35 kohm, so that B1 and B2 stay near 0.6 V
+   * - XM2A, XM2B, XQ2A, XQ2B
+     - W = 8 um, L = 1 um
+     - W = 4 um, L = 1 um, four fingers of 1 um
+   * - XM3A, XM3B, XD3, XM3
+     - W = 1 um, L = 0.5 um
+     - W = 2 um, L = 1 um
+
+The larger loads double the first-stage gains (about 8 for the NMOS pair and
+6 for the PMOS pair), so every later stage counts for half. The smaller
+second-stage pairs keep the first-stage nodes light. With them at 8 um2 and
+both loads at 200 kohm the extracted delay at ff_hot rose to 48.4 ns, because
+at ff_hot the NMOS pair still conducts at VTL and A2 recovers slowly from the
+100 mV overdrive ahead of the step. XRA1 and XRA2 at 150 kohm gave 44.7 ns
+there, but an extracted lower trip sigma of 1.24 mV against 1.02 mV (150
+samples), since the NMOS path adds gain at VTL in the drawn cell.
+
+The extracted figures are listed below. The first two rows are the 30-sample
+rows of the two testbenches, and the third is comparator_mismatch over 150
+other seeds (1001 to 1150), which varies less with the drawing of the
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Third stage in columns
+     - Gain and area
+   * - comparator_mismatch spacing, mean, sigma (mV)
+     - 5.84, 0.97, 1.63
+     - 5.36, 1.39, 1.32
+   * - mismatch spacing, mean, sigma (mV)
+     - 7.38, 0.74, 2.21
+     - 5.09, 0.88, 1.40
+   * - comparator_mismatch, 150 samples (mV)
+     - not run
+     - 5.36, 1.13, 1.41
+   * - Lower trip sigma, both testbenches (mV)
+     - 1.61, 1.88
+     - 1.42, 1.12
+   * - Wiring on A2, B2, O3 (fF)
+     - 22.8, 33.1, 8.2
+     - 21.9, 33.2, 7.7
+
+The comparator_trip figures of the new cell follow, extracted and, in
+parentheses, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Delay at 1 V/us, up (ns)
+     - 28.0 (16.0)
+     - 30.1 (18.0)
+     - 29.7 (18.0)
+   * - Delay at 1 V/us, down (ns)
+     - 36.2 (24.0)
+     - 38.5 (26.4)
+     - 44.4 (28.4)
+   * - Upper trip point (mV)
+     - 0.09 (0.02)
+     - 0.12 (0.04)
+     - 0.05 (-0.01)
+   * - Lower trip point (mV)
+     - -0.10 (-0.01)
+     - -0.15 (-0.06)
+     - 0.71 (0.73)
+   * - Current at mid-rail (uA)
+     - 18.3
+     - 17.2
+     - 19.2
+
+Both spacing rows are now met and the delay is below that of the floorplan of
+section 9.10 (38.1 ns at tt, 45.6 ns at ff_hot). The input pairs are
+unchanged, so the load on INT is as before. The delay row of 5 ns is still
+missed by the same margin.
+
+9.13 Reset drive in two steps
+-----------------------------
+
+After the split MID riser of section 9.3, the extracted int_cap left
+0.282 fC on VG at the reset opening at tt (capacitance), 0.308 fC at ss_cold
+and 0.232 fC at ff_hot. Schematic runs with 1 fF added from MID to one reset
+net at a time showed that only the net that switches while the VG side is
+still closed matters. RSTB rises about 0.2 ns before RSTD falls, and 1 fF
+from MID to RSTB added about 0.3 fC, while 1 fF to RSTD took about 0.09 fC
+off. The drawn cell had 1.0 fF from MID to RSTB.
+
+Two more inverters now give RSTB2 and RSTD2, one and two stages after RSTD.
+The VG-side nfet opens on RSTD, and everything else on MID (the VG-side pfet,
+the INT side and the park) as well as the nfet dummy on VG switches on the
+later pair. MID is then held through the INT side while the VG side opens,
+and RSTB reaches no device on MID. The extraction has no coupling from MID to
+RSTB, 0.87 fF to RSTD and 1.0 fF to the later pair, which runs in the same
+schematic with under 0.01 fC a fF. The switch and dummy sizes are unchanged.
+
+The following table gives the figures of the capacitance testbench with the
+drawn int_cap extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reset charge before (fC)
+     - Reset charge now (fC)
+     - Hold charge before (fC)
+     - Hold charge now (fC)
+     - Window now (%)
+   * - tt
+     - 0.282
+     - 0.024
+     - 0.066
+     - 0.091
+     - -0.110
+   * - ss_cold
+     - 0.308
+     - 0.027
+     - 0.083
+     - 0.106
+     - -0.195
+   * - ff_hot
+     - 0.232
+     - 0.010
+     - 0.042
+     - 0.069
+     - -0.071
+
+The schematic alone now leaves 0.088 fC at tt, because with MID held the
+switch charge divides between VG and MID, and the coupling from MID to RSTD
+returns most of it in the drawn cell. The hold charge rose by about 0.025 fC
+at every corner, which matches the coupling from VG to HLDB growing from
+0.138 to 0.153 fF as the hold columns moved two places along. The extracted
+capacitance is 1.0039 pF at tt, as before, and the cell passes DRC, LVS and
+its planted fault.
+
+9.14 Dark excess at ff_hot
+--------------------------
+
+The darkness testbench with the core extracted read 7.27 pA at ff_hot against
+the 6 pA row, and 7.20 pA with the reset drive of section 9.13 (-1.78 pA at
+tt, -0.63 pA at ss_cold). The same deck with the MIM at its nominal corner
+(parameters_cap_nom and res_typical__cap_typical in place of the low files)
+read -0.31 pA. At ff_hot the MIM is 0.886 pF (capacitance) while the rebuild
+assumes 1 pF, so the charge of the diode's own 55.6 pA of dark current at
+70 C is rebuilt 13% high, about 7.4 pA. The row's budget of edge charge and 1 pA of leakage
+on each node does not hold this gain error, and no change inside int_cap
+can remove it.
+
+Sense sources at the IOUT and VG ports of int_cap in the ff_hot run gave the
+remaining terms. From 2 us after INTEG rises to 2 us before it falls, the
+copy sank 59.6 pA against the diode's 55.6 pA, and the MIM took 0.48 pA less
+than the copy delivered, which is the net leakage into VG of int_cap and the
+integrator input. The INTEG rise, where the hold switch closes and the copy's
+park opens together, put about 0.3 fC into VG, and the INTEG fall 0.08 fC.
+
+The diffusions of int_cap on VG were measured one device at a time from the
+extraction in a DC deck at ff_hot, with the gates at their integration levels
+and MID at 0.4 V. The table below gives the current each device drives into
+VG, positive into VG.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Diffusion and body
+     - VG = 0.2 V (pA)
+     - VG = 0.4 V (pA)
+     - VG = 1.0 V (pA)
+   * - XRDP, with every p diffusion on VG lumped
+     - p+ in the n-well at VDD
+     - 0.67
+     - 0.67
+     - 0.67
+   * - XRGP, off
+     - p+ to MID at 0.4 V
+     - 1.26
+     - 0.35
+     - 0.08
+   * - XHDP, off
+     - p+ with the gate at VDD
+     - 1.14
+     - 0.32
+     - 0.08
+   * - XHP, on
+     - p+ to IOUT
+     - 0.18
+     - 0.18
+     - 0.18
+   * - XRDN, with every n diffusion on VG lumped
+     - n+ in the substrate at VSS
+     - -0.68
+     - -0.68
+     - -0.68
+   * - XRGN, XHN and XHDN
+     - n+
+     - -0.39
+     - -0.39
+     - -0.39
+
+The junction currents barely depend on their reverse bias above 0.2 V, and
+the n+ current vanishes only at zero bias. The off pfets add a current that
+falls as VG rises, which is gate-induced drain leakage under a gate at VDD
+and, in XRGP, also its channel current from MID. At VG = 0.4 V the p side drives 1.5 pA into VG and the n side
+draws 1.1 pA, so int_cap puts a net 0.44 pA into VG during integration
+(0.52 pA in hold, where the capacitance testbench reads 514 fA). That lowers
+the rebuilt current by 0.44 pA, against the sign of the excess, so fewer or
+smaller diffusions on VG would raise the figure and none were changed.
+
+Magic gives the dummy that lumps each polarity the whole 0.89 um2 of that
+polarity on VG and still gives the other devices their own areas, so the
+extraction carries about 1.5 um2 of each and overstates both junction
+currents by up to 1.7 times. The net current is small either way. The row
+stays open.
+
+9.15 Copy headroom above full scale
+-----------------------------------
+
+Above full scale the overrange testbench read 3 uA as k = 238 and 10 uA as
+218 to 234 at ss_cold, without MAX, and the copies were thought to stop
+following the diode near 2.8 uA. The extracted input stage and copy were
+run from 1 to 10 uA in the copy harness, with IOUT held at 0.35, 0.40 and
+0.45 V. Both copies followed the diode at every corner, as the following
+table shows for IOUT at 0.40 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise copy at 4 uA, 10 uA
+     - Fall copy at 4 uA, 10 uA
+     - GP and IN at 10 uA (V)
+   * - tt
+     - 0.989, 0.987
+     - 1.001, 1.000
+     - 0.48, 0.37
+   * - ss_cold
+     - 0.986, 0.983
+     - 1.000, 0.999
+     - 0.26, 0.21
+   * - ff_hot
+     - 0.992, 0.990
+     - 1.001, 1.001
+     - 0.72, 0.40
+
+At ss_cold and 10 uA the NMOS pair of the input stage (XN2) leaves
+saturation, because GP falls to 0.26 V, and IN drops from 0.4 V to 0.21 V.
+The diode current still flows through XP1M, so the copies do not see it. At
+ss_cold the rise copy keeps 95% of its current down to an IOUT of about
+0.14 V at 4 uA and 0.17 V at 10 uA, and the fall copy up to about 1.4 V and
+1.3 V.
+
+The waveforms of the channel at 4 uA and ss_cold (overrange, 30 us, with
+VG, IOUT, INT and the copy current saved) show the limit. After the lower
+turn INT has fallen to 0.14 V, and it then rises at about 3.3 V/us, while
+4 uA on the high-corner MIM needs 3.6 V/us. VG falls to 0.09 V within
+0.15 us and stays there through the rise phase, so the rise copy sinks
+3.2 uA with its drain at 0.08 V. During each fall phase VG rises to 0.82 V
+and IOUT to 1.08 V, where the fall copy still delivers 3.98 uA. The count
+above full scale is set by the integrator's swing and slew, not by the
+copies. With the cell of section 9.17 the same run shows VG at 0.14 V and
+3.32 uA in the rise phases (medians from 20 to 30 us), and the overrange
+testbench reads k = 237, 222 and 217 at 3, 4 and 10 uA at ss_cold, none
+with MAX.
+
+The copy_sweep testbench now prints the lower copy ratio at 4 uA over IOUT
+from 0.35 to 0.45 V (ratio_4u), with a row of at least 0.95.
+
+9.16 Sources of the copy ratio spread
+-------------------------------------
+
+copy_sweep read a ratio spread of 1.15% at ff_hot with both cells extracted,
+against the 1% row. The ratios of the extracted cells of commit cc22e96, from
+one operating point a current in the copy harness with IOUT at 0.4 V, are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, gmin
+     - Rise copy at 1 nA, 100 nA, 1 uA
+     - Fall copy at 1 nA, 100 nA, 1 uA
+   * - tt, 1e-12
+     - 1.0015, 0.9983, 0.9936
+     - 1.0095, 1.0005, 1.0004
+   * - ss_cold, 1e-12
+     - 1.0003, 0.9959, 0.9906
+     - 1.0077, 1.0005, 1.0002
+   * - ff_hot, 1e-12
+     - 1.0041, 1.0004, 0.9964
+     - 1.0121, 1.0007, 1.0006
+   * - tt, 1e-15
+     - 1.0060, 0.9983, 0.9943
+     - 1.0006, 1.0008, 1.0015
+   * - ss_cold, 1e-15
+     - 1.0046, 0.9950, 0.9905
+     - 1.0011, 1.0008, 1.0003
+   * - ff_hot, 1e-15
+     - 1.0089, 1.0005, 0.9964
+     - 1.0025, 1.0006, 1.0006
+
+Two errors overlap. The fall copy's excess at 1 nA (0.8 to 1.2%) is ngspice's
+default gmin. Across the PMOS junctions of the steering switches and the
+cascodes it injects about 7 pA into FALL, RISE and IOUT from their wells,
+which raises the fall copy and lowers the rise copy, and it adds about 2 pA
+on the diode side. With gmin at 1e-15 the fall copy's excess is 0.25% at
+ff_hot, which is the junction leakage at 70 C. The rise copy falls by 1.2 to
+1.4% from 1 nA to 1 uA at every corner, and the default gmin hid part of it.
+Its NMOS mirror was self-cascoded, with the diode side's drain at RD and the
+output's at RISE = 0.4 V. RD rises from 0.2 to 0.34 V at 1 nA to 0.52 to
+0.6 V at 1 uA, and the output current moved by about 0.5% for 100 mV of
+drain, so the ratio followed RD. The schematic, with single devices of
+64 um and 40 um, drifted by 1.3 to 1.4% as well, so the finger width of
+section 9.5 is not the cause.
+
+9.17 Cascode bias for the rise mirror
+-------------------------------------
+
+The NMOS mirror was first varied in the copy harness with the extracted
+input stage and a schematic copy written as the drawn fingers (four of
+10/16 and four of 10/0.5 on each side of the mirror), with gmin at 1e-14. The following table gives the rise copy's spread from
+1 nA to 1 uA for each variant. The drawn fingers here carry their own
+diffusions, so the 70 C leakage and the ff_hot figures are higher than in
+the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS mirror
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+   * - self-cascode, cascodes 10/0.5 (as drawn)
+     - 1.30
+     - 1.46
+     - 1.75
+   * - self-cascode, cascodes 10/1
+     - 0.94
+     - 0.99
+     - 1.48
+   * - self-cascode, cascodes 10/2
+     - 1.05
+     - 1.17
+     - 1.51
+   * - self-cascode, sixteen cascode fingers of 10/0.5
+     - 0.33
+     - 0.45
+     - 0.84
+   * - cascodes on VCN from a quarter copy
+     - 0.14
+     - 0.26
+     - 0.72
+
+The cascodes now take their gate from VCN, a bias made by a quarter copy of
+GP (XBM, W = 4 um, L = 4 um, with XBC of 4/0.5) into a diode of W = 1 um,
+L = 8 um (XBN), so ND and NO sit at one level whatever RD does. XBM needs no
+matching and is short, which keeps its gate charge off GP. The bias costs a
+quarter of the diode current. XBN sits beside the NMOS cascodes and XBM and
+XBC beside the PMOS cascodes, and the cell grew by 0.7% for the VCN track
+in the middle channel. At ss_cold the rise copy keeps 95% of its current
+down to an IOUT of 0.125 V at 4 uA and 0.175 V at 10 uA.
+
+copy_sweep now runs with gmin at 1e-14. At 1e-15 the ratios scattered by
+about 0.2% from one current to the next at tt and ss_cold, where ngspice's
+operating point of the parked nodes is poorly defined, and at 1e-14 a
+junction carries about 0.01 pA. The figures of copy_sweep are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ratio spread, 1 nA to 1 uA (%), extracted
+     - 0.173
+     - 0.271
+     - 0.229
+   * - Ratio spread (%), schematic
+     - 0.159
+     - 0.227
+     - 0.307
+   * - Lower copy ratio at 4 uA, IOUT 0.35 to 0.45 V, extracted
+     - 0.9995
+     - 0.9980
+     - 1.0000
+   * - Rise and fall ratio at 10 uA, extracted
+     - 0.9979, 1.0005
+     - 0.9959, 0.9987
+     - 0.9987, 1.0010
+
+The other figures of the copy and the input stage moved as follows (signoff
+sim with the copy and input stage extracted, commit cc22e96 against this
+cell). The mismatch samples are not the same draws, because the three new
+devices take their place in ngspice's random sequence ahead of the
+integrator and the comparators. In the same runs the comparator spacing
+read 8.49 mV against 7.38 mV and the integrator offset -6.88 mV against
+-7.91 mV at 3 sigma, although neither cell changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Turn charge (copy_edge), tt, ss_cold, ff_hot (fC)
+     - -0.869, -0.855, -0.867
+     - -0.860, -0.835, -0.860
+   * - Start-up at 200 pA (startup), tt, ss_cold, ff_hot (ms)
+     - 32.7, 36.0, 27.2
+     - 33.7, 36.3, 27.3
+   * - 1 uA to 200 pA step (startup_step), tt, ss_cold, ff_hot (ms)
+     - 6.01, 5.79, 5.26
+     - 5.98, 5.76, 5.26
+   * - Up/down copy, 3 sigma of 30 samples (mismatch), tt (%)
+     - 2.30
+     - 2.01
+   * - Darkness excess (darkness), tt, ss_cold, ff_hot (pA)
+     - -1.70, -0.53, 7.27
+     - -1.81, -0.44, 6.62
+   * - Copy area (um2)
+     - 11775
+     - 11858
+
+
 10 Channel loop
-========
+===============
 10.1 Loop delay and the lead
 ----------------------------
 
@@ -624,7 +1144,6 @@ With 30 samples at tt the integrator offset (VG less VTL) was 7.5 mV at
 because its 1 um2 NMOS mirror adds as much. A pair of W = 32 um, L = 2 um and
 a mirror of W = 4 um, L = 2 um (with the driver at the mirror's length) give
 2.4 mV at 1 sigma.
-=======
 
 10.7 Start transient in the capacitance window
 ----------------------------------------------
@@ -647,3 +1166,57 @@ moment the lit diode is isolated and pulls PD below VSS. The testbench now
 restores the default gmin of 1e-12, and the same run completes with 20 nA
 at +0.44% and 500 nA at -1.87% (ss_cold, signoff sim). The test currents are
 20 nA and more, so the pA that gmin draws do not enter their rows.
+
+10.9 Supply ripple through the PMOS wells
+-----------------------------------------
+
+The ripple testbench read a shift of 1.20% at ss_cold. In the rippled
+conversion the upper trips came 5 to 15 mV early in FB, and the span lost
+about 9 mV a turn, which over k = 8 accounts for the shift. VG and INT jumped
+by 16 and 11 mV at every 50 mV supply edge. An AC run of one integrator loop
+with the supply as the source (hold and integration, ss_cold) gave 0.35 V/V
+on VG at 10 MHz. Three paths were found:
+
+- The integrator's low-threshold pair had its well at VDD, so the body effect
+  moved TAIL by about a third of the ripple, and the pair's gate capacitance
+  carried it onto VG faster than the loop could answer.
+- The residue buffer's PMOS pair on INT had the same well and did the same
+  to INT.
+- PB followed VDD by only 0.91 at 10 MHz with its 0.8 pF decoupling, so the
+  comparators' PMOS tails, which sit in triode near VTH at 1.62 V, changed
+  their current with the ripple and moved INT through the 300 um2 pair.
+
+Both pairs now sit in their own wells on their tails, and PB carries 7 pF.
+The same AC run gives 0.15 V/V on VG, and the ripple testbench reads 0.63%
+at ss_cold (signoff sim, schematic integrator, first-cut comparators of
+section 9.10 extracted). The comparators' own tails were left alone, so the
+stretch figure of 0.3% is not reached.
+
+10.10 Integrator slew above full scale
+--------------------------------------
+
+The overrange testbench read 4 uA as k = 246 at tt and 10 uA as 218 to 234,
+without MAX. The waveforms at 4 uA showed VG at 0.1 V through every rise
+phase and at 0.84 V through every fall phase, so the integrator had lost its
+virtual ground. INT rose at about 2.8 V/us and fell at 4.2 V/us. The rise was
+set by the 16 uA load, which must source the rise copy's current as well as
+charge INT, its loads and the Miller capacitor, so a brighter input rose more
+slowly and read fewer bounces. The fall was set by the first stage, 2 uA into
+0.5 pF. With the load at 32 uA both ramps ran at about 4 V/us and 4 uA read
+254 at tt, because each turn still swung about 1.35 V. The tail is now 3 uA
+(6 V/us), the nulling resistor twice as wide so that its zero stays above the
+crossover at ss, and 4 uA at tt and 3 uA at ss_cold read MAX. The phase
+margin is 54.6 degrees at ff_hot, 62.2 at tt and 75.9 at ss_cold
+(integrator_loop). The copies were not the cause (section 9.15).
+
+10.11 Dark excess against the 100 nA line
+-----------------------------------------
+
+The darkness row compared the rebuilt dark current with the diode's own,
+with the rebuild's nominal 1 pF. At ff_hot the MIM is 0.886 pF, so the
+diode's 55.6 pA read about 13% high, 7.4 pA, and the row missed its 6 pA
+(section 9.14). Every error of the channel is taken against the line through
+the 100 nA result at the same corner, which removes the MIM's corner. The
+darkness testbench now runs a 100 nA conversion after the dark one and judges
+the excess on that line. The limit is unchanged. At ff_hot it reads
+-0.09 pA against 7.27 pA before.

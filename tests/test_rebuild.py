@@ -114,6 +114,25 @@ def test_testmode_divides_by_the_pin_current():
     assert out["atest_shunt_na"] == pytest.approx(4.0)
 
 
+def test_darkness_excess_on_the_100n_line():
+    # the 100 nA result reads 10 % high, so 110 pA rebuilt is 100 pA on its line
+    lines = [
+        record("dark", 0, 0.4, 0.411, 50e-12),
+        record("100n", 10, 0.4, 1.4, 100e-9),
+    ]
+    out = rebuild.figures("darkness", rebuild.parse(lines))
+    assert out["count_dark"] == 0
+    assert out["dark_excess_pa"] == pytest.approx(50.0, abs=1e-6)
+    # the same records in the other order give the same figure
+    swapped = rebuild.figures("darkness", rebuild.parse(lines[::-1]))
+    assert swapped["dark_excess_pa"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_darkness_without_its_reference_fails():
+    with pytest.raises(rebuild.RecordError):
+        rebuild.figures("darkness", rebuild.parse([record("dark", 0, 0.4, 0.411, 50e-12)]))
+
+
 def test_ripple_shift_sign():
     lines = [
         record("clean", 10, 0.4, 0.4, 100e-9),

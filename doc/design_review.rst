@@ -192,8 +192,9 @@ copy, int_cap and comparator extracted, unless a row names another run.
        1 uA read 9.9% high with SW pulses of 2 to 3 ns.
      - serious
      - The lead is bypassed by a 1 pF MIM, and the integrator was
-       recompensated for the comparators' load (16 uA output stage, 0.5 pF
-       Miller capacitor). Single-point latch flips that the solver accepted
+       recompensated for the comparators' load (0.5 pF Miller capacitor, an
+       output stage of 32 uA and a tail of 3 uA since the overrange fix of
+       finding 19). Single-point latch flips that the solver accepted
        were traced and removed by Gear integration and gmin = 1e-15 (failure
        notes, section 10.2).
      - ``integrator_loop`` in reset and in integration with the lead, both
@@ -204,18 +205,22 @@ copy, int_cap and comparator extracted, unless a row names another run.
      - serious
      - Three comparator designs within 20 uA, recorded in the failure notes,
        section 7. The third, a three-stage resistor-loaded preamplifier with
-       pairs of 60 and 300 um2 a device, meets the spacing on the schematic.
+       pairs of 60 and 300 um2 a device, is drawn, and two layout attempts
+       with a doubled first-stage load (failure notes, sections 9.11 and
+       9.12) bring the extracted spacing within 6 mV.
      - ``mismatch`` (comparator_spacing, schematic in the channel
        configuration) and ``comparator_mismatch`` in the comparator's own
        configuration, on the extracted comparators.
    * - 19
      - 3 uA at ss_cold read k = 249 without MAX.
      - moderate
-     - Not mended. At ss_cold 3, 4 and 10 uA all read near 250, and at tt
-       10 uA reads 250, so the copy current saturates near 2.8 uA at 1.62 V
-       and 0 C: the input stage runs out of headroom, independent of the lead.
-     - ``overrange`` at 3, 4 and 10 uA at every corner (overrange_max),
-       listed as pending.
+     - The copies follow the diode to 10 uA (failure notes, section 9.15).
+       The integrator lost VG above about 3 uA, because its 16 uA load could
+       not source the rise copy and slew INT together and its first stage
+       slewed at 4 V/us. The load is now 32 uA and the tail 3 uA (section
+       10.10).
+     - ``overrange`` at 3, 4 and 10 uA at every corner (overrange_max), and
+       ``copy_sweep`` (copy_ratio_4u).
    * - 20
      - A conversion 0.2 ms after TM falls reads 200 pA about eight times high.
      - moderate
@@ -228,9 +233,11 @@ copy, int_cap and comparator extracted, unless a row names another run.
        default gmin across every junction, and the IOUT park opening while
        the hold switch joins IOUT to VG. The harness uses gmin = 1e-15, and
        the park is 1.26 um with half-size dummies on IOUT.
-     - ``darkness`` dark_excess at every corner, limit 6 pA (0.2 fC at the
-       end of SETTLE and at hold, and 1 pA of leakage on each of VG and the
-       input node).
+     - ``darkness`` dark_excess at every corner against the line through a
+       100 nA result, limit 6 pA (0.2 fC at the end of SETTLE and at hold,
+       and 1 pA of leakage on each of VG and the input node). The first
+       figure, without that line, counted the MIM's corner (failure notes,
+       section 10.11).
    * - 22
      - A runt on UP or DOWN during integration might turn the latch part way,
        so the filter passes a full SW pulse and the counter takes two edges.

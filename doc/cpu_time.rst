@@ -7,13 +7,17 @@ LEAP-BOUNCE testbench run times
 =====================================
 
 The times below are the wall time of each testbench inside one full
-``signoff run signoff/leap_bounce.toml`` on commit e81269e, on an 8-core
-machine with one ngspice thread a run and eight runs at a time, with the
-input stage, copy, int_cap and comparators extracted. They were taken from
+``signoff run signoff/leap_bounce.toml`` in CI on commit db98eb8, on an
+8-core machine with one ngspice thread a run and eight runs at a time, with
+the input stage, copy, int_cap and comparators extracted. They were taken from
 the modification times of each run's deck and its last log, so they include
 the start of ngspice and the post script, and runs that shared the machine
-slow each other. ngspice's own CPU time was not captured. The whole run took
-20 min 15 s of wall time, including the fault run of the integrator.
+slow each other. ngspice's own CPU time was not captured. The spec check of
+that run took 23 min 18 s of wall time. Its fault run did not start, because
+the integrator's fault patch no longer applied to the revised cell, so the
+whole CI run was repeated after the patch was redone (README, section 2).
+For overrange each figure is the longest of the three runs at a corner, and
+the longest of all was the 4 uA run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -24,99 +28,101 @@ slow each other. ngspice's own CPU time was not captured. The whole run took
      - Slowest corner (s)
    * - back_to_back
      - three, with a wait
-     - 244
-     - 260
+     - 233
+     - 242
    * - back_to_back_dim
      - three, with a 50 ms wait, 70 C
-     - 324
-     - 341
+     - 306
+     - 321
    * - buffer_loop
      - one
      - 1
-     - 2
+     - 1
    * - buffer_offset
      - one
      - 0
-     - 1
+     - 0
    * - capacitance
      - one
-     - 6
-     - 6
+     - 9
+     - 9
    * - channel
      - one at 100 nA
-     - 61
-     - 61
+     - 70
+     - 73
    * - comparator_trip
      - one
-     - 7
-     - 8
+     - 9
+     - 9
    * - copy_sweep
      - one
-     - 1
-     - 1
+     - 2
+     - 2
    * - darkness
-     - one at 0 A
-     - 43
-     - 44
+     - 0 A, then 100 nA
+     - 105
+     - 107
    * - dim
      - 100 nA and 200 pA, 70 C
-     - 97
-     - 115
+     - 121
+     - 130
    * - integrator_loop
      - eight loop copies, AC
-     - 53
-     - 53
+     - 73
+     - 73
    * - latch_race
      - 230 races
-     - 85
-     - 92
+     - 80
+     - 80
    * - latch_runts
      - 60 runts
-     - 84
-     - 84
+     - 72
+     - 73
    * - linearity
      - four
-     - 275
-     - 287
+     - 351
+     - 364
    * - mismatch
-     - one sample (30 at tt)
-     - 5
-     - 5
+     - one sample (30 at tt, 172 s in all)
+     - 6
+     - 6
    * - odd_counts
      - 100 nA, 15 nA, 35 nA
-     - 133
-     - 133
+     - 185
+     - 185
    * - overrange
      - one at 3, 4 or 10 uA (three runs a corner)
-     - 228
-     - 291
+     - 372
+     - 372
    * - ripple
      - two
-     - 251
-     - 263
+     - 276
+     - 298
    * - settle
      - one
      - 3
-     - 4
+     - 3
    * - startup
      - one, 60 ms
+     - 1
      - 2
-     - 3
    * - startup_step
      - one
-     - 1
-     - 3
+     - 2
+     - 2
    * - testmode
      - three
-     - 173
-     - 174
+     - 217
+     - 227
    * - testmode_exit
      - three, with a 50 ms wait
+     - 271
      - 284
-     - 285
 
-The 100 nA channel transient took 61 s of wall time here, shared with seven
+The 100 nA channel transient took 70 s of wall time here, shared with seven
 other runs. A separate run of the first-cut channel testbench alone took
-34.4 s of user CPU time, so the budget of one CPU minute still holds, but it
-was not remeasured alone on the extracted core. No testbench exceeds ten
-minutes. The four drawn leaves' own configurations were not timed.
+34.4 s of user CPU time, so the budget of one CPU minute is expected to hold,
+but it was not remeasured alone on the extracted core. The overrange runs are
+the longest, because above full scale INT bounces more than 255 times, and
+none exceeds ten minutes. The four drawn leaves' own configurations took
+under a minute each and were not timed separately.

@@ -31,28 +31,30 @@ measured it, at tt.
      - At 1 V/us (ns)
      - Run
    * - Comparator, schematic
-     - 16.0 up, 22.3 down
+     - 16.0 up, 24.0 down
      - comparator_trip, signoff sim, tt, schematic
    * - Comparator, extracted
-     - 38.1 (worst of both)
+     - 28.0 up, 36.2 down
      - comparator_trip, signoff sim, tt, extracted comparator
-   * - Comparator, latch and steering to the copy swap, schematic
-     - 16.0 at VTH, 23.1 at VTL
-     - loop_delay, signoff sim, tt, schematic
+   * - Comparator, latch and steering to the copy swap, comparator extracted
+     - 28.4 at VTH, 39.1 at VTL
+     - loop_delay, signoff sim, tt, comparator extracted
    * - Integrator ramp following (slope over unity-gain frequency)
-     - about 35
-     - capacitance, VG moves 3 mV at 0.1 V/us with a 4.5 MHz loop
+     - about 27
+     - integrator_loop, 5.8 MHz unity-gain frequency at tt
 
-With the core extracted the whole delay is about 66 ns at tt, taken from a
-linearity run with a 60 kohm lead that read -1.14% at 1 uA. The lead is
-70 kohm of res_high_po (W = 0.35 um, L = 69.3 um) with the 1 pF MIM, so R C
-is 70 ns at tt. The resistor and MIM corners move R C by about +27% at
-ss_cold and -24% at ff_hot, while the delay moves only by the comparator's
-few ns. The full sign-off run of commit e81269e read +0.93% (tt), +2.15%
-(ss_cold) and -2.46% (ff_hot) at 1 uA, so the residual t_d - R C is about
--5 ns at tt, -12 ns at ss_cold and +14 ns at ff_hot. The lead was sized to balance
-ss_cold against ff_hot, so the row holds at every corner with about 0.5% to
-spare, not the 1.5% that the first revision aimed at.
+With the core extracted the whole delay was about 66 ns at tt with the
+comparator of section 9.10 of the failure notes. The resized comparator and
+the faster integrator of section 10.10 shortened it, and the lead is now
+61 kohm of res_high_po (W = 0.35 um, L = 60.4 um) with the 1 pF MIM, so R C
+is about 61 ns at tt. The resistor and MIM corners move R C by about +27% at
+ss_cold and -24% at ff_hot, while the delay moves only by a few ns. The CI
+run on commit db98eb8 read +0.91% (tt), +2.67% (ss_cold) and -2.58%
+(ff_hot) at 1 uA, so the residual t_d - R C is about -5 ns at tt, -15 ns at
+ss_cold and +14 ns at ff_hot. The lead balances ss_cold against ff_hot, so
+the row holds at every corner with about 0.3% to spare, not the 1.5% that
+the first revision aimed at. A 70 kohm lead read +4.53% at ss_cold and
+-1.25% at ff_hot with the same loop (linearity, signoff sim).
 
 2 Budget
 ========
@@ -72,12 +74,12 @@ the mismatch testbench of the same run (30 samples at tt).
      - 10 nA
      - 1 uA
    * - Residual loop delay, worst corner
-     - +14 ns at ff_hot
+     - -15 ns at ss_cold
      - 0.3%
      - 0.3%
-     - 2.5%
+     - 2.7%
    * - Trip points against VTL or VTH, systematic
-     - 0.6 mV measured
+     - 0.7 mV measured
      - 0.1%
      - 0.1%
      - 0
@@ -87,9 +89,9 @@ the mismatch testbench of the same run (30 samples at tt).
      - 0.1%
      - 0
    * - Charge at the end of SETTLE and at hold
-     - 0.31 fC reset, 0.08 fC hold, measured
-     - 0.4%
-     - 0.04%
+     - 0.03 fC reset, 0.11 fC hold, measured
+     - 0.14%
+     - 0.01%
      - 0
    * - Reference read settling
      - 0.1 mV
@@ -97,59 +99,58 @@ the mismatch testbench of the same run (30 samples at tt).
      - 0.01%
      - 0
    * - Buffer offset step, systematic
-     - 0.06 mV measured
+     - 0.07 mV measured
      - 0.01%
      - 0.01%
      - 0
    * - Leakage onto VG and the input node, 70 C
-     - 7.3 pA darkness excess at ff_hot, measured, which also holds the two charges above
-     - 0.7%
-     - 0.07%
+     - 1.7 pA darkness excess on the 100 nA line at tt, measured, which also holds the two charges above
+     - 0.17%
+     - 0.02%
      - 0
    * - Systematic sum
      -
-     - 1.7%
+     - 0.9%
      - 0.6%
-     - 2.5%
+     - 2.7%
    * - Up/down copy mismatch, 3 sigma
-     - 2.30%, measured
-     - 1.15%
-     - 1.15%
+     - 2.01%, measured
+     - 1.0%
+     - 1.0%
      - 0
    * - Trip spacing, 3 sigma
-     - 7.4 mV extracted, measured
-     - 0.7%
-     - 0.7%
+     - 5.6 mV extracted, measured
+     - 0.56%
+     - 0.56%
      - 0
    * - Trip point against reset level, 3 sigma
-     - 7.9 mV integrator offset, measured
+     - 7.4 mV integrator offset, measured
      - 0
-     - 1.6%
+     - 1.5%
      - 0
    * - Buffer pair step, 3 sigma
-     - 3.9 mV, measured
-     - 0.4%
-     - 0.4%
+     - 4.2 mV, measured
+     - 0.42%
+     - 0.42%
      - 0
    * - Total, systematic plus random
      -
-     - 3.1%
-     - 2.8%
+     - 2.1%
      - 2.5%
+     - 2.7%
 
-The 1 nA total exceeds the 3% row by this accounting, although the measured
-error at 1 nA is 1.0% at the worst corner, because the random terms are not
-simulated in the linearity testbench. The integrator offset, the trip spacing
-and the darkness excess are each over their own budget and are listed as
-pending.
+All three totals are within the 3% rows by this accounting. The random terms
+are not simulated in the linearity testbench, which reads 0.25%, 0.30% and
+2.67% at the worst corners. The integrator offset is over its own budget and
+is listed as pending.
 
 3 Odd counts
 ============
 
 With an odd count the rebuild subtracts the residue from k + 1, so the
 reset level, which is VTL plus the integrator offset, enters twice. The
-error is 2 V_os / VR. With the measured 7.9 mV at 3 sigma, 15 nA (VR = 1.5 V)
-reads up to 1.1% off, 35 nA (VR = 3.5 V) 0.5%, and a 10 nA conversion that
-ends just past its first bounce (VR near 1 V) 1.6%. The odd-count rows are
-met at every corner without mismatch (0.49% and 0.36% worst), so this random
+error is 2 V_os / VR. With the measured 7.4 mV at 3 sigma, 15 nA (VR = 1.5 V)
+reads up to 1.0% off, 35 nA (VR = 3.5 V) 0.4%, and a 10 nA conversion that
+ends just past its first bounce (VR near 1 V) 1.5%. The odd-count rows are
+met at every corner without mismatch (0.26% and 0.22% worst), so this random
 part is not in their figures.

@@ -1051,6 +1051,18 @@ read 8.49 mV against 7.38 mV and the integrator offset -6.88 mV against
      - 11858
 
 
+9.18 Sample draws of the comparator's configuration
+----------------------------------------------------
+
+The comparator's own configuration read a spacing error of 5.36 mV at
+3 sigma after the resize of section 9.12. Once the bias cell gained its
+second decoupling device (section 10.9), the same 30 fixed seeds drew other
+values for every device after it, and the figure became 6.01 mV (mean
+1.15 mV, sigma 1.62 mV) with no change to the comparator. 150 other seeds
+had given 5.36 mV (mean 1.13 mV, sigma 1.41 mV). The row is listed as
+missed with that figure. The seeds were not changed.
+
+
 10 Channel loop
 ===============
 10.1 Loop delay and the lead
@@ -1143,7 +1155,12 @@ With 30 samples at tt the integrator offset (VG less VTL) was 7.5 mV at
 1 sigma, not the 3.9 mV that the 16 um2 low-threshold pair alone gives,
 because its 1 um2 NMOS mirror adds as much. A pair of W = 32 um, L = 2 um and
 a mirror of W = 4 um, L = 2 um (with the driver at the mirror's length) give
-2.4 mV at 1 sigma.
+2.4 mV at 1 sigma. With the tail of section 10.10 the mirror is W = 6 um at
+1.5 uA, and the 30 samples read 7.43 mV at 3 sigma (sigma 2.37 mV, tt,
+mismatch). Scaled by area from the 16 um2 figure, the pair accounts for
+about 1.95 mV at 1 sigma and the mirror for the rest, about 1.35 mV. A longer
+mirror would need the driver at the same current density, which puts several
+pF on X and costs the phase margin, so the row stays open.
 
 10.7 Start transient in the capacitance window
 ----------------------------------------------

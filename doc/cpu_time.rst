@@ -15,7 +15,7 @@ the start of ngspice and the post script, and runs that shared the machine
 slow each other. ngspice's own CPU time was not captured. The spec check of
 that run took 23 min 18 s of wall time. Its fault run did not start, because
 the integrator's fault patch no longer applied to the revised cell, so the
-whole CI run was repeated after the patch was redone (README, section 2).
+fault run is not in these times.
 For overrange each figure is the longest of the three runs at a corner, and
 the longest of all was the 4 uA run at tt.
 

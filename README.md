@@ -115,7 +115,9 @@ model's 20 pA stretch point is not measured. That run's fault check did not
 start, because the integrator's fault patch no longer applied to the revised
 cell. The patch was redone against the cell, and a scratch run of the
 integrator loop with its 0.1 pF Miller capacitor gave 6 to 14 degrees of
-phase margin, so the fault still moves its row.
+phase margin, so the fault still moves its row. The CI run on commit
+a0ae7b7 then gave the same figures for every row, caught the integrator's
+and int_cap's planted faults, and passed in 25 min 56 s.
 
 Each drawn leaf's own configuration (DRC in the kit's KLayout deck and in
 Magic, LVS, and its locked row on the extraction) ran in the same CI run.

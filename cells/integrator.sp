@@ -35,15 +35,15 @@ XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=6  L=2   ad=1.74 as=
 
 * driver, 0.25 uA/um at the mirror's length
 * The density matches the mirror's, so the first stage sees no systematic
-* offset. Two units keep the mirror's model bin.
+* offset. Two W = 64 um units stay in the first cut's model bin.
 XM6A  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
 XM6B  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * load, 32 uA
 * The load is the only pull-up, and above full scale it must source the rise
 * copy's current as well as slew INT, its loads and the Miller capacitor at
-* the first stage's 4 V/us. With 16 uA the rise ramp slowed as the light grew
-* and a bright input read fewer bounces than full scale.
+* the first stage's slew rate. With 16 uA the rise ramp slowed as the light
+* grew and a bright input read fewer bounces than full scale.
 * The unit is repeated rather than widened, because a wider device falls in
 * another model bin and carries about 20% less per micron.
 XL01  INT   PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=1.16 pd=8.58  ps=8.58

@@ -1080,9 +1080,8 @@ def comparator(layout):
 
     # Risers on a long bar start from the middle of the net's pins, so that
     # each track stays short.  Fixed resistor terminals go first.
-    spread = 0.0
-    while True:
-        placed = floorplan(spread)
+    for attempt in range(40):
+        placed = floorplan(0.5 * attempt)
         pins = []
         for name, trans in placed:
             pins += [(net, trans * box, None if prefer is None else (trans * db.DPoint(prefer, 0)).x)
@@ -1097,7 +1096,8 @@ def comparator(layout):
         risers = allocate(order)
         if risers is not None:
             break
-        spread += 0.5
+    else:
+        raise RuntimeError("comparator: no riser placement within 20 um of spread")
 
     for name, trans in placed:
         cell.insert(db.DCellInstArray(made[name][0].cell_index(), trans))

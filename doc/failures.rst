@@ -125,6 +125,17 @@ A pending row for the model's 20 pA stretch figure failed the run, because a
 stretch row never fails and a pending row must have something failing under
 it. The stretch figure is now carried by the pending key of the model.
 
+6.3 Fault patch against a revised cell
+-------------------------------------
+
+The CI run on commit db98eb8 ended SIGNOFF FAIL with every row of the
+channel met or pending, because the integrator's planted fault no longer
+applied: the patch carried the nulling resistor's old comments and width as
+context. The patch was made again against the revised cell. A scratch AC run
+of the integrator loop with its 0.1 pF Miller capacitor gave 6 to 14 degrees
+of phase margin at ff_hot and ss_cold, so the fault still moves its row, and
+the next CI run caught it.
+
 7 Comparator redesign
 =====================
 

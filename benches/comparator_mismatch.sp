@@ -27,10 +27,12 @@ CVTL     VTL     0       10p
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* 12 mV/us ramps through each threshold
-VINTU    INTUS   0       PWL(0 1.34  1u 1.34  11u 1.46  12u 1.46)
+* 0.5 mV/us ramps over 8 mV either side of each threshold
+* The ramp is slow so that slope times delay stays under 0.1 mV and each trip
+* is the static one. The delay is judged by comparator_trip and loop_delay.
+VINTU    INTUS   0       PWL(0 1.392  1u 1.392  33u 1.408  34u 1.408)
 RINTU    INTUS   INTU    1k
-VINTL    INTLS   0       PWL(0 0.46  1u 0.46  11u 0.34  12u 0.34)
+VINTL    INTLS   0       PWL(0 0.408  1u 0.408  33u 0.392  34u 0.392)
 RINTL    INTLS   INTL    1k
 
 * ------------------------------------------------------------------------------
@@ -44,7 +46,7 @@ CDN      DOWN    0       5f
 .control
 set num_threads=1
 save v(up) v(down) v(intu) v(intl) v(vdd)
-tran 2n 12u 0 10n
+tran 2n 34u 0 10n
 
 * Every result starts at a sentinel, because a failed measure leaves the
 * vector as it was.
@@ -53,8 +55,8 @@ let t_up = -1
 let t_down = -1
 meas tran vdd_avg avg v(vdd) from=0.5u to=1u
 let half = vdd_avg / 2
-meas tran t_up when v(up)=$&half rise=1 from=1u to=11u
-meas tran t_down when v(down)=$&half rise=1 from=1u to=11u
+meas tran t_up when v(up)=$&half rise=1 from=1u to=33u
+meas tran t_down when v(down)=$&half rise=1 from=1u to=33u
 if t_up < 0
   echo "measure t_up failed"
   let fails = fails + 1

@@ -27,7 +27,7 @@ VSTART   STARTA  0       PWL(0 0 {start1} 0 {start1+1n} {vdd} {start1+200n} {vdd
 
 .control
 set num_threads=1
-save v(integ) v(res) v(max) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) i(vpdsense) i(vsupply) i(vatsense)
+save v(integ) v(sw) v(xdut.vg) v(vtl) v(res) v(max) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) i(vpdsense) i(vsupply) i(vatsense)
 tran 10n $&stop 0 2u
 
 * conversion records
@@ -52,6 +52,34 @@ foreach tag 1n 10n 100n 1u
   let idd = -supply
   echo "conversion $tag k=$&k max=$&mx vref=$&vref vhold=$&vhold idiode=$&idiode idd=$&idd ipin=$&ipin"
 end
+* virtual ground between turns at 1 uA
+* VG is read half way along five rising and five falling ramps from 20 us
+* into the 1 uA conversion, where the kick of each turn has settled and VG
+* sits at the offset that the ramp slope sets.
+meas tran t_on4 when v(integ)=0.8 rise=4
+let t_skip = t_on4 + 20u
+let vg_rise = 0
+let vg_fall = 0
+let m = 0
+while m < 5
+  let m = m + 1
+  meas tran t_up when v(sw)=0.9 rise=$&m td=$&t_skip
+  meas tran t_down when v(sw)=0.9 fall=1 td=$&t_up
+  let t_mid = (t_up + t_down)/2
+  meas tran vg_mid find v(xdut.vg) at=$&t_mid
+  meas tran vtl_mid find v(vtl) at=$&t_mid
+  let vg_fall = vg_fall + (vg_mid - vtl_mid)/5
+  meas tran t_down when v(sw)=0.9 fall=$&m td=$&t_skip
+  meas tran t_up when v(sw)=0.9 rise=1 td=$&t_down
+  let t_mid = (t_up + t_down)/2
+  meas tran vg_mid find v(xdut.vg) at=$&t_mid
+  meas tran vtl_mid find v(vtl) at=$&t_mid
+  let vg_rise = vg_rise + (vg_mid - vtl_mid)/5
+end
+let vg_rise_mv = 1000*vg_rise
+let vg_fall_mv = 1000*vg_fall
+echo "vg_rise_1u_mv = $&vg_rise_mv"
+echo "vg_fall_1u_mv = $&vg_fall_mv"
 rusage totcputime
 .endc
 .end

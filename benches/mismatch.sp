@@ -23,10 +23,12 @@ CVTL     VTL     0       10p
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* 12 mV/us ramps through each threshold, first half of the run
-VINTU    INTUS   0       PWL(0 1.34  1u 1.34  11u 1.46  20u 1.46)
+* 0.5 mV/us ramps over 8 mV either side of each threshold
+* The ramp is slow so that slope times delay stays under 0.1 mV and each trip
+* is the static one, so it outlasts the copy and buffer phases below.
+VINTU    INTUS   0       PWL(0 1.392  1u 1.392  33u 1.408  34u 1.408)
 RINTU    INTUS   INTU    1k
-VINTL    INTLS   0       PWL(0 0.46  1u 0.46  11u 0.34  20u 0.34)
+VINTL    INTLS   0       PWL(0 0.408  1u 0.408  33u 0.392  34u 0.392)
 RINTL    INTLS   INTL    1k
 
 * rise copy to IOUT, then the fall copy from 10 us
@@ -54,7 +56,7 @@ XCINT    INTO    0       sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 .control
 set num_threads=1
 save v(up) v(down) v(intu) v(intl) v(res) v(bufin) i(viout) v(vdd) v(into) v(vtl)
-tran 2n 20u 0 10n
+tran 2n 34u 0 10n
 
 * Every result starts at a sentinel, because a failed measure leaves the
 * vector as it was.
@@ -63,8 +65,8 @@ let t_up = -1
 let t_down = -1
 meas tran vdd_avg avg v(vdd) from=0.5u to=1u
 let half = vdd_avg / 2
-meas tran t_up when v(up)=$&half rise=1 from=1u to=11u
-meas tran t_down when v(down)=$&half rise=1 from=1u to=11u
+meas tran t_up when v(up)=$&half rise=1 from=1u to=33u
+meas tran t_down when v(down)=$&half rise=1 from=1u to=33u
 if t_up < 0
   echo "measure t_up failed"
   let fails = fails + 1

@@ -25,19 +25,24 @@ XMT3  TAIL  PB    VDD   VDD   sky130_fd_pr__pfet_01v8     W=4  L=2   ad=1.16 as=
 XM1   MIR   VG    TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM2   X     VTL   TAIL  TAIL  sky130_fd_pr__pfet_01v8_lvt W=32 L=2   ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* mirror load
-XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=6  L=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8     W=6  L=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
+* mirror load, low threshold
+* The pair's source sits one low-threshold gate drive above VG, which falls to
+* 0.27 V at fs, 1.62 V, 70 C. Over a standard mirror at 0.59 V the pair had
+* 0.08 V and ran in triode, which halved the first stage's gain and the
+* loop's unity-gain frequency. The low-threshold mirror sits about 0.11 V
+* lower.
+XM3   MIR   MIR   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=6  L=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4   X     MIR   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=6  L=2   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-* driver, 0.25 uA/um at the mirror's length
+* driver, 0.25 uA/um at the mirror's length and threshold
 * The density matches the mirror's, so the first stage sees no systematic
-* offset. Two W = 64 um units stay in the first cut's model bin.
-XM6A  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
-XM6B  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8     W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
+* offset. Two W = 64 um units carry 16 uA each at tt.
+XM6A  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM6B  INT   X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt W=64 L=2   ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * load, 32 uA
 * The load is the only pull-up, and above full scale it must source the rise

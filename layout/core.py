@@ -917,7 +917,7 @@ def comparator(layout):
     # first-stage nfets, tail left of the pair
     def draw_n1(child):
         found, draw_n1.boxes = [], []
-        tail = mos(Pen(child, 0.6, 0), 8, 2, [None] * 2, ["VSS", "TN", "VSS"], ["TN"], ["VSS"])
+        tail = mos(Pen(child, 0.6, 0), 6, 2, [None] * 2, ["VSS", "TN", "VSS"], ["TN"], ["VSS"])
         device(found, draw_n1.boxes, tail, {"gate": "NB", "TN": "TN", "VSS": "VSS"})
         x = tail["box"].right + gap
         pair = pair_row(child, x, 5, 3, "TN", ("INP", "INN"), ("A1", "A2"))
@@ -925,10 +925,10 @@ def comparator(layout):
         return found
 
     # second-stage pairs, one in each row
-    def second(tail_net, inputs, lvt):
+    def second(tail_net, inputs, w, l, lvt):
         def draw(child):
             found, draw.boxes = [], []
-            pair = pair_row(child, 0.6, 1, 1, tail_net, inputs, ("F1", "F2"), lvt)
+            pair = pair_row(child, 0.6, w, l, tail_net, inputs, ("F1", "F2"), lvt)
             device(found, draw.boxes, pair, pair_nets(tail_net, inputs, ("F1", "F2")))
             x = pair["box"].right + gap
             tail = mos(Pen(child, x, 0), 8, 2, [None], ["VSS", tail_net], [tail_net], ["VSS"])
@@ -957,7 +957,7 @@ def comparator(layout):
             dev = mos(Pen(child, x, 0), w, 0.15, [None], ["VSS", drain], [drain], ["VSS"])
             device(found, draw_n3.boxes, dev, {"gate": gate, drain: drain, "VSS": "VSS"})
         x = dev["box"].right + gap + 0.6
-        tail = mos(Pen(child, x, 0), 8, 2, [None], ["VSS", "S3"], ["S3"], ["VSS"])
+        tail = mos(Pen(child, x, 0), 12, 2, [None], ["VSS", "S3"], ["S3"], ["VSS"])
         device(found, draw_n3.boxes, tail, {"gate": "NB", "S3": "S3", "VSS": "VSS"})
         return found
 
@@ -974,7 +974,7 @@ def comparator(layout):
 
     def draw_p3(child):
         found, draw_p3.boxes = [], []
-        load = fingers(Pen(child, third[0], 0), 2, 1, ["G3", "G3"], ["G3", "VDD", "O3"],
+        load = fingers(Pen(child, third[0], 0), 3, 1, ["G3", "G3"], ["G3", "VDD", "O3"],
                        ["G3"], ["O3", "G3", "VDD"], True)
         device(found, draw_p3.boxes, load, {"VDD": "VDD"})
         found += [(net, load[key], lanes[net]) for key, net in (("g:G3", "G3"), ("G3", "G3"), ("O3", "O3"))]
@@ -985,11 +985,18 @@ def comparator(layout):
             device(found, draw_p3.boxes, dev, {"gate": gate, drain: drain, "VDD": "VDD"})
         return found
 
-    # PMOS pair, well on TP; the ring's strap needs TP as its outermost bar
+    # PMOS pair, its well on the filtered NWB
     def draw_p1(child):
         found, draw_p1.boxes = [], []
         pair = pair_row(child, 0, 25, 3, "TP", ("INP", "INN"), ("B1", "B2"), True, outer=True)
         device(found, draw_p1.boxes, pair, pair_nets("TP", ("INP", "INN"), ("B1", "B2")))
+        return found
+
+    # well filter capacitor, an nfet with its gate on NWB
+    def draw_cw(child):
+        found, draw_cw.boxes = [], []
+        cap = mos(Pen(child, 0.6, 0), 10, 10, [None], ["VSS", "VSS"], [], ["VSS"])
+        device(found, draw_cw.boxes, cap, {"gate": "NWB", "VSS": "VSS"})
         return found
 
     def loads(name, plans):
@@ -1002,27 +1009,32 @@ def comparator(layout):
         return child, found, True
 
     # Loads are folded into few long strips, as every strip adds a head with
-    # its own mismatch.
+    # its own mismatch. The two loads of a pair meet at their supply ends, so
+    # that their signal ends do not couple.
     made = {
         "n1":  turned(block("n1", "n", "VSS", draw_n1)),
-        "n2a": block("n2a", "n", "VSS", second("S2N", ("A1", "A2"), False)),
-        "n2b": block("n2b", "n", "VSS", second("S2P", ("B1", "B2"), True)),
+        "n2a": block("n2a", "n", "VSS", second("S2N", ("A1", "A2"), 1, 1.5, False)),
+        "n2b": block("n2b", "n", "VSS", second("S2P", ("B1", "B2"), 2, 1, True)),
         "n3":  block("n3", "n", "VSS", draw_n3),
         "pt":  block("pt", "p", "VDD", draw_pt),
         "p3":  block("p3", "p", "VDD", draw_p3),
-        "p1":  turned(block("p1", "p", "TP", draw_p1)),
-        "ra":  loads("ra", [[("dummy", 50), (50, 4, "VDD", "A1"), (50, 4, "A2", "VDD"), ("dummy", 50)]]),
-        "rb":  loads("rb", [[("dummy", 50), (50, 4, "BM", "B1"), (50, 4, "B2", "BM"), ("dummy", 50)],
+        "p1":  turned(block("p1", "p", "NWB", draw_p1)),
+        "cw":  block("cw", "n", "VSS", draw_cw),
+        "rw":  loads("rw", [[(50, 4, "VDD", "NWB")]]),
+        "ra":  loads("ra", [[("dummy", 50), (50, 4, "A1", "VDD"), (50, 4, "VDD", "A2"), ("dummy", 50)]]),
+        "rb":  loads("rb", [[("dummy", 50), (50, 4, "B1", "BM"), (50, 4, "BM", "B2"), ("dummy", 50)],
                             [(17.5, 2, "BM", "VSS")]]),
-        "rf":  loads("rf", [[("dummy", 37.5), (37.5, 4, "VDD", "F1"), (37.5, 4, "F2", "VDD"),
+        "rf":  loads("rf", [[("dummy", 37.5), (37.5, 4, "F1", "VDD"), (37.5, 4, "VDD", "F2"),
                              ("dummy", 37.5)]]),
     }
 
     # rows either side of the track channel, loads beside the drains they load
-    lower = ["n1", "ra", "n2a", "n3"]
-    upper = ["pt", "p1", "rb", "n2b", "rf", "p3"]
-    nets = ["INP", "INN", "TN", "TP", "A1", "A2", "B1", "B2", "BM", "F1", "F2",
-            "S2N", "S3", "S2P", "O3", "G3", "O4", "OUT", "XC", "NB", "PB", "VDD", "VSS"]
+    lower = ["n1", "ra", "n2a", "n3", "cw"]
+    upper = ["pt", "p1", "rw", "rb", "n2b", "rf", "p3"]
+    # The two sides of A, B and F are split by quieter nets, because coupling
+    # between them counts twice in the differential time constant.
+    nets = ["INP", "INN", "TN", "A1", "S2N", "A2", "TP", "B1", "BM", "B2", "S2P",
+            "F1", "S3", "F2", "O3", "NB", "G3", "O4", "OUT", "XC", "NWB", "PB", "VDD", "VSS"]
     pitch = 0.9
     track = {net: 1.5 + k * pitch for k, net in enumerate(nets)}
     channel_top = track[nets[-1]] + 1.5
@@ -1053,10 +1065,19 @@ def comparator(layout):
         return placed
 
     # risers from every pin to its net's track
+    # Risers of the two sides of one differential node are kept 2 um apart, as
+    # neighbouring risers of A1 and A2, B1 and B2 or F1 and F2 couple each side
+    # into the other and slow the trip.
+    partner = {"A1": "A2", "A2": "A1", "B1": "B2", "B2": "B1", "F1": "F2", "F2": "F1"}
+
+    # Two risers of one net land on one track, where their via2 pads need
+    # 0.6 um between centres.
     def free(risers, net, x, lo, hi):
         for other, ox, olo, ohi in risers:
-            shared = other == net and abs(ox - x) < 1e-6
-            if not shared and abs(ox - x) < 0.5 and lo < ohi + 0.4 and olo < hi + 0.4:
+            if other == net and abs(ox - x) < 1e-6:
+                continue
+            clearance = 2.0 if partner.get(net) == other else 0.6 if other == net else 0.5
+            if abs(ox - x) < clearance and lo < ohi + 0.4 and olo < hi + 0.4:
                 return False
         return True
 

@@ -4,7 +4,7 @@
 * The including deck drives the stimulus: VRIPPLE (VDDR to VDDS), IPH
 * (photocurrent, PDJ to VSS), IATEST (tester current, ATESTN to 0), VTM
 * (TMS), VSTART (STARTA) and VCLKRATE (CLKRATE, 1 for 20 MHz, 0 for a
-* 100 kHz idle clock).
+* 1 kHz idle clock).
 
 .include $ROOT/cells/leap_bounce.sp
 
@@ -62,10 +62,12 @@ XDUT     VDD VSS PD ATEST TM VB VTL VTH IBIAS RES RST INTEG SW leap_bounce
 * ------------------------------------------------------------------------------
 * CLK reaches only the logic, so it stays an event-driven source and the
 * analog solver pays for the bounces, not for the clock edges. Between
-* conversions the deck may slow it to 100 kHz, since the logic only waits
-* for START there.
+* conversions the deck may slow it to 1 kHz, since the logic only waits
+* for START there. The oscillator follows its control at once, so the
+* decks raise it 3 us before START. Each idle edge is a breakpoint, and at
+* 100 kHz a 50 ms wait cost about 85 s of CPU time.
 ACLK     CLKRATE CLKD    clock20
-.model clock20 d_osc cntl_array=[0 0.5 1] freq_array=[100k 100k 20Meg]
+.model clock20 d_osc cntl_array=[0 0.5 1] freq_array=[1k 1k 20Meg]
 
 * clock ticks on an analog node
 * Each edge is a breakpoint, so the analog step stays under a clock period

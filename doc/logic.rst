@@ -1,0 +1,274 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst  sequencer, bounce counter, testbenches and flow
+.. ----------------------------------------------------------------------------
+
+=====================================
+LEAP-BOUNCE logic
+=====================================
+
+1 Design
+========
+
+bounce_logic contains the conversion sequencer (conversion_timer) on the
+20 MHz CLK and the bounce counter (bounce_counter), which counts in the SW
+domain. SW comes from the analog bounce latch and is asynchronous to CLK.
+START is synchronised by two registers, and RST_N resets every register
+asynchronously.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 20 MHz clock
+   * - START
+     - in
+     - start of conversion, asynchronous, taken on its rising edge
+   * - RST_N
+     - in
+     - system reset, active low, asynchronous
+   * - SW
+     - in
+     - bounce latch output, asynchronous
+   * - RST
+     - out
+     - reset of the MIM, the latch and the counter
+   * - INTEG
+     - out
+     - integration window
+   * - COUNT[7:0]
+     - out
+     - bounce count, min(k, 255)
+   * - MAX
+     - out
+     - set when k exceeds 255
+   * - DONE
+     - out
+     - COUNT and MAX valid
+
+1.1 Sequence
+------------
+
+A rising edge of START, in any phase, starts a conversion from RESET. The
+phases follow in the order below, counted on CLK. RST and INTEG are
+registered, so every phase is exactly its number of cycles long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Outputs
+   * - RESET
+     - 40
+     - RST = 1, counter cleared, latch forced to the rise copy
+   * - SETTLE
+     - 40
+     - RST = 0, INTEG = 0
+   * - INTEGRATE
+     - 2000
+     - INTEG = 1, every SW edge counted
+   * - HOLD
+     - 4
+     - INTEG = 0, latch frozen
+   * - READY
+     - until the next START
+     - DONE = 1, COUNT and MAX held
+
+INTEG rises 83 to 84 CLK after START is raised, depending on the phase of
+START against CLK. COUNT and MAX are captured 4 CLK after INTEG falls. A
+START given while they are captured makes DONE high for one CLK before the
+new RESET clears it.
+
+1.2 Count
+---------
+
+The rises register counts rising edges of SW, clocked by SW itself, and
+saturates at 255. The edge count is k = 2 x rises - SW, taken from the
+frozen SW once INTEG has fallen. COUNT is min(k, 255) and MAX is set when
+k exceeds 255. The CLK domain samples rises and SW 4 CLK after INTEG falls,
+when neither moves.
+
+RST_N is released without a synchroniser. This is safe because in IDLE
+every register's next value equals its reset value while START is low, so a
+register that leaves reset one CLK late holds the same value and none can go
+metastable.
+
+2 Reset test
+============
+
+tests/logic/tb_reset.sv starts with every register unknown, holds RST_N low
+for 10 CLK, releases it 7 ns after a CLK edge, waits 200 CLK, and runs one
+conversion with SW toggling every 700 ns during INTEGRATE. Every output bit
+is sampled on both CLK edges and on any output change, from 1 ns after
+RST_N falls until 100 CLK after DONE. Each X or Z bit of a sample adds one
+to unknown_outputs. The test stops with an error if DONE does not rise
+within 2200 CLK of START.
+
+3 Testbench around the model
+============================
+
+tests/logic/tb_model_logic.sv runs bounce_logic around the real-number model
+leap_bounce_model, with the model's parameters read from
+tests/cases/logic_design_values.txt. That file holds the design values: unit
+copy ratios, trip points at VTL and VTH, no leakage or switch charge, and a
+loop delay of 61 ns equal to the lead's R C, so every traversal is exactly
+1 V. The testbench refuses any other parameter file, because its expected
+values assume these.
+
+For each conversion the expected edge count is floor(IPD x T / C) over 1 V,
+where T is the INTEG high time that the testbench measures, and COUNT and
+MAX must follow it. Below full scale the rebuilt VR (k + r for even k,
+k + 1 - r for odd k, with r read 2 us into the hold less RES at the end of
+SETTLE) must lie within 2 mV of IPD x T / C. Each conversion also checks the
+lengths of SETTLE (40 CLK) and INTEGRATE (2000 CLK), the capture at least
+3 CLK after INTEG falls, and the START-to-INTEG latency. The cases are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Cases
+   * - Even and odd counts
+     - 0.3, 1.3, 2.7, 3.3, 10.7, 37.3, 100.3 and 127.7 traversals
+   * - Near and past full scale
+     - 253.3, 254.7, 255.3, 255.7, 256.3, 257.7, 300.5, 511.5, 512.5 and
+       999.5 traversals (999.5 is 10 uA)
+   * - Turn within 20 ns of INTEG falling
+     - turns 5 and 6 at 10 ns before and after, turn 101 at 4 ns before and
+       after, turns 254, 255 and 256 at 15 ns before, turn 256 at 15 ns after
+   * - START again
+     - in RESET (20 CLK in), in INTEGRATE (1000 CLK in, and 1500 CLK in at
+       400.5 traversals), on the first CLK after INTEG falls, 2 CLK after
+       INTEG falls, after DONE, and held high through a whole conversion
+   * - RST_N low
+     - in INTEGRATE (700 CLK in, and 1900 CLK in at 600.5 traversals), and
+       while a MAX result is held
+
+A turn that would come after INTEG falls is lost in the model, because the
+latch is frozen, so it is not counted. A conversion that does not start
+within 8 CLK of START or does not end within 4160 CLK counts as a failure,
+and RST_N then clears the logic before the next case. A case that runs past
+four conversion times stops the testbench with an error. After RST_N falls, RST, INTEG, DONE,
+COUNT and MAX must be 1, 0, 0, 0 and 0 at once and stay so until the next
+START.
+
+4 Flow
+======
+
+flow/flow.py runs the stock OpenROAD flow of $FLOW_HOME on bounce_logic for
+sky130hd, from synthesis to the final report, with WORK_HOME in build/flow.
+It then times the routed block with its extracted parasitics in one OpenROAD
+session for each corner (flow/timing.tcl), and fails if check_setup finds an
+unconstrained or unclocked path. The settings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Front end
+     - read_slang (SYNTH_HDL_FRONTEND = slang)
+   * - Slow corner
+     - sky130_fd_sc_hd__ss_n40C_1v60
+   * - Fast corner
+     - sky130_fd_sc_hd__ff_n40C_1v95
+   * - Derate
+     - 0.95 early, 1.05 late
+   * - CLK
+     - 50 ns
+   * - SW
+     - 200 ns, an asynchronous clock
+   * - Clock uncertainty
+     - 0.25 ns setup, 0.10 ns hold
+   * - START and RST_N
+     - input delay 10 ns on CLK, driven by buf_4
+   * - Outputs
+     - output delay 10 ns on CLK, 10 fF
+   * - Crossings between CLK and SW
+     - at most 50 ns, no hold check
+   * - Repair margins
+     - 0.2 ns hold, 0.1 ns setup
+   * - Core utilisation
+     - 30%, placement density 0.6
+
+The kit has no 0 C or 1.98 V view. At 1.60 V the -40 C view is slower than
+the 100 C one, so it bounds the slow end, and 1.95 V at -40 C bounds the
+fast end. At 10 uA into 1 pF each 1 V traversal takes 100 ns, so SW rises
+every 200 ns at its fastest bounce rate. The crossings are bounded rather
+than cut, because COUNT and MAX sample the SW domain 4 CLK after INTEG
+falls and the counter is cleared while RST holds the latch.
+The port budgets count from the CLK edge at the port, not from the mean
+clock arrival at the registers. Against the latter, the figures are
+pessimistic by the clock latency (0.2 to 0.6 ns) for the setup of outputs
+and the hold of inputs, and optimistic by as much for the setup of inputs
+and the hold of outputs, which keep more than 10 ns of slack.
+
+The results below are from ``signoff sim signoff/leap_bounce.toml flow`` on
+commits d68171f and f473f67, which gave the same figures, on the routed
+layout with OpenROAD's extracted parasitics. The block has 299 cells on a
+die of 6858 um2, and the command took 87 to 110 s of wall time with
+2 threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Worst
+     - Limit
+   * - route_violations
+     -
+     -
+     - 0
+     - 0
+   * - setup_slack_ns
+     - 37.386
+     - 39.061
+     - 37.386
+     - at least 0
+   * - hold_slack_ns
+     - 0.863
+     - 0.192
+     - 0.192
+     - at least 0
+
+5 Results
+=========
+
+The logic figures below are from ``signoff sim signoff/leap_bounce.toml
+logic`` on commit bdd66d9, with the RTL around the model at its design values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Value
+   * - logic_bench
+     - failures
+     - 0
+     - 0 of 306 checks
+   * - logic_reset
+     - unknown_outputs
+     - 0
+     - 0 bits in 4802 samples
+
+The planted fault tests/faults/counter_wraps.patch lets the rises counter
+wrap past 255 instead of saturating. In its fault run under ``signoff run
+signoff/leap_bounce.toml --only faults`` on commit f85dbb6 the logic_bench
+row read 4 failures and failed, so the fault is caught. The patched copy of
+commit bdd66d9, run by hand, reads the same 4 failures. The conversions of
+512.5 traversals (COUNT 0) and of 600.5 traversals after RST_N (COUNT 88)
+lost MAX, while 999.5 traversals still read MAX because the wrapped count
+happens to exceed 255 there. The clean run of that command was stopped
+before it finished, because it runs every channel row, so the catch was
+judged against the clean figure of the ``signoff sim`` run above.

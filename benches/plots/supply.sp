@@ -1,0 +1,57 @@
+* supply: VDD current over the integration from 1 nA to 2 uA
+* ------------------------------------------------------------------------------
+* supply.sp  supply current against light, for the datasheet
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/common/channel_harness.sp
+
+* schedule
+* Only the supply current is read, so each light step gets a short wait. The
+* input stage has not settled to the new current by then, which moves the
+* rebuilt result but not the VDD current by more than the copy's share.
+.param wait=20u
+.param start1={1u}
+.param start2={start1 + 110u + wait}
+.param start3={start2 + 110u + wait}
+.param start4={start3 + 110u + wait}
+.param start5={start4 + 110u + wait}
+.param stop={start5 + 110u}
+.csparam stop={stop}
+
+* stimulus
+VRIPPLE  VDDR    VDDS    0
+IPH      PDJ     VSS     PWL(0 1n {start1+110u} 1n {start1+110.1u} 10n {start2+110u} 10n {start2+110.1u} 100n {start3+110u} 100n {start3+110.1u} 1u {start4+110u} 1u {start4+110.1u} 2u)
+IATEST   ATESTN  0       0
+VTM      TMS     0       0
+VCLKRATE CLKRATE 0       1
+VSTART   STARTA  0       PWL(0 0 {start1} 0 {start1+1n} {vdd} {start1+200n} {vdd} {start1+201n} 0 {start2} 0 {start2+1n} {vdd} {start2+200n} {vdd} {start2+201n} 0 {start3} 0 {start3+1n} {vdd} {start3+200n} {vdd} {start3+201n} 0 {start4} 0 {start4+1n} {vdd} {start4+200n} {vdd} {start4+201n} 0 {start5} 0 {start5+1n} {vdd} {start5+200n} {vdd} {start5+201n} 0)
+
+.control
+set num_threads=1
+save v(integ) v(res) v(max) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) i(vpdsense) i(vsupply) i(vatsense)
+tran 10n $&stop 0 2u
+
+* conversion records
+let code = (v(count7) gt 0.8)*128 + (v(count6) gt 0.8)*64 + (v(count5) gt 0.8)*32 + (v(count4) gt 0.8)*16 + (v(count3) gt 0.8)*8 + (v(count2) gt 0.8)*4 + (v(count1) gt 0.8)*2 + (v(count0) gt 0.8)
+let flag = v(max) gt 0.8
+let n = 0
+foreach tag 1n 10n 100n 1u 2u
+  let n = n + 1
+  let t_on = -1
+  let t_off = -1
+  meas tran t_on when v(integ)=0.8 rise=$&n
+  meas tran t_off when v(integ)=0.8 fall=$&n
+  let t_ref = t_on - 10n
+  let t_read = t_off + 2u
+  meas tran k find code at=$&t_read
+  meas tran mx find flag at=$&t_read
+  meas tran vref find v(res) at=$&t_ref
+  meas tran vhold find v(res) at=$&t_read
+  meas tran idiode avg i(vpdsense) from=$&t_on to=$&t_off
+  meas tran supply avg i(vsupply) from=$&t_on to=$&t_off
+  meas tran ipin avg i(vatsense) from=$&t_on to=$&t_off
+  let idd = -supply
+  echo "conversion $tag k=$&k max=$&mx vref=$&vref vhold=$&vhold idiode=$&idiode idd=$&idd ipin=$&ipin"
+end
+rusage totcputime
+.endc
+.end

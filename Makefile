@@ -11,7 +11,8 @@ DRAWN   := int_cap input_stage updown_copy comparator
 GDS     := $(DRAWN:%=build/gds/%.gds)
 PLOTS   := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all build logic layout plots channel signoff unit test crossings clean
+.PHONY: all build logic layout plots matplotlib sheet-plots electrical-table channel signoff unit \
+        test crossings crossings-linearity model-range model-mismatch model-sweeps clean
 
 all: build
 
@@ -34,11 +35,36 @@ layout: $(GDS)
 build/gds/%.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py $*
 
-# generated views of the drawn leaves, committed in doc/
-plots: $(PLOTS)
+# generated views of the drawn leaves and the datasheet plots, committed in doc/
+plots: $(PLOTS) doc/layout_areas.rst sheet-plots
 
 $(PLOTS): doc/layout_%.png: build/gds/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $*
+
+doc/layout_areas.rst: $(GDS) doc/plots/areas.py cells/leap_bounce.sp
+	$(PYTHON_EXE) doc/plots/areas.py $@ $(DRAWN)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from their own runs, outside CI
+# ------------------------------------------------------------------------------
+# Each script runs its testbench with signoff sim at tt, ss_cold and ff_hot,
+# two runs at a time, and draws its PNG in doc/. The transfer curve runs the
+# model's range sweep and the model testbench, which takes the longest.
+matplotlib:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
+sheet-plots: build matplotlib
+	$(PYTHON) doc/plots/turn.py
+	$(PYTHON) doc/plots/supply.py
+	$(PYTHON) doc/plots/transfer.py
+
+# The electrical table of the datasheet, from the report of a whole signoff
+# run in build/signoff/leap_bounce, for example
+#   make electrical-table RUN="the CI run on commit abc1234"
+electrical-table:
+	@test -n "$(RUN)" || { echo "name the run: make electrical-table RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) doc/plots/electrical_table.py --run "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # One conversion at 100 nA, typical corner
@@ -73,7 +99,15 @@ CROSS_BENCHES := startup copy_sweep capacitance integrator_loop comparator_trip 
 CROSS_CORNERS := ss_hot ff_low_hot sf_low_cold sf_high_hot fs_low_cold \
                  fs_high_hot ss_passives_low ff_passives_high
 
-crossings: build
+# The channel's linearity with the core extracted, at the process crossings
+# with both supplies and both temperatures, the passive crossings and the CI
+# corners. signoff sim runs the corners of one bench three at a time in its
+# own folder.
+CROSS_LINEARITY := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
+                   fs_low_cold fs_low_hot fs_high_cold fs_high_hot \
+                   ss_passives_low ff_passives_high tt ss_cold ff_hot
+
+crossings: build crossings-linearity
 	@mkdir -p build/crossings
 	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
 	    'for corner in $(CROSS_CORNERS); do \
@@ -83,5 +117,44 @@ crossings: build
 	@grep -h '^row' build/crossings/*.log | sort > build/crossings/rows.txt
 	@grep -c 'missed' build/crossings/rows.txt || true
 
+crossings-linearity: build
+	@mkdir -p build/crossings
+	signoff sim benches/crossings/crossings.toml linearity -j 3 \
+	    --corner $(shell echo $(CROSS_LINEARITY) | tr ' ' ',') \
+	    --out build/crossings/linearity > build/crossings/linearity.log 2>&1 \
+	    || echo "linearity: a row missed or a run failed"
+	@grep -h '^row' build/crossings/linearity.log | sort > build/crossings/linearity_rows.txt
+	@grep -c 'missed' build/crossings/linearity_rows.txt || true
+
+# ------------------------------------------------------------------------------
+# Model sweeps, outside CI
+# ------------------------------------------------------------------------------
+# Each run extracts the model's parameters from the block decks at its corner
+# or mismatch sample, then sweeps the model. Two runs go at once.
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model-range: build
+	@mkdir -p build/model
+	set -o pipefail; signoff sim -j 2 --out build/model/range benches/model/sweeps.toml model_range \
+	    --corner $(MODEL_CORNERS) | tee build/model/range.log
+
+model-mismatch: build
+	@mkdir -p build/model
+	set -o pipefail; signoff sim -j 2 --out build/model/mismatch benches/model/sweeps.toml model_mismatch \
+	    --corner tt | tee build/model/mismatch.log
+
+model-sweeps: model-range model-mismatch
+
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Logic bench and the stock flow
+# ------------------------------------------------------------------------------
+.PHONY: logic-bench flow
+
+logic-bench:
+	$(PYTHON) tests/logic/logic_bench.py
+
+flow:
+	$(PYTHON) flow/flow.py

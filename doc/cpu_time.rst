@@ -126,3 +126,84 @@ but it was not remeasured alone on the extracted core. The overrange runs are
 the longest, because above full scale INT bounces more than 255 times, and
 none exceeds ten minutes. The four drawn leaves' own configurations took
 under a minute each and were not timed separately.
+
+Revision after the drawn core
+=============================
+
+The CI run on commit a867508 took the channel's spec check from 08:22 to
+09:02 UTC, 40 minutes, and its fault runs after that were stopped. It is not
+a clean measure: for its first 10 minutes five other simulations shared the
+8 cores, and two of the three model runs held a core each for the 20 minutes
+of their time-out (failure notes, section 14.3). The summed wall time of the
+runs of each testbench, from the modification times of their files, is
+given below in minutes, with the longest single run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Summed (min)
+     - Longest run (s)
+   * - overrange
+     - 9
+     - 97.1
+     - 852
+   * - back_to_back
+     - 3
+     - 26.4
+     - 547
+   * - back_to_back_dim
+     - 3
+     - 21.3
+     - 600
+   * - linearity
+     - 3
+     - 18.4
+     - 401
+   * - testmode
+     - 3
+     - 15.5
+     - 318
+   * - ripple
+     - 3
+     - 14.7
+     - 314
+   * - odd_counts
+     - 3
+     - 12.2
+     - 250
+   * - darkness
+     - 3
+     - 11.2
+     - 245
+   * - dim
+     - 3
+     - 6.6
+     - 139
+   * - mismatch
+     - 30
+     - 5.8
+     - 17
+   * - testmode_exit
+     - 3
+     - 4.5
+     - 101
+   * - channel
+     - 3
+     - 4.4
+     - 89
+   * - every other testbench
+     - 
+     - 9.4
+     - 112
+
+The idle clock between conversions now runs at 1 kHz instead of 100 kHz.
+back_to_back_dim at tt took 371 s of CPU time with it against 456 s without
+it (signoff sim, both runs sharing the machine), and testmode_exit, with its
+50 ms wait, took 101 s in this run against 271 s in the CI run on db98eb8. The project's rows are now ordered with
+the longest testbenches first, so that the short ones fill the cores at the
+end. A whole CI run within 40 minutes on 8 cores was not shown in this
+revision: the two later CI runs (commits ec03469 and 9c1e085)
+shared the machine with each other's stopped runs and with the model
+testbench's stalled conversions.

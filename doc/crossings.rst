@@ -208,3 +208,174 @@ on benches/crossings/crossings.toml, schematic). The lower trip point lies
 2.73 mV above VTL and the delay at 1 V/us is 55.5 ns. The other crossings
 were not rerun with the resized comparator or with the integrator of
 section 10.10.
+
+3 Linearity with the core extracted
+===================================
+
+The channel's linearity testbench was run with the input stage, copy,
+int_cap and both comparators extracted at the eight sf and fs crossings of
+both supplies and both temperatures, the two passive crossings and the three
+CI corners, on commit 7a978e5 (integrator of failure notes section 11.1,
+comparator of sections 11.2 to 11.9). The command was ``make
+crossings-linearity``, which runs ``signoff sim benches/crossings/crossings.toml
+linearity -j 3`` at those corners with its output in build/crossings/. The
+table below gives the errors against the 100 nA line and VG less VTL half way
+along the rising and falling ramps at 1 uA. The rows allow 3% and 35 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+     - 1 nA (%)
+     - 10 nA (%)
+     - 1 uA (%)
+     - VG rising (mV)
+     - VG falling (mV)
+   * - sf_low_cold
+     - sf
+     - 1.62
+     - 0
+     - typical
+     - -0.00
+     - +0.13
+     - +0.85
+     - -21.9
+     - +20.7
+   * - sf_low_hot
+     - sf
+     - 1.62
+     - 70
+     - typical
+     - +0.42
+     - +0.09
+     - +0.67
+     - -23.0
+     - +22.3
+   * - sf_high_cold
+     - sf
+     - 1.98
+     - 0
+     - typical
+     - -0.13
+     - +0.02
+     - +1.56
+     - -19.6
+     - +19.0
+   * - sf_high_hot
+     - sf
+     - 1.98
+     - 70
+     - typical
+     - -0.06
+     - +0.06
+     - +0.99
+     - -21.0
+     - +21.3
+   * - fs_low_cold
+     - fs
+     - 1.62
+     - 0
+     - typical
+     - +0.26
+     - +0.14
+     - +0.91
+     - -22.2
+     - +21.3
+   * - fs_low_hot
+     - fs
+     - 1.62
+     - 70
+     - typical
+     - +1.74
+     - -0.06
+     - -1.69
+     - -26.2
+     - +24.4
+   * - fs_high_cold
+     - fs
+     - 1.98
+     - 0
+     - typical
+     - -0.10
+     - +0.03
+     - +1.38
+     - -20.5
+     - +20.4
+   * - fs_high_hot
+     - fs
+     - 1.98
+     - 70
+     - typical
+     - +0.75
+     - -0.10
+     - -0.90
+     - -24.6
+     - +23.2
+   * - ss_passives_low
+     - ss
+     - 1.62
+     - 0
+     - low
+     - +0.60
+     - +0.29
+     - -1.43
+     - -22.2
+     - +20.8
+   * - ff_passives_high
+     - ff
+     - 1.98
+     - 70
+     - high
+     - -0.20
+     - -0.10
+     - +1.44
+     - -22.9
+     - +22.1
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - +0.02
+     - +0.11
+     - +1.09
+     - -21.5
+     - +21.0
+   * - ss_cold
+     - ss
+     - 1.62
+     - 0
+     - high
+     - +0.24
+     - -0.00
+     - +2.35
+     - -21.9
+     - +20.4
+   * - ff_hot
+     - ff
+     - 1.98
+     - 70
+     - low
+     - +0.16
+     - +0.20
+     - -0.27
+     - -22.1
+     - +22.5
+
+Every figure is within its row. The 1 uA error spans -1.69% (fs, 1.62 V,
+70 C) to +2.35% (ss_cold). Before the two repairs the same testbench read
+-6.35% at fs, 1.62 V, 70 C, and with the integrator alone mended -3.83% there
+and -3.45% at fs, 1.98 V, 70 C (commit 69365fc, failure notes sections 11.1
+and 11.2). The supply current row, judged at tt alone, is printed at every
+corner by this run and reads up to 129.0 uA at fs, 1.98 V, 70 C.
+
+comparator_trip was run at fs_high_hot, fs_low_hot and ff_passives_high on
+the schematic of the same comparator (signoff sim of benches/crossings/
+crossings.toml, commit 7a978e5). The lower trip point lies 0.31, 0.34 and
+0.53 mV above VTL and the delay at 1 V/us is 23.7, 24.5 and 34.4 ns, so the
+miss of section 2 at fs_high_hot is mended. The other block testbenches were
+not rerun at the crossings with these cells.

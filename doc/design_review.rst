@@ -258,3 +258,59 @@ copy, int_cap and comparator extracted, unless a row names another run.
      - minor
      - The budget is redone with the chosen loop delay and the lead.
      - The error budget document, and ``linearity`` at every corner.
+
+4 Findings on the drawn core
+============================
+
+The review of the drawn core gave findings 25 to 27. The table below keeps
+each with the fix taken and the testbench or run that covers it. The
+crossing figures are from ``make crossings-linearity`` (the corner crossings
+document, section 3), and the others from the CI run named in the README's
+results section, with the input stage, copy, int_cap and comparator
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - At fs, 1.62 V, 70 C the 1 uA error was -6.35% and VG sat about 43 mV
+       off VTL between the turns.
+     - serious
+     - Two causes found from the operating point (failure notes, sections
+       11.1 and 11.2). The integrator's low-threshold pair ran in triode over
+       a standard NMOS mirror, which halved its gain and unity-gain
+       frequency. The mirror and driver are now low-threshold NMOS. The lower
+       comparator's PMOS pair ran in triode for the same reason, which
+       doubled its delay. Its well is now held at VDD through a 160 ns
+       filter. The lead is unchanged.
+     - ``linearity`` with the core extracted at the eight sf and fs crossings
+       (1.62 and 1.98 V, 0 and 70 C), the two passive crossings and the CI
+       corners (``make crossings-linearity``); project rows
+       vg_offset_rise_1u and vg_offset_fall_1u (35 mV, from the error
+       budget) in ``linearity`` at every corner; ``integrator_loop`` in
+       reset and integration with the comparators, latch and buffer on INT.
+   * - 26
+     - The comparator's trip spacing read 6.01 mV at 3 sigma, 1.15 mV of it a
+       mean made by 12 mV/us ramps.
+     - serious
+     - Both mismatch testbenches ramp at 0.5 mV/us over 8 mV either side of
+       each threshold, and a nominal run at 0.5 and 0.25 mV/us moves the
+       spacing by 0.045 mV (failure notes, section 11.3). Area went to the
+       second-stage pairs and the third-stage mirror, and the layout keeps
+       the two sides of each node apart (sections 11.4 to 11.9).
+     - ``comparator_mismatch`` in the comparator's configuration and
+       ``mismatch`` in the channel's (comparator_spacing, 30 fixed samples,
+       4.8 mV target in both).
+   * - 27
+     - CI took 28 of its 30 minutes before the model and the flow.
+     - moderate
+     - The idle clock between conversions runs at 1 kHz instead of 100 kHz,
+       which saves about 85 s of CPU time in each run with a 50 ms wait. No
+       figure was dropped.
+     - The testbench run times document, from the CI run.

@@ -56,6 +56,20 @@ the row holds at every corner with about 0.3% to spare, not the 1.5% that
 the first revision aimed at. A 70 kohm lead read +4.53% at ss_cold and
 -1.25% at ff_hot with the same loop (linearity, signoff sim).
 
+At fs and 70 C both the integrator's pair and the lower comparator's pair ran
+in triode (failure notes, sections 11.1 and 11.2), which added about 22 ns
+of integrator slope error and 40 ns of delay at VTL, and the 1 uA error
+reached -6.35%. With the low-threshold mirror and the filtered comparator
+well, loop_delay at tt reads 28.6 ns at VTH and 36.3 ns at VTL, and the
+integrator's slope error shows as VG between 19.0 and 26.2 mV off VTL on
+the ramps at 1 uA over every crossing. The lead is unchanged. Over the
+thirteen corners of the corner crossings document, section 3 (commit
+7a978e5, core extracted), the 1 uA error spans -1.69% at fs, 1.62 V, 70 C
+to +2.35% at ss_cold, so the residual delay spans about -13 ns to +9 ns
+around its tt value. The project rows vg_offset_rise_1u and
+vg_offset_fall_1u hold VG within 35 mV of VTL on the 1 uA ramps, which is
+the integrator's 27 ns at tt and 8 ns more, 1.4% of the 3% at 1 uA.
+
 2 Budget
 ========
 

@@ -1248,3 +1248,485 @@ the 100 nA result at the same corner, which removes the MIM's corner. The
 darkness testbench now runs a 100 nA conversion after the dark one and judges
 the excess on that line. The limit is unchanged. At ff_hot it reads
 -0.09 pA against 7.27 pA before.
+
+11 Revision after the drawn core
+================================
+
+11.1 Integrator pair in triode at fs, 1.62 V, 70 C
+--------------------------------------------------
+
+At fs, 1.62 V, 70 C with typical passives, linearity read -6.35% at 1 uA and
+VG sat about 43 mV off VTL between the turns. integrator_loop there read a
+unity-gain frequency of 2.8 to 3.8 MHz and 47.5 dB of low-frequency gain
+(5.1 to 6.0 MHz and 56.8 dB at tt). The operating point showed the cause. The
+low-threshold PMOS pair's gate drive falls from 0.48 V at tt to 0.27 V at
+that crossing, so TAIL sat at 0.67 V while the standard NMOS mirror held MIR
+at 0.59 V. The pair had 0.08 V across it against a saturation voltage of
+0.10 V, its output conductance was half its transconductance, and the first
+stage lost half its gain. The mirror and the driver are now low-threshold
+NMOS of the same sizes, which sit about 0.11 V lower. The pair then has
+0.17 V at that crossing (0.40 V at tt), and integrator_loop reads 5.1 and
+4.8 MHz and 54.9 dB there, with 54.1 degrees at ff_hot. Linearity at the
+crossing read -3.84% with VG within 26 mV of VTL between the turns.
+
+11.2 Lower comparator in triode at fs and 70 C
+----------------------------------------------
+
+With the integrator mended, linearity still read -3.83% at 1 uA at fs,
+1.62 V, 70 C and -3.45% at fs, 1.98 V, 70 C, and every other crossing was
+within 2.6%. loop_delay at fs, 1.62 V, 70 C read 81.7 ns at VTL against
+39.1 ns at tt, and 30.4 ns at VTH. The lower comparator works through its
+low-threshold PMOS pair, whose gate drive falls to 0.27 V there, as in the
+integrator. With the well on TP, TP sat only 34 mV above B1 and B2 (0.21 V at
+tt, and 34 mV at ff_hot too), so the pair ran in triode and the first stage
+had little gain. B1 and B2 cannot come down, because the low-threshold second
+stage needs them near 0.6 V at ss_cold. The pair's well is now held at VDD,
+so the body effect lifts TP by about 0.15 V. Tied to VDD directly, the well
+moved the pair's threshold with the supply ripple, and the ripple testbench
+read 1.57% at ff_hot (schematic) against 0.02%. Through 200 kohm of
+res_high_po and a 0.8 pF nfet capacitor (160 ns) it reads 0.39% with the
+comparator extracted. loop_delay at VTL then reads 59.1 ns at fs, 1.62 V,
+70 C and 36.3 ns at tt, and comparator_trip 36.4 ns with the lower trip
+-0.11 mV at tt (signoff sim, comparator extracted).
+
+11.3 Trip spacing made by the ramp
+----------------------------------
+
+Both mismatch testbenches (comparator_mismatch in the comparator's own
+configuration and mismatch in the channel's) swept INT through each threshold
+at 12 mV/us, so every trip lay slope times delay past its threshold and the
+spacing carried a mean that the testbench made. With no mismatch the extracted
+comparator read 1.233 mV in comparator_mismatch and 1.2387 mV in mismatch.
+Both now ramp at 0.5 mV/us over 8 mV either side of each threshold (32 us,
+from 1 us). The nominal spacing then reads -0.0357 mV and -0.0343 mV
+(``signoff sim signoff/comparator.toml mismatch --corner tt --samples 0`` and
+``signoff sim signoff/leap_bounce.toml mismatch --corner tt --samples 0``, the
+comparator of commit d9081bb extracted). A scratch copy of the tree with
+0.25 mV/us ramps over 64 us read -0.081 mV and -0.0801 mV with the same
+commands. Halving the slope moved the spacing by 0.045 mV, so slope times
+delay at 0.5 mV/us is about 0.045 mV a trip. A scratch DC sweep of the same
+netlist puts the static trips at -0.053 mV (upper) and +0.088 mV (lower), and
+the 0.5 mV/us trips lie 0.045 mV and 0.060 mV past them. The copy, buffer and
+integrator figures of mismatch moved by less than 1 uV and 0.001%, and its run
+time stayed at 13 s at tt. With these ramps and the unchanged cell the 30
+samples read 5.01 mV in the comparator's configuration (sigma 1.63 mV) and
+4.50 mV in the channel (sigma 1.47 mV).
+
+11.4 Random part of the trip spacing
+------------------------------------
+
+The random part was first reduced on the schematic by a linear sensitivity run
+(a 1 mV gate offset on each device in turn, trip points from a DC sweep, each
+weighted by the kit's threshold mismatch for its area). The input pairs set
+0.85 mV (PMOS) and 0.61 mV (NMOS) of the 1.35 mV spacing sigma, and the lvt
+second-stage pair (0.59 mV), the idle NMOS-path second-stage pair (0.40 mV)
+and the third-stage mirror (0.26 mV) most of the rest. Every enlargement of a
+device after the first gain slowed the trip, because each one loads a node
+driven through 150 to 200 kohm. Second-stage pairs, mirror and third-stage
+pair all at four times their area gave 1.15 mV but 38.3 ns of delay at 1 V/us
+on the schematic against 23.9 ns. The delay was bought back in the layout (next
+note) and by moving 1 uA from the NMOS first-stage tail to the third stage.
+
+11.5 Coupling between the two sides of a node
+---------------------------------------------
+
+The extracted comparator carried 12.1 fF between B1 and B2, 10.4 fF between
+F1 and F2 and 6.1 fF between A1 and A2, which counts twice in the differential
+time constant of each node. Most of it was met2 risers of the two sides placed
+side by side by the riser search, and the rest the channel tracks and the
+resistor strips whose signal ends faced each other. Tracks of the two sides are
+now separated by quiet nets, each load pair turns its supply ends towards the
+other, and risers of the two sides of a node keep 2 um apart. The coupling fell
+to 6.4, 3.5 and 3.1 fF, and with the old devices the extracted delay at 1 V/us
+fell from 35.3 ns to 33.6 ns (tt, scratch run with 0.2 ns steps).
+
+11.6 Riser spacing in the redrawn comparator
+--------------------------------------------
+
+The first DRC of the redrawn cell failed met2.2 (0.13 um) in both decks at one
+place, where two risers of G3 0.5 um apart landed on the same track and their
+via2 pads came within 0.13 um. Risers of one net now keep 0.6 um between
+centres.
+
+11.7 First-stage tail and third-stage mirror
+--------------------------------------------
+
+A PMOS first-stage tail of 7 uA (for more gain) lifted B1 and B2 until the
+PMOS pair left saturation, and the lower trip sigma rose to 2.47 mV. The tail
+stays at 6 uA. A standard-threshold third-stage mirror (half the lvt mismatch)
+left no headroom for the third-stage pair, and the upper trip point moved by
+-8.1 mV at tt. The mirror stays lvt.
+
+11.8 Supply and third-stage density
+-----------------------------------
+
+A 3 uA third stage with the NMOS tail unchanged drew 20.5 uA at ff_hot against
+20 uA, so the NMOS first-stage tail went from 4 uA to 3 uA. The 3 uA third stage
+with a mirror at W = 1 um, L = 2 um (lower gm) moved the lower trip point to
+2.81 mV at ff_hot against 2 mV, because the mirror's diode then sat lower than
+the XM4 gate at the trip point, and the difference reads as a systematic offset
+at the corner where the first stages have the least gain. The mirror now runs
+at the current density of XM4 (W = 3 um, L = 1 um at 1.5 uA), and the lower trip
+point reads 0.84 mV at ff_hot.
+
+11.9 Length of the NMOS-path second stage
+-----------------------------------------
+
+With the NMOS-path second-stage pair at L = 2 um the extracted delay at 1 V/us
+was 35.1 ns at tt but 46.3 ns at ff_hot against 44.4 ns, because at ff_hot the
+NMOS path still switches at VTL and A1 and A2 then carry the larger gates. At
+L = 1.5 um it reads 34.5 ns at tt, 38.3 ns at ss_cold and 44.3 ns at ff_hot, for
+about 1% more spacing sigma on the schematic.
+
+11.10 Spacing in the channel's draws
+------------------------------------
+
+The comparator's own row now reads 3.83 mV (30 samples, mean -0.24 mV, sigma
+1.19 mV), but the channel's mismatch testbench reads 5.03 mV (mean 0.22 mV,
+sigma 1.60 mV) against the 4.8 mV target, though within the 6 mV row. Every
+redraw renumbers the extracted devices and so redraws which random values fall
+on which device: the same cell with the L = 2 um pair read 3.97 mV and 4.30 mV
+in the two testbenches. Sixty other samples of comparator_mismatch
+(``--samples 60 --seed 1001``) give a sigma of 1.24 mV and 3.88 mV with the
+mean, and the sensitivity estimate on the schematic is 1.25 mV. The target is
+not met in the channel's testbench, and no layout was chosen by its draws.
+With the filtered well of section 11.2 added, the draws moved again, and the
+30 samples read 4.61 mV in the comparator's configuration and 3.15 mV in the
+channel's mismatch testbench (signoff sim, tt, commit 7a978e5).
+
+11.11 Pending row under which nothing failed
+--------------------------------------------
+
+The comparator's configuration now fails its spec check only on the pending
+row comparator:spec:comparator_spacing, under which nothing fails any more, so
+that row must leave the pending list. A copy of the tree without that row
+passed ``signoff run signoff/comparator.toml`` (DRC in both decks, LVS, and the
+row at 3.83 mV).
+
+11.12 Lower trip at fs, 1.98 V, 70 C
+------------------------------------
+
+At the fs, 1.98 V, 70 C crossing the schematic's lower trip point moved from
+2.73 mV to 3.18 mV above VTL (2 mV allowed) and its delay at 1 V/us from
+55.5 ns to 56.3 ns (``signoff sim benches/crossings/crossings.toml
+comparator_trip --corner fs_high_hot --schematic``). Its cause was not traced.
+This crossing was already open. With the filtered well of section 11.2 the
+lower trip point there reads 0.31 mV and the delay 23.7 ns on the schematic,
+and 0.31 mV and 36.5 ns extracted (signoff sim, commit 7a978e5).
+
+11.13 Load on INT
+-----------------
+
+The input pairs are unchanged, but the load on INT is not quite. An AC run at
+100 kHz of both extracted instances (scratch copy of the comparator_mismatch
+deck, tt) gives 2697 fF at INT = 0.4 V and 660 fF at 0.9 V, within 3 fF of the
+cell of commit d9081bb, and 1618 fF at 1.4 V against 1768 fF. The difference
+is in the lower instance, whose NMOS input device is then fully on and carries
+the tail current, now 3 uA instead of 4 uA. With 4 uA set back in a scratch
+copy of the extracted netlist it reads 1756 fF. integrator_loop at tt reads
+62.0 degrees of phase margin with the new cell and 61.9 degrees with the old
+one, and was not run at the other corners.
+
+11.14 Integrator offset with the low-threshold mirror
+-----------------------------------------------------
+
+The low-threshold mirror of section 11.1 has a larger threshold mismatch
+than the standard one of the same area, and the integrator offset rose from
+7.43 mV to 8.61 mV at 3 sigma of the 30 samples (mismatch, signoff sim, tt,
+commit 7a978e5). A third attempt doubled the pair (W = 64 um, L = 2 um) and
+gave the mirror 48 um2 a device (W = 12 um, L = 4 um, the driver's current
+density). It read 5.13 mV, still above the 5 mV row, and integrator_loop read
+41.7 degrees of phase margin at ff_hot in reset against the 50 degrees of the
+specification, because the larger mirror puts its pole near the loop's
+crossover (scratch copy of the tree, signoff sim). The cell keeps the smaller
+pair and mirror. Meeting the row needs an offset that does not enter the reset
+level, such as an auto-zeroed reset, or a larger pair with the loop
+recompensated, and the row stays pending.
+
+12 Logic testbench around the model
+===================================
+
+12.1 Associative arrays in Icarus
+---------------------------------
+
+The first testbench kept the model's parameters in an array indexed by name.
+Icarus Verilog 12 rejects associative arrays and their ``exists`` method at
+elaboration, so the logic command stopped with a compile error. The
+parameters are now held in a fixed array of names with a parallel array of
+values.
+
+12.2 Result of the previous conversion
+--------------------------------------
+
+Every second conversion read the result of the one before it, with negative
+START-to-INTEG latencies. DONE stays high until the START edge has passed the
+two-stage synchroniser, so the wait for DONE returned at once. The testbench
+now waits for DONE to fall and RST to rise after each START, and fails if
+that takes more than 8 CLK.
+
+12.3 Residue reference read in the hold
+---------------------------------------
+
+The rebuilt value was the count alone (0.0 V for 0.3 traversals), because
+the reference read of RES also ran while INTEG was low after the
+integration, and because the next START reset the model before the 2 us hold
+read. The reference is now read only between RST falling and INTEG rising,
+and each conversion waits for the hold read before the next START.
+
+12.4 String case statement
+--------------------------
+
+A ``case`` on a string argument stopped vvp with an operand width mismatch
+(``%cmp/u``). The phases are now chosen by an ``if`` chain of string
+comparisons.
+
+12.5 START one CLK into the hold
+--------------------------------
+
+A START one CLK after INTEG fell reached the sequencer only after it had
+entered READY, so COUNT and DONE were captured for one CLK and then cleared
+by the new RESET. The case did not test a START taken in the hold state, so
+the testbench now raises START on the first CLK after INTEG falls and again
+2 CLK later, both taken before DONE. The one-CLK DONE pulse is the design's
+behaviour for a START given while a result is being captured.
+
+12.6 START held high
+--------------------
+
+The first case with START held high ran vvp into the runner's time-out. It
+waited for DONE while the previous result still held DONE high, so the wait
+for the hold read was computed from the previous conversion and came out
+negative, which Icarus takes as a very long delay. The case now waits for
+DONE to fall first, the hold-read delay is given only when it is positive,
+and every case has a deadline of four conversion times.
+
+13 Logic flow
+=============
+
+13.1 Slow Liberty corner
+------------------------
+
+The slow corner first used the 100 C, 1.60 V view. At 1.60 V the -40 C view
+is slower (2.36 ns against 2.09 ns on the slowest CLK path of the same
+routed block), so the kit shows a temperature inversion there. The slow
+corner now uses the -40 C, 1.60 V view, which bounds the 0 C end of the
+channel's range.
+
+13.2 Hold slack
+---------------
+
+With a clock uncertainty of 0.25 ns for both setup and hold and a hold
+repair margin of 0.1 ns, the routed block met hold at the fast corner by
+0.046 ns. The hold uncertainty is now 0.1 ns and the repair margin 0.2 ns,
+which leaves 0.19 ns after routing.
+
+13.3 Corner argument of the timer
+---------------------------------
+
+``report_worst_slack -corner`` is refused by the installed OpenROAD
+(STA-0562). The slack script opens one session for each corner, with only
+that corner's Liberty loaded, as sign-off timing does.
+
+14 Model and its testbench
+==========================
+
+14.1 Icarus and the parameter table
+-----------------------------------
+
+The first parameter reader compared each name in a ``case`` on a string,
+and Icarus 13 stopped at run time with an operand width error. A table of
+names as an unpacked array parameter was refused at compile time. The names
+are now held in a string array variable and compared with ``==`` in a loop.
+
+14.2 A conversion that ends on a threshold
+------------------------------------------
+
+A known-answer test at 2.5 uA on the ideal parameters expected k = 250 and
+read 249. The charge is exactly 250 V, so INT reaches VTH as INTEG falls and
+the turn never comes. The test now uses 2.505 uA, away from the boundary.
+
+14.3 Transistor conversions that did not end in CI
+--------------------------------------------------
+
+In the CI run of commit a867508 the model testbench timed out after
+20 minutes at tt and ff_hot. Both logs ended after the circuit listing, so
+the transistor conversions under d_cosim never reported, while the same deck
+finished at ss_cold in 3.5 minutes, and in the fault run that followed at all
+corners. Run by hand from the same folder it ended in 6 minutes. In the
+next CI run, with signoff's start-up settings and a line-buffered log, the
+conversions at tt and ff_hot again stopped at 4 to 6 s of CPU time, each
+process waiting on a futex. The three corners start their conversions
+within seconds of each other, and every deck named the one Icarus image in
+build/logic, while signoff gives each of its own runs a link of its own to
+that image. Three runs by hand on one image and one with a held-open input
+did not hang. A backtrace of a stalled run (gdb, CI run on commit 9c1e085)
+shows the hand-over of ngspice's Icarus bridge (ivlng.so) lost: the main
+thread waits in cr_yield_to_sim for the Verilog thread, and the Verilog
+thread waits in run_vvp for the main thread, each on its own condition
+variable. It is a race in the installed bridge, not in the decks. Each deck
+of the model testbench gets its own link to the image, one OpenMP thread and
+no input, as signoff's runs have, and a deck that has used less than 15 s of
+CPU time 120 s after its start is stopped and run again, three runs at most.
+That retry was not yet run in CI.
+
+15 Parameter extraction
+=======================
+
+15.1 Six digits in meas and echo
+--------------------------------
+
+The first integrator deck gave a leakage drift of exactly -5 uV and a reset
+step of -22 uV that changed sign when read another way. ngspice's ``meas``
+results and ``echo`` keep about six significant digits, so a drift of a few
+microvolts on 1.3 V was lost. Each small step is now measured against a
+level taken just before it, each delay is one ``trig``/``targ`` measure, and
+the decks print differences, not absolute values.
+
+15.2 A swap glitch read as the lower turn
+-----------------------------------------
+
+The loop deck printed negative delays at VTL. The ``targ`` search started
+with the segment, and the IOUT current rings back through its mid value
+just after the upper swap, which was taken as the lower one. The ``targ``
+search now starts at the threshold crossing that it belongs to.
+
+15.3 VG floating in the read noise deck
+---------------------------------------
+
+The first read noise deck set the operating point of VG through 1 Tohm to
+VTL, and RES sat at 0.30 V. The leakage into VG (about 0.1 pA) drops 0.1 V
+across 1 Tohm, and the MIM gives no DC feedback. A noiseless 10 Gohm from
+INT to VG now closes the loop at DC, as the reset leaves it, with its pole
+at 16 Hz far below what the difference of two reads passes.
+
+15.4 Model 0.7% to 1.0% high at 1 uA
+------------------------------------
+
+With the integrator's slope error taken from VG's offset alone (VG less VTL
+on each 1 uA ramp, 20.3 ns at tt), the model read 0.93% (tt), 0.67%
+(ss_cold) and 1.02% (ff_hot) above the transistors at 1 uA, and its own
+1 uA error at ss_cold was 3.27%. The loop delay, lead, VG offset, capacitance
+and copy slopes in the channel's 1 uA waveform all matched the extracted
+values within 1 ns or 0.1%, but each traversal took 9 ns longer than the
+model's. At every turn VG moves by twice its offset (41 mV at 1 uA), and the
+charge that VG's own capacitance (copy drains, switches and the amplifier's
+gate, about 0.2 pF) takes then is delivered by the copy but not placed on
+the MIM. The integrator deck now measures how far INT runs ahead of the
+charge delivered by a known current, which holds both effects, and drives
+IOUT through the real copy so that its capacitance and park are those of
+the channel. The slope error is then 24.3 ns at tt.
+
+15.5 Copies switched off in the integrator deck
+-----------------------------------------------
+
+Holding GP at VDD to switch the copies off left the NMOS mirror gate of the
+rise copy with no DC path, the operating point failed and the transient
+stopped with a time step too small. The copies now run at 1 nA from the
+input stage, and their current is added to the known one. With no light at
+all the input stage settled so slowly that the deck took 2 min 46 s instead
+of 45 s.
+
+16 Noise at 20 pA
+=================
+
+16.1 Residue buffer noise
+-------------------------
+
+The noise estimate at 20 pA reads a sigma of about 3.5 pA (18% of the
+current) at tt and ss_cold, against a systematic model error of -3.9% and
+-6.5%, so the stretch figure misses its 10% by far. Nearly all of it is the
+residue buffer's wideband noise at RES, read once at the reference and once
+in HOLD: about 250 uV rms a read, mostly from 100 kHz to 10 MHz, from the
+buffer's class-AB output devices (the integrator adds under a tenth of it).
+Not mended. A read that averages RES over a few microseconds, or a narrower
+buffer in HOLD, would cut it by the square root of the bandwidth ratio.
+
+17 Long sweeps
+==============
+
+17.1 Error past 3% above 1.15 uA
+--------------------------------
+
+``make model-range`` read a worst error of 7.34% at ss_cold (2.6 uA) and
+-6.50% at ff_hot (2.43 uA) from 1 nA to full scale, and its own 3% row
+failed there. The error crosses 3% at 1.13 uA (ss_cold) and 1.155 uA
+(ff_hot). The cause is the residual of the loop delay against the lead,
+which follows the resistor and MIM corners while the delay does not, and
+grows with the slope. The specification's rows stop at 1 uA, where the
+transistors read +2.67% and -2.58%. Not mended; it is recorded in the model
+document.
+
+17.2 A comparator offset outside the loop deck's sweep
+------------------------------------------------------
+
+Sample 24 of ``make model-mismatch`` stopped with "the copy does not swap
+sign between its states". Its lower comparator, in the loop deck's own
+mismatch draw, tripped about 10 mV above VTL during the fast fall to the
+static ramp, which then swept only 5 mV either side of each threshold, so
+SW was back on the rise copy where the deck read the fall copy. The static
+ramps now sweep 10 mV either side at 2 mV/us, and the fall copy is read on
+the fast fall, before the lower ramp starts. The sample was rerun alone with
+the new deck and read +10.15 mV, at the edge of the new sweep. The other 29
+samples' trip spacings (v_oh less v_ol) lie within 2.6 mV of zero, and why
+this draw lies so far out was not looked into.
+
+18 Datasheet plots
+==================
+
+18.1 Turn deck measures on a parameter
+--------------------------------------
+
+The first turn deck measured the SW and comparator edges with
+``meas tran ... when v(sw)={vdd/2}``. In the control section vdd is a netlist
+parameter, not a vector, so every such measure failed and signoff voided the
+run ("the measure t_sw_fall found nothing"). The deck now writes its
+waveforms with wrdata and doc/plots/turn.py finds the edges at half of each
+signal's own swing, so the threshold follows the corner's supply.
+
+18.2 Threshold crossing at the start of integration
+---------------------------------------------------
+
+doc/plots/turn.py first searched for INT falling through VTL from 2 us before
+the SW edge, and at tt and ff_hot it found the dip of INT as INTEG rises,
+which gave a delay of 1992 ns instead of 40 ns. The search for each turn now
+starts at the previous SW edge (or at INTEG rising for the first turn).
+
+18.3 Parameter file path for the model
+--------------------------------------
+
+doc/plots/transfer.py passed the parameter file to the model by a path
+relative to the project, but the model runs in Icarus with its own work
+folder as the current directory, so it stopped with "cannot open". The path
+is now made absolute before the model is run.
+
+18.4 Small runs for the electrical table
+----------------------------------------
+
+``signoff run signoff/leap_bounce.toml --only spec:capacitance_window`` is
+refused, because --only takes checks and groups, not rows. The table
+generator was developed against ``signoff sim`` runs instead, whose
+spec/values.csv and spec/table.md have the same form, and against a small
+configuration of one bench in build/ for the form of report.json.
+
+18.5 Rows measured beyond their corners
+---------------------------------------
+
+The short run behind the partial electrical table passed ``--corner
+tt,ss_cold,ff_hot`` to every testbench, so signoff also ran the rows that
+hold at tt alone (function_typical, the mismatch rows) at ss_cold and ff_hot,
+and judged them over all three. function_typical then read "missed" from its
+ss_cold and ff_hot values (0.887 and 1.125 against 0.95 to 1.05), and the
+mismatch rows from their 30 samples at those corners. The generator now shows
+only a row's own corners and marks the status of such a row as not judged
+here, instead of copying signoff's verdict for a run the row does not
+describe. The complete table comes from a whole run, where this cannot
+happen.
+
+18.6 Mismatch rows in values.csv
+--------------------------------
+
+The generator first took the corner as the first word of the where column,
+and stopped on the mismatch rows, whose where reads "tt, 3sigma of 30
+samples" and which carry two values, the mean less and plus three sigma.
+Commas are now read as spaces, and two values under one condition are shown
+as their range with that condition.

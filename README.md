@@ -49,6 +49,20 @@ The blocks are hand-written SPICE subcircuits in cells/, one a file, and the
 logic is SystemVerilog in logic/, run inside the channel testbenches through
 ngspice's d_cosim with Icarus.
 
+A real-number SystemVerilog model of the analog channel (model/) takes its
+parameters from short block simulations at the corner it is run at: the copy
+ratios, the loop delay at two slopes, the trip offsets, the integrator's slope
+error, the leakage, C and the lead, and the reset and hold charges. Its
+command testbench `model` runs those blocks, the model around bounce_logic in
+Icarus and its own transistor conversions at 10 nA, 100 nA and 1 uA, and
+compares the rebuilt currents. The model carries the full range sweep, the
+MAX threshold and the mismatch samples at the dim end (`make model-sweeps`).
+
+bounce_logic has a self-checking testbench around the model and a reset test
+in Icarus (command testbench `logic`), and goes through the stock OpenROAD
+flow on sky130hd with slow and fast Liberty corners and a 5% derate
+(flow/, command testbench `flow`).
+
 The input stage, the up/down copy, int_cap and the comparator are drawn by
 one klayout.db script, layout/core.py. Each has a configuration of its own in
 signoff/ (DRC in the kit's KLayout deck and in Magic, LVS, and its locked row
@@ -60,76 +74,93 @@ The layout plots in doc/ are generated from the GDS.
 ## 2 Results
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
-from the `signoff run signoff/leap_bounce.toml` of a CI run on commit db98eb8,
-with the input stage, the up/down copy, int_cap and both comparators
-extracted (capacitance only) and every other block on its schematic. Mismatch
-rows are 30 fixed-seed samples at tt. The overrange row holds nine runs (3, 4
-and 10 uA at each corner), all of which read MAX. Limits are those of the
-specification and the project's own rows.
+from the `signoff run signoff/leap_bounce.toml` of the CI run on commit
+a867508, whose circuits are those of the latest commit, with the input stage,
+the up/down copy, int_cap and both comparators extracted (capacitance only)
+and every other block on its schematic (signoff labels such rows
+"schematic"). Mismatch rows are 30 fixed-seed samples at tt. Limits are those
+of the specification and the project's own rows. The datasheet in doc/ gives
+every row at every corner.
 
-| Row | Testbench | Limit | Worst (extracted core) | Status |
-|---|---|---|---|---|
-| gain at 100 nA, tt | channel | >= 0.95 and <= 1.05 | 0.99583 (tt) | met |
-| gain at 100 nA, every corner | channel | >= 0.8 and <= 1.2 | 1.12476 (ff_hot) | met |
-| error at 1 nA | linearity | >= -3 and <= 3 | 0.251277 % (ff_hot) | met |
-| error at 10 nA | linearity | >= -3 and <= 3 | 0.299588 % (ff_hot) | met |
-| error at 1 uA | linearity | >= -3 and <= 3 | 2.66607 % (ss_cold) | met |
-| error at 200 pA, 70 C | dim | >= -10 and <= 10 | 0.787573 % (ss_cold temp=70) | met |
-| ripple shift | ripple | >= -1 and <= 1 | 0.487914 % (ff_hot) | met |
-| residue settling | settle | <= 2 | 1.15234 us (ss_cold) | met |
-| buffer phase margin | buffer_loop | >= 50 | 57.8824 deg (ss_cold) | met |
-| integrator phase margin | integrator_loop | >= 50 | 54.1762 deg (ff_hot) | met |
-| start-up at 200 pA | startup | <= 50 | 36.2685 ms (ss_cold) | met |
-| test mode, 20 nA | testmode | >= -3 and <= 3 | -0.188378 % (tt) | met |
-| test mode, 500 nA | testmode | >= -3 and <= 3 | -1.07809 % (ff_hot) | met |
-| supply current at 1 uA, tt | linearity | <= 120 | 112.789 uA (tt) | met |
-| trip spacing, 3 sigma | mismatch | >= -6 and <= 6 | 5.567422 mV (tt, 3 sigma of 30 samples) | met |
-| up/down copy, 3 sigma | mismatch | >= -3 and <= 3 | 2.011251 % (tt, 3 sigma of 30 samples) | met |
-| count at 15 nA | odd_counts | >= 1 and <= 1 | 1 (tt) | met |
-| count at 35 nA | odd_counts | >= 3 and <= 3 | 3 (tt) | met |
-| error at 15 nA (k = 1) | odd_counts | >= -3 and <= 3 | 0.262699 % (ff_hot) | met |
-| error at 35 nA (k = 3) | odd_counts | >= -3 and <= 3 | 0.219892 % (ff_hot) | met |
-| 3, 4 and 10 uA read MAX | overrange | >= 1 | 1 (tt bright=3u) | met |
-| count in darkness | darkness | <= 0 | 0 (tt) | met |
-| darkness excess on the 100 nA line | darkness | >= -6 and <= 6 | -1.68123 pA (tt) | met |
-| 1 nA after 1 uA | back_to_back | >= -1 and <= 1 | -0.0812543 % (tt) | met |
-| 200 pA after 1 uA, 70 C | back_to_back_dim | >= -3 and <= 3 | -0.116771 % (ff_hot temp=70) | met |
-| 200 pA after test mode | testmode_exit | >= -3 and <= 3 | 0.0147276 % (ss_cold) | met |
-| 1 uA to 200 pA step | startup_step | <= 50 | 5.98282 ms (tt) | met |
-| ATEST shunt current | testmode | >= 3.5 and <= 4.5 | 3.9783 nA (ff_hot) | met |
-| copy ratio spread 1 nA to 1 uA | copy_sweep | <= 1 | 0.271244 % (ss_cold) | met |
-| copy ratio at 4 uA | copy_sweep | >= 0.95 | 0.99796 (ss_cold) | met |
-| capacitance 0.43 to 0.5 V | capacitance | >= -0.5 and <= 0.5 | -0.0695858 % (ss_cold) | met |
-| reset charge | capacitance | >= -0.2 and <= 0.2 | 0.0264053 fC (ss_cold) | met |
-| hold charge | capacitance | >= -0.2 and <= 0.2 | 0.107652 fC (ss_cold) | met |
-| comparator delay at 1 V/us | comparator_trip | <= 5 | 44.42 ns (ff_hot) | missed |
-| upper trip point | comparator_trip | >= -2 and <= 2 | 0.116 mV (ss_cold) | met |
-| lower trip point | comparator_trip | >= -2 and <= 2 | 0.7144 mV (ff_hot) | met |
-| runts at INTEG falling | latch_race | <= 0 | 0 (tt) | met |
-| integrator offset, 3 sigma | mismatch | >= -5 and <= 5 | -7.432399 mV (tt, 3 sigma of 30 samples) | missed |
-| runts during integration | latch_runts | <= 0 | 0 (tt) | met |
-| buffer offset step | buffer_offset | >= -1 and <= 1 | -0.0653911 mV (ss_cold) | met |
+In that run the model testbench did not finish at tt and ff_hot: its
+transistor conversions under d_cosim stopped on a futex at the start of the
+transient (failure notes, section 14.3), so the model rows read "not
+measured" and the run ended SIGNOFF FAIL. The next CI run, on commit
+9c1e085, stopped the same way at tt and ss_cold. The testbench now stops a
+deck that stalls at the start and runs it again, which was not yet run in
+CI. Run alone on commit afcb3bb at all three corners at once (`signoff sim
+signoff/leap_bounce.toml model`, drawn leaves extracted), where no deck
+stalled, the model agreed with the transistors within 0.08% at 10 nA, 0.03%
+at 100 nA and 0.36% at 1 uA (2% allowed), and its own errors were within
+0.43% at 1 nA, 0.26% at 10 nA and 2.21% at 1 uA (3% allowed). The 20 pA
+stretch figure reads -56.9% to +17.1%.
 
-The stretch row on ripple reads 0.49% at ff_hot against 0.3%, and the
-model's 20 pA stretch point is not measured. That run's fault check did not
-start, because the integrator's fault patch no longer applied to the revised
-cell. The patch was redone against the cell, and a scratch run of the
-integrator loop with its 0.1 pF Miller capacitor gave 6 to 14 degrees of
-phase margin, so the fault still moves its row. The CI run on commit
-a0ae7b7 then gave the same figures for every row, caught the integrator's
-and int_cap's planted faults, and passed in 25 min 56 s.
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| rebuilt current over diode current at 100 nA, typical corner | at least 0.95, at most 1.05 | 0.99558 (tt) | met |
+| rebuilt current over diode current at 100 nA; the window holds the MIM corners (11.5%) and the copy ratio | at least 0.8, at most 1.2 | 1.126 (ff_hot) | met |
+| error at 1 nA, core extracted once drawn | at least -3, at most 3 | 0.23632 % (ss_cold) | met |
+| error at 10 nA, core extracted once drawn | at least -3, at most 3 | 0.19865 % (ff_hot) | met |
+| error at 1 uA, core extracted once drawn | at least -3, at most 3 | 2.3518 % (ss_cold) | met |
+| error at 200 pA and 70 C | at least -10, at most 10 | 0.77238 % (ss_cold temp=70) | met |
+| shift of the 100 nA result under a 50 mV, 10 MHz square ripple on VDD with 2 ns edges | at least -1, at most 1 | 0.41859 % (ff_hot) | met |
+| stretch goal for the ripple shift | at least -0.3, at most 0.3 | 0.41859 % (ff_hot) | missed (stretch) |
+| worst settling to 1 mV into 5 pF for inputs from 0.35 to 1.45 V | at most 2 | 1.1523 us (ss_cold) | met |
+| residue buffer loop phase margin into 5 pF, worst over its input range | at least 50 | 57.882 deg (ss_cold) | met |
+| integrator amplifier phase margin, worst of the reset and integrate feedback | at least 50 | 56.379 deg (ff_hot) | met |
+| time from a VDD ramp until the rise copy is within 1% of the diode current at 200 pA | at most 50 | 36.269 ms (ss_cold) | met |
+| 20 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | -0.17568 % (ss_cold) | met |
+| 500 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | 0.77875 % (ss_cold) | met |
+| VDD current averaged over the integration at 1 uA input | at most 120 | 112.89 uA (tt) | met |
+| upper minus lower trip point, less the 1 V threshold difference | at least -6, at most 6 | 3.1476 mV (tt, 3sigma of 30 samples) | met |
+| down copy over up copy, less one, at 100 nA | at least -3, at most 3 | 2.0112 % (tt, 3sigma of 30 samples) | met |
+| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | not measured | not measured |
+| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | not measured | not measured |
+| model rebuilt current against the transistors at 1 uA | at least -2, at most 2 | not measured | not measured |
+| model error at 20 pA and 27 C | at least -10, at most 10 | not measured | not measured (stretch) |
+| failed checks of the self-checking bench | at most 0 | 0 (tt) | met |
+| outputs unknown after reset | at most 0 | 0 (tt) | met |
+| violations after detailed routing | at most 0 | 0 (tt) | met |
+| worst setup slack over the slow and fast corners | at least 0 | 37.386 ns (tt) | met |
+| worst hold slack over the slow and fast corners | at least 0 | 0.1924 ns (tt) | met |
+| 15 nA ends on one bounce | at least 1, at most 1 | 1 (tt) | met |
+| 35 nA ends on three bounces | at least 3, at most 3 | 3 (tt) | met |
+| error at 15 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.20646 % (ff_hot) | met |
+| error at 35 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.14183 % (ff_hot) | met |
+| 3, 4 and 10 uA on transistors read MAX | at least 1 | 1 (tt bright=3u) | met |
+| no photocurrent gives no bounce | at most 0 | 0 (tt) | met |
+| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.7451 pA (tt) | met |
+| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.13665 % (ss_cold) | met |
+| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.049514 % (ss_cold temp=70) | met |
+| 200 pA after a 500 nA test and the stated wait, against a fresh 200 pA | at least -3, at most 3 | 0.17029 % (tt) | met |
+| time from a step of the light from 1 uA to 200 pA until the rise copy is within 1% of its final current | at most 50 | 5.9828 ms (tt) | met |
+| ATEST pin current less the programmed current; the tester's 100 Mohm at 0.4 V draws 4 nA | at least 3.5, at most 4.5 | 3.9784 nA (ff_hot) | met |
+| spread of each copy's ratio to the diode current from 1 nA to 1 uA | at most 1 | 0.27124 % (ss_cold) | met |
+| lower of the two copies' ratios to the diode current at 4 uA, IOUT from 0.35 to 0.45 V | at least 0.95 | 0.99796 (ss_cold) | met |
+| capacitance over 0.43 to 0.5 V against the full 0.43 to 1.4 V sweep | at least -0.5, at most 0.5 | -0.062196 % (ss_cold) | met |
+| charge left on the MIM by the reset switch opening | at least -0.2, at most 0.2 | 0.026408 fC (ss_cold) | met |
+| charge left on the MIM by the hold switch opening | at least -0.2, at most 0.2 | 0.10721 fC (ss_cold) | met |
+| comparator delay at 1 V/us | at most 5 | 38.33 ns (ss_cold) | missed |
+| upper trip point against VTH | at least -2, at most 2 | 0.108 mV (ss_cold) | met |
+| lower trip point against VTL | at least -2, at most 2 | -0.1412 mV (ss_cold) | met |
+| runt pulses on SW with UP or DOWN swept across INTEG's falling edge | at most 0 | 0 (tt) | met |
+| integrator offset, VG less VTL, which sets the reset level against the lower trip point; odd counts carry twice it | at least -5, at most 5 | 8.6071 mV (tt, 3sigma of 30 samples) | missed |
+| SW pulses that return after a runt of 0.1 to 3 ns on UP or DOWN during integration, from either state | at most 0 | 0 (tt) | met |
+| buffer offset at 0.4 V less that at 1.4 V, systematic | at least -1, at most 1 | -0.065391 mV (ss_cold) | met |
+| VG less VTL half way along a rising ramp at 1 uA, mean of five ramps | at least -35, at most 35 | -22.095 mV (ff_hot) | met |
+| VG less VTL half way along a falling ramp at 1 uA, mean of five ramps | at least -35, at most 35 | 22.528 mV (ff_hot) | met |
+| model error at 1 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | not measured | not measured |
+| model error at 10 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | not measured | not measured |
+| model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | not measured | not measured |
 
-Each drawn leaf's own configuration (DRC in the kit's KLayout deck and in
-Magic, LVS, and its locked row on the extraction) ran in the same CI run.
-The input stage, the copy and int_cap pass, int_cap with its planted layout
-fault caught. The comparator passes DRC and LVS, and its extracted trip
-spacing is 6.01 mV at 3 sigma of its 30 samples against 6 mV (150 other
-seeds gave 5.36 mV).
-
-The model, the logic bench, the flow, the model's circuit fault, the logic
-fault and the datasheet are not built yet. Every missed row and every part
-not built is listed with its reason in signoff/pending, which CI prints. The
-corner crossings are recorded in the corner crossings document in doc/.
+The ripple stretch row reads 0.42% at ff_hot against 0.3%, and the model's
+20 pA stretch figure is not met (the model document, section 6). The drawn
+leaves' own configurations passed in that run: the comparator (DRC, LVS and
+its trip spacing, 4.61 mV at 3 sigma), the input stage, the copy and int_cap
+with its planted layout fault caught. Every missed row and part not finished
+is listed with its reason in signoff/pending, which CI prints. The corner
+crossings, with linearity on the extracted core at the sf, fs and passive
+crossings, are recorded in the corner crossings document in doc/.
 
 ## 3 Set-up
 
@@ -144,18 +175,24 @@ signoff/, then the project's own tests):
     make test
 
 Required tools are ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog,
-Python 3 with pytest, the sky130A kit under PDK_ROOT, and `signoff`, the
-project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run`
-is signed off. A run that ends SIGNOFF OPEN has every failure on the pending
+Python 3 with pytest and numpy, the sky130A kit under PDK_ROOT, Magic, Netgen,
+KLayout with its Python module, Yosys and OpenROAD with the stock flow in
+FLOW_HOME, and `signoff`, the project's sign-off command. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. A run that ends SIGNOFF OPEN has every failure on the pending
 list and is not a sign-off.
 
 ## 4 Documents
 
-The documents in doc/ are the design review (the review findings with their
-coverage), the design failure notes (each failure met, with its cause and
-fix), the error budget (with the chosen loop delay and lead), the corner
-crossings and the testbench run times.
+The datasheet in doc/ gives the pins, the conversion sequence and timing, the
+electrical table at each corner and the main curves. The other documents are
+the design review (the review findings with their coverage), the design
+failure notes (each failure met, with its cause and fix), the error budget
+(with the chosen loop delay and lead), the model, the logic and its flow, the
+corner crossings and the testbench run times.
 
 The drawn leaves are built by layout/core.py (`make layout`, which `make build`
 runs) into build/gds/. The images doc/layout_CELL.png are generated from that
-GDS by layout/plot.py (`make plots`) and are committed with it.
+GDS by layout/plot.py, and the datasheet's curves by the scripts in doc/plots/
+from their own runs (`make plots`, which installs matplotlib). The electrical
+table of the datasheet is generated from a whole sign-off run by
+doc/plots/electrical_table.py (`make electrical-table`).

@@ -207,3 +207,18 @@ end. A whole CI run within 40 minutes on 8 cores was not shown in this
 revision: the two later CI runs (commits ec03469 and 9c1e085)
 shared the machine with each other's stopped runs and with the model
 testbench's stalled conversions.
+
+CI run on commit d131780
+========================
+
+The CI run on commit d131780, from a clean clone with nothing else running
+on the 8 cores, took 33.6 minutes from start to end (11:51:01 to 12:24:39
+UTC), within the 40 minutes. signoff reported 1360 s for the channel's spec
+check and 595 s for its three fault runs; the four drawn leaves' own
+configurations took under 20 s each, and the project's unit tests 10 s. The
+model testbench's transistor conversions ran at full CPU from their start at
+each corner and ended after about 4 minutes, so no deck stalled and the stall
+watchdog did not act. The per-testbench times of this run were not taken: the
+spans of the file modification times in its run folders sum to 547 minutes,
+more than the 181 core-minutes that the spec check had, so they do not give
+each run's own time.

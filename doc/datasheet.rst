@@ -269,10 +269,10 @@ mismatch rows hold 30 fixed-seed samples at tt.
 
 The electrical table is generated from the spec/values.csv and spec/table.md
 of a signoff run by doc/plots/electrical_table.py (``make electrical-table``).
-The table below is from the CI run on commit a867508, whose circuits are
-those of this revision. Its model testbench did not finish at tt and ff_hot
-(failure notes, section 14.3), so the model rows are not measured there and
-the table is partial.
+The table below is from the CI run on commit d131780, whose circuits are
+those of this revision; the generator found a value for every row at each
+corner that the row is run at. Two rows are missed, the comparator delay and the integrator
+offset; both are on the pending list with their reasons.
 
 .. include:: electrical_table.rst
 

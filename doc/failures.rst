@@ -1567,7 +1567,10 @@ variable. It is a race in the installed bridge, not in the decks. Each deck
 of the model testbench gets its own link to the image, one OpenMP thread and
 no input, as signoff's runs have, and a deck that has used less than 15 s of
 CPU time 120 s after its start is stopped and run again, three runs at most.
-That retry was not yet run in CI.
+In the CI run on commit d131780 the conversions ran at full CPU from their
+start at all three corners and in the fault runs, and ended in about 4
+minutes, so the retry did not act there; it has run only in its own tests,
+not on a real stall in CI.
 
 15 Parameter extraction
 =======================

@@ -75,25 +75,17 @@ The layout plots in doc/ are generated from the GDS.
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
 from the `signoff run signoff/leap_bounce.toml` of the CI run on commit
-a867508, whose circuits are those of the latest commit, with the input stage,
-the up/down copy, int_cap and both comparators extracted (capacitance only)
-and every other block on its schematic (signoff labels such rows
-"schematic"). Mismatch rows are 30 fixed-seed samples at tt. Limits are those
-of the specification and the project's own rows. The datasheet in doc/ gives
-every row at every corner.
+d131780, with the input stage, the up/down copy, int_cap and both comparators
+extracted (capacitance only) and every other block on its schematic (signoff
+labels such rows "schematic"). Mismatch rows are 30 fixed-seed samples at tt.
+Limits are those of the specification and the project's own rows. The
+datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
+OPEN: 51 of 53 rows met, and the two missed rows are on the pending list. The
+whole CI run took 33.6 minutes on 8 cores with no other load.
 
-In that run the model testbench did not finish at tt and ff_hot: its
-transistor conversions under d_cosim stopped on a futex at the start of the
-transient (failure notes, section 14.3), so the model rows read "not
-measured" and the run ended SIGNOFF FAIL. The next CI run, on commit
-9c1e085, stopped the same way at tt and ss_cold. The testbench now stops a
-deck that stalls at the start and runs it again, which was not yet run in
-CI. Run alone on commit afcb3bb at all three corners at once (`signoff sim
-signoff/leap_bounce.toml model`, drawn leaves extracted), where no deck
-stalled, the model agreed with the transistors within 0.08% at 10 nA, 0.03%
-at 100 nA and 0.36% at 1 uA (2% allowed), and its own errors were within
-0.43% at 1 nA, 0.26% at 10 nA and 2.21% at 1 uA (3% allowed). The 20 pA
-stretch figure reads -56.9% to +17.1%.
+The model testbench finished at all three corners in that run; no transistor
+conversion deck stalled, so its stall watchdog (failure notes, section 14.3)
+did not act.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -114,24 +106,24 @@ stretch figure reads -56.9% to +17.1%.
 | VDD current averaged over the integration at 1 uA input | at most 120 | 112.89 uA (tt) | met |
 | upper minus lower trip point, less the 1 V threshold difference | at least -6, at most 6 | 3.1476 mV (tt, 3sigma of 30 samples) | met |
 | down copy over up copy, less one, at 100 nA | at least -3, at most 3 | 2.0112 % (tt, 3sigma of 30 samples) | met |
-| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | not measured | not measured |
-| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | not measured | not measured |
-| model rebuilt current against the transistors at 1 uA | at least -2, at most 2 | not measured | not measured |
-| model error at 20 pA and 27 C | at least -10, at most 10 | not measured | not measured (stretch) |
+| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | -0.081868 % (tt) | met |
+| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | 0.025003 % (tt) | met |
+| model rebuilt current against the transistors at 1 uA | at least -2, at most 2 | -0.36322 % (ff_hot) | met |
+| model error at 20 pA and 27 C | at least -10, at most 10 | -54.457 % (tt) | missed (stretch) |
 | failed checks of the self-checking bench | at most 0 | 0 (tt) | met |
 | outputs unknown after reset | at most 0 | 0 (tt) | met |
 | violations after detailed routing | at most 0 | 0 (tt) | met |
 | worst setup slack over the slow and fast corners | at least 0 | 37.386 ns (tt) | met |
 | worst hold slack over the slow and fast corners | at least 0 | 0.1924 ns (tt) | met |
+| 3, 4 and 10 uA on transistors read MAX | at least 1 | 1 (tt bright=3u) | met |
+| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.049514 % (ss_cold temp=70) | met |
+| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.13665 % (ss_cold) | met |
+| no photocurrent gives no bounce | at most 0 | 0 (tt) | met |
+| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.7451 pA (tt) | met |
 | 15 nA ends on one bounce | at least 1, at most 1 | 1 (tt) | met |
 | 35 nA ends on three bounces | at least 3, at most 3 | 3 (tt) | met |
 | error at 15 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.20646 % (ff_hot) | met |
 | error at 35 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.14183 % (ff_hot) | met |
-| 3, 4 and 10 uA on transistors read MAX | at least 1 | 1 (tt bright=3u) | met |
-| no photocurrent gives no bounce | at most 0 | 0 (tt) | met |
-| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.7451 pA (tt) | met |
-| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.13665 % (ss_cold) | met |
-| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.049514 % (ss_cold temp=70) | met |
 | 200 pA after a 500 nA test and the stated wait, against a fresh 200 pA | at least -3, at most 3 | 0.17029 % (tt) | met |
 | time from a step of the light from 1 uA to 200 pA until the rise copy is within 1% of its final current | at most 50 | 5.9828 ms (tt) | met |
 | ATEST pin current less the programmed current; the tester's 100 Mohm at 0.4 V draws 4 nA | at least 3.5, at most 4.5 | 3.9784 nA (ff_hot) | met |
@@ -149,15 +141,18 @@ stretch figure reads -56.9% to +17.1%.
 | buffer offset at 0.4 V less that at 1.4 V, systematic | at least -1, at most 1 | -0.065391 mV (ss_cold) | met |
 | VG less VTL half way along a rising ramp at 1 uA, mean of five ramps | at least -35, at most 35 | -22.095 mV (ff_hot) | met |
 | VG less VTL half way along a falling ramp at 1 uA, mean of five ramps | at least -35, at most 35 | 22.528 mV (ff_hot) | met |
-| model error at 1 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | not measured | not measured |
-| model error at 10 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | not measured | not measured |
-| model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | not measured | not measured |
+| model error at 1 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.43284 % (ff_hot) | met |
+| model error at 10 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.25814 % (ff_hot) | met |
+| model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 2.214 % (ss_cold) | met |
 
 The ripple stretch row reads 0.42% at ff_hot against 0.3%, and the model's
 20 pA stretch figure is not met (the model document, section 6). The drawn
 leaves' own configurations passed in that run: the comparator (DRC, LVS and
 its trip spacing, 4.61 mV at 3 sigma), the input stage, the copy and int_cap
-with its planted layout fault caught. Every missed row and part not finished
+with its planted layout fault caught. The channel's three planted faults were
+caught in the same run: the integrator's small Miller capacitor by its phase
+margin (5.4 deg), the short lead resistor by the model's 1 uA error (-8.7%)
+and the wrapping counter by the logic bench (4 failures). Every missed row and part not finished
 is listed with its reason in signoff/pending, which CI prints. The corner
 crossings, with linearity on the extracted core at the sf, fs and passive
 crossings, are recorded in the corner crossings document in doc/.
@@ -196,3 +191,12 @@ GDS by layout/plot.py, and the datasheet's curves by the scripts in doc/plots/
 from their own runs (`make plots`, which installs matplotlib). The electrical
 table of the datasheet is generated from a whole sign-off run by
 doc/plots/electrical_table.py (`make electrical-table`).
+
+Commits named by the documents as the source of a run before commit f569db5
+(for example a867508, 7a978e5, c0982b8 and 9c1e085) are not in this
+repository's history: the work from commit d9081bb onwards was committed
+again as the five commits f569db5 to d131780, with the same files as the
+last of them. The CI run on commit d131780 repeated every row of the CI run
+on commit a867508 to the five digits that its results table printed, the
+model rows aside (that run did not measure them), so the cells of a867508
+are those of d131780.

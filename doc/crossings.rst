@@ -366,7 +366,9 @@ along the rising and falling ramps at 1 uA. The rows allow 3% and 35 mV.
      - -22.1
      - +22.5
 
-Every figure is within its row. The 1 uA error spans -1.69% (fs, 1.62 V,
+Every figure is within its row. The tt, ss_cold and ff_hot rows read the
+same, to the digits printed here, as the linearity rows of the CI run on
+commit d131780, whose cells are those of this revision. The 1 uA error spans -1.69% (fs, 1.62 V,
 70 C) to +2.35% (ss_cold). Before the two repairs the same testbench read
 -6.35% at fs, 1.62 V, 70 C, and with the integrator alone mended -3.83% there
 and -3.45% at fs, 1.98 V, 70 C (commit 69365fc, failure notes sections 11.1

@@ -311,9 +311,10 @@ end of SETTLE and at hold, and the leakage, grow against the signal.
 The waveforms below show INT, the capacitor node FB, VG and SW at the first
 turn at VTH and the first turn at VTL at 1 uA. They come from the run
 ``signoff sim benches/plots/plots.toml turn`` at tt, ss_cold and ff_hot on
-commit 4eef005, with the input stage, the up/down copy, int_cap and the
-comparators extracted (capacitance only) and the other blocks on their
-schematics. The plot is drawn by doc/plots/turn.py.
+commit 726eb3b, whose cells are those of the CI run on commit d131780, with
+the input stage, the up/down copy, int_cap and the comparators extracted
+(capacitance only) and the other blocks on their schematics. The plot is
+drawn by doc/plots/turn.py.
 
 .. image:: plot_turn.png
 
@@ -371,7 +372,7 @@ The VDD current averaged over the integration is drawn below against the
 diode current at each corner, from benches/plots/supply.sp (conversions at
 1 nA, 10 nA, 100 nA, 1 uA and 2 uA) run by doc/plots/supply.py through
 ``signoff sim benches/plots/plots.toml supply``, with the drawn leaves
-extracted. The runs were made on commit 4eef005. Each light step
+extracted. The runs were made on commit 726eb3b. Each light step
 gets a wait of only 20 us, which is enough for the supply current but not for
 the rebuilt current, so the counts of this testbench are not conversion
 results.

@@ -354,11 +354,13 @@ each extracting its parameters from the block decks first.
   with its own extraction, through the model at 1 nA and 10 nA against its
   own 100 nA line.
 
-The range sweep was run once, ``make model-range`` on commit d1cb8db with
-the core extracted as in section 5 (6 min 18 s of wall time, 9 min 23 s of
-CPU time for the three corners). Every point from 2.6 uA to 100 uA read MAX
-at every corner, no point below the threshold did, and the rebuilt current
-never fell as the light grew. The table below gives its results.
+The range sweep was last run by doc/plots/transfer.py (as ``make
+model-range`` does) on commit 726eb3b, whose cells and model are those of
+the CI run on commit d131780, with the core extracted as in section 5. Every
+point from 2.6 uA to 100 uA read MAX at every corner, no point below the
+threshold did, and the rebuilt current never fell as the light grew. The
+table below gives its results; the error at 200 pA is of a 200 pA
+photocurrent, whose diode current at ff_hot carries 56 pA of dark current.
 
 .. list-table::
    :header-rows: 1
@@ -368,25 +370,28 @@ never fell as the light grew. The table below gives its results.
      - ss_cold
      - ff_hot
    * - MAX threshold, diode current (uA)
-     - 2.509
-     - 2.683
-     - 2.434
+     - 2.506
+     - 2.707
+     - 2.315
    * - error at 200 pA (%)
-     - -0.45
-     - -0.82
-     - 1.06
+     - -0.42
+     - -0.79
+     - 0.99
    * - error at 2 uA (%)
-     - 1.95
-     - 5.55
-     - -5.36
+     - 2.07
+     - 4.80
+     - -1.53
    * - worst error from 1 nA to full scale (%)
-     - 2.43 (2.505 uA)
-     - 7.34 (2.6 uA)
-     - -6.50 (2.43 uA)
+     - 2.58 (2.505 uA)
+     - 6.37 (2.6 uA)
+     - -1.81 (2.31 uA)
    * - lowest current past 3% (uA)
      - none
-     - 1.13
-     - 1.155
+     - 1.285
+     - none
+
+An earlier run, on commit d1cb8db with earlier cells, read 7.34% at ss_cold
+and -6.50% at ff_hot near full scale.
 
 The mismatch sweep was run once, ``make model-mismatch`` on commit 7c72377
 (32 min 48 s of wall time, 64 min 45 s of CPU time, two runs at once).
@@ -428,12 +433,12 @@ copy mismatch (through the 100 nA line) and the trip point against the
 reset level at 10 nA remain.
 
 Its row on the worst error from 1 nA to full scale (3%) failed at ss_cold
-and ff_hot. The error grows with the slope, because the lead and the loop
-delay cancel exactly only near tt, so the residual that reads about 2.5% at
-1 uA reads about 6.5% near full scale. The specification's rows stop at
-1 uA, where the transistors read +2.67% and -2.58%, so the sweep shows the
-channel past 3% from about 1.15 uA up at those corners. This is recorded
-here and not mended.
+in the last run, at 6.37%. The error grows with the slope, because the lead
+and the loop delay cancel exactly only near tt, so the residual that reads
+2.2% at 1 uA at ss_cold reads 6.4% near full scale. The specification's
+rows stop at 1 uA, where the transistors read up to +2.35% at ss_cold (CI
+run on commit d131780), so the sweep shows the channel past 3% from about
+1.29 uA up at that corner. The row is on the pending list.
 
 8 Planted fault
 ===============

@@ -256,3 +256,25 @@ def test_missing_noise_figure_fails(tmp_path):
     model_folder(tmp_path, drop_figure="noise_read_pa")
     with pytest.raises(common.PlotError, match="noise_read_pa"):
         transfer.read_model_bench(str(tmp_path), "tt")
+
+
+SWEEP_OUTPUT = """signoff sim -j 2 --out build/model/range benches/model/sweeps.toml model_range
+model_range tt: range_worst_error_pct=2.58, range_points=552
+model_range ss_cold: range_worst_error_pct=6.37, range_points=552
+model_range ff_hot: range_worst_error_pct=1.81, range_points=552
+row range_error, missed on the schematic: 6.37483 % (at most 3) at ss_cold
+row range_max_flag, met on the schematic: 0 (at most 0) at tt
+"""
+
+
+def test_sweep_with_a_missed_row_is_drawn():
+    misses = transfer.sweep_misses(SWEEP_OUTPUT, ["tt", "ss_cold", "ff_hot"])
+    assert misses == ["row range_error, missed on the schematic: 6.37483 % (at most 3) at ss_cold"]
+
+
+@pytest.mark.parametrize("cut", ["model_range ff_hot", "row range_max_flag"])
+def test_sweep_that_did_not_finish_fails(cut):
+    output = "\n".join(line for line in SWEEP_OUTPUT.splitlines() if not line.startswith(cut))
+    if cut.startswith("row"):
+        output += "\nrow range_max_flag, not measured: no figure at tt"
+    assert transfer.sweep_misses(output, ["tt", "ss_cold", "ff_hot"]) == []

@@ -56,8 +56,29 @@ def run_sweeps():
     result = subprocess.run(command, cwd=common.ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
-        raise common.PlotError(f"the range sweep failed: {result.stderr.strip()[-400:]}")
+        # a row of the sweep that is missed is a result for the document, but a
+        # run that did not finish at a corner is a failure
+        misses = sweep_misses(result.stdout, common.CORNERS)
+        if not misses:
+            raise common.PlotError(f"the range sweep failed: {result.stderr.strip()[-400:]}")
+        print(f"range sweep: {len(misses)} of its rows missed, drawn as they are")
     return os.path.join(common.ROOT, RANGE_OUT, "spec", "model_range")
+
+
+def sweep_misses(output, corners):
+    """The missed rows of a range sweep whose signoff sim exited non-zero, when
+    every corner printed its figures and every row printed a verdict; an empty
+    list when the exit has any other cause."""
+    lines = output.splitlines()
+    for corner in corners:
+        if not any(line.startswith(f"model_range {corner}: ") for line in lines):
+            return []
+    rows = [line for line in lines if line.startswith("row ")]
+    misses = [line for line in rows if ", missed " in line]
+    others = [line for line in rows if ", met " not in line and ", missed " not in line]
+    if others:
+        return []
+    return misses
 
 
 # ------------------------------------------------------------------------------

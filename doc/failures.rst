@@ -1443,6 +1443,20 @@ pair and mirror. Meeting the row needs an offset that does not enter the reset
 level, such as an auto-zeroed reset, or a larger pair with the loop
 recompensated, and the row stays pending.
 
+An estimate from the kit's threshold mismatch (10.89 mV um for the
+low-threshold PMOS and 5.46 mV um for the low-threshold NMOS, as the
+LEAP-BOUNCE Architecture gives them in section 11.2) accounts for both figures. The W = 32 um, L = 2 um pair gives
+1.92 mV at 1 sigma for the difference of its two thresholds and the
+W = 6 um, L = 2 um mirror 2.23 mV. The 8.61 mV at 3 sigma (2.87 mV at
+1 sigma) then needs the mirror's difference to enter VG at 0.96 of itself,
+so the mirror, at 1.5 uA and W/L = 3, has about the pair's
+transconductance. With the same ratio the third attempt's sizes give 5.2 mV,
+against the 5.13 mV it read. A mirror with less transconductance than the
+pair runs in strong inversion, which takes gate voltage that the pair does
+not have at fs, 1.62 V, 70 C (section 11.1), and a larger mirror of the same
+density lowers its pole into the crossover. This is an estimate from the
+measured offsets, not an operating-point reading of either transconductance.
+
 12 Logic testbench around the model
 ===================================
 

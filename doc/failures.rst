@@ -1673,6 +1673,11 @@ grows with the slope. The specification's rows stop at 1 uA, where the
 transistors read +2.67% and -2.58%. Not mended; it is recorded in the model
 document.
 
+The range sweep on commit 726eb3b, with the repaired integrator and
+comparator, reads 6.37% at ss_cold (2.6 uA), 2.58% at tt and -1.81% at
+ff_hot, and crosses 3% at 1.285 uA at ss_cold only. The row stays on the
+pending list with that figure.
+
 17.2 A comparator offset outside the loop deck's sweep
 ------------------------------------------------------
 
@@ -1685,7 +1690,8 @@ ramps now sweep 10 mV either side at 2 mV/us, and the fall copy is read on
 the fast fall, before the lower ramp starts. The sample was rerun alone with
 the new deck and read +10.15 mV, at the edge of the new sweep. The other 29
 samples' trip spacings (v_oh less v_ol) lie within 2.6 mV of zero, and why
-this draw lies so far out was not looked into.
+this draw lies so far out was not looked into. In the run on commit 37e7205,
+with the present comparator, all 30 samples finished.
 
 18 Datasheet plots
 ==================

@@ -393,19 +393,10 @@ photocurrent, whose diode current at ff_hot carries 56 pA of dark current.
 An earlier run, on commit d1cb8db with earlier cells, read 7.34% at ss_cold
 and -6.50% at ff_hot near full scale.
 
-The mismatch sweep was run once, ``make model-mismatch`` on commit 7c72377
-(32 min 48 s of wall time, 64 min 45 s of CPU time, two runs at once).
-Sample 24 stopped there, because its lower comparator (in the loop deck's
-own draw) tripped about 10 mV above VTL, outside the 5 mV either side that
-the loop deck then swept, so the fall copy was never seen. The deck now
-sweeps 10 mV either side at 2 mV/us, and sample 24 was rerun alone with it
-(``python3 model/sweep.py mismatch`` on that sample's header and netlist,
-seed 24). Its lower trip point read +10.15 mV, at the edge of the new
-sweep, so that value is approximate. The other 29 samples' trip spacings
-(v_oh less v_ol) lie within 2.6 mV of zero, and why this draw lies so far
-out was not looked into. The
-table below gives the 30 samples, 29 from the make run and sample 24 from
-its rerun.
+The mismatch sweep was last run by ``make model-mismatch`` on commit
+37e7205, whose cells are those of the CI run on commit d131780 (19 min 36 s
+of wall time, two runs at once). All 30 samples finished and both rows were
+met. The table below gives the 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -416,15 +407,23 @@ its rerun.
      - Mean less and plus 3 sigma (%)
      - Samples from and to (%)
    * - error at 1 nA
-     - -0.124
-     - 0.313
-     - -1.06, 0.82
-     - -0.85, 0.77
+     - -0.047
+     - 0.308
+     - -0.97, 0.88
+     - -0.79, 0.88
    * - error at 10 nA
-     - 0.102
-     - 0.418
-     - -1.15, 1.36
-     - -0.77, 1.25
+     - 0.151
+     - 0.435
+     - -1.15, 1.46
+     - -0.77, 1.43
+
+An earlier run, on commit 7c72377 with earlier cells, stopped at sample 24,
+whose lower comparator (in the loop deck's own draw) tripped about 10 mV
+above VTL, outside the 5 mV either side that the loop deck then swept, so
+the fall copy was never seen. The deck has since swept 10 mV either side at
+2 mV/us. Rerun alone, that sample's lower trip point read +10.15 mV; why
+that draw lay so far out was not looked into. With the present comparator
+the samples' trip spacings lie from -1.53 to +1.75 mV.
 
 Both hold the 3% of the specification with mismatch. They are smaller
 than the budget's random terms, because the residue is a difference of two

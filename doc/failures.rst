@@ -1583,8 +1583,20 @@ no input, as signoff's runs have, and a deck that has used less than 15 s of
 CPU time 120 s after its start is stopped and run again, three runs at most.
 In the CI run on commit d131780 the conversions ran at full CPU from their
 start at all three corners and in the fault runs, and ended in about 4
-minutes, so the retry did not act there; it has run only in its own tests,
-not on a real stall in CI.
+minutes, so the retry did not act there. In the CI run on commit 9b4ed37
+the conversions at tt stalled twice in a row, each at 4 s of CPU time with
+both threads waiting on a futex and the Verilog thread at no CPU time, and
+the third start ran through. About one start in three has stalled over
+these CI runs, so three attempts leave a run failed in a few CI runs in a
+hundred. The testbench now allows six starts and stops a start that has
+used less than 12 s of CPU time after 60 s. Its decks also name the
+Icarus image from the run folder (./cosim_conversions), as signoff's own
+decks do. No signoff deck has been seen to stall. Between a stalled
+conversions process and a signoff deck's process in that run, the signal
+masks, open files, thread count and CPU affinity read the same in /proc;
+the environment differs in signoff's own variables and the Python paths,
+and the decks in the image's name and in how the kit is included. Which of
+these matters was not found, so the retry stays.
 
 15 Parameter extraction
 =======================

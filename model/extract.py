@@ -32,7 +32,8 @@ MEASURE = re.compile(r"^measure\s+(\w+)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 FAILURE = re.compile(r"(^Error|^ERROR|simulation\(s\) aborted|Timestep too small|"
-                     r"singular matrix|could not find a valid modelname)", re.MULTILINE)
+                     r"singular matrix|could not find a valid modelname|"
+                     r"Unable to open input file|mismatched XSPICE/co-simulator)", re.MULTILINE)
 
 
 class ExtractionError(RuntimeError):
@@ -87,7 +88,10 @@ def local_cosim(line, folder, name):
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(image, link)
-    return line[:match.start(1)] + link + line[match.end(1):]
+    # Named from the run folder, where ngspice starts, as signoff's own decks
+    # name theirs. ngspice lowercases the model line, so an absolute path with
+    # a capital letter in it named no file and the Icarus thread never started.
+    return line[:match.start(1)] + f"./cosim_{name}" + line[match.end(1):]
 
 
 def write_deck(source, header, netlist, folder, name):
@@ -119,13 +123,15 @@ set ngbehavior=hsa
 """
 
 
-# In CI two of three corners' transistor conversions stopped on a futex in
-# d_cosim's Icarus bridge at the start of the transient and never resumed.
-# A run that has used less than STALL_CPU seconds of CPU after STALL_WALL
-# seconds is stopped and started again, at most RUN_ATTEMPTS times in all.
-STALL_WALL = 120.0
-STALL_CPU = 15.0
-RUN_ATTEMPTS = 3
+# In CI about one start in three of the transistor conversions stopped on a
+# futex in d_cosim's Icarus bridge at the start of the transient and never
+# resumed, twice in a row at one corner in one run. A run that has used less
+# than STALL_CPU seconds of CPU after STALL_WALL seconds is stopped and
+# started again, at most RUN_ATTEMPTS times in all. A healthy run has used
+# about a CPU second per second by then, and a stalled one about 4 s.
+STALL_WALL = 60.0
+STALL_CPU = 12.0
+RUN_ATTEMPTS = 6
 
 
 def cpu_seconds(pid):

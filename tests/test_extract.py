@@ -283,7 +283,7 @@ def test_cosim_image_gets_a_link_of_its_own(tmp_path):
     line = f'.model bounce_logic d_cosim simulation="ivlng" sim_args=["{image}"]'
     out = extract.local_cosim(line, str(tmp_path), "conversions")
     link = tmp_path / "cosim_conversions"
-    assert out == f'.model bounce_logic d_cosim simulation="ivlng" sim_args=["{link}"]'
+    assert out == '.model bounce_logic d_cosim simulation="ivlng" sim_args=["./cosim_conversions"]'
     assert os.path.realpath(link) == str(image)
     assert extract.local_cosim("R1 A B 1k", str(tmp_path), "conversions") == "R1 A B 1k"
 
@@ -305,3 +305,21 @@ def test_busy_run_is_left_to_finish():
     process = subprocess.Popen([sys.executable, "-c", busy])
     assert not extract.stalled(process, wall=1.0, cpu=0.3, poll=0.2)
     assert process.returncode == 0
+
+
+@pytest.mark.parametrize("line", [
+    "/tmp/ci.aejy/main/build/cosim_conversions: Unable to open input file.",
+    "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+])
+def test_cosim_that_did_not_start_is_a_failure(line):
+    assert extract.FAILURE.search(f"Doing analysis at TEMP = 27\n{line}\nNote: done\n")
+
+
+def test_cosim_image_name_has_no_capitals(tmp_path):
+    folder = tmp_path / "ci.AeJY"
+    folder.mkdir()
+    image = tmp_path / "bounce_logic"
+    image.write_text("image")
+    out = extract.local_cosim(f'.model x d_cosim sim_args=["{image}"]', str(folder), "conversions")
+    assert out == out.lower()
+    assert os.path.realpath(folder / "cosim_conversions") == str(image)

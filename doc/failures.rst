@@ -1577,26 +1577,32 @@ did not hang. A backtrace of a stalled run (gdb, CI run on commit 9c1e085)
 shows the hand-over of ngspice's Icarus bridge (ivlng.so) lost: the main
 thread waits in cr_yield_to_sim for the Verilog thread, and the Verilog
 thread waits in run_vvp for the main thread, each on its own condition
-variable. It is a race in the installed bridge, not in the decks. Each deck
+variable. This was then taken for a race in the installed bridge; the cause
+was in the decks, as the last run below showed. Each deck
 of the model testbench gets its own link to the image, one OpenMP thread and
 no input, as signoff's runs have, and a deck that has used less than 15 s of
 CPU time 120 s after its start is stopped and run again, three runs at most.
 In the CI run on commit d131780 the conversions ran at full CPU from their
 start at all three corners and in the fault runs, and ended in about 4
 minutes, so the retry did not act there. In the CI run on commit 9b4ed37
-the conversions at tt stalled twice in a row, each at 4 s of CPU time with
-both threads waiting on a futex and the Verilog thread at no CPU time, and
-the third start ran through. About one start in three has stalled over
-these CI runs, so three attempts leave a run failed in a few CI runs in a
-hundred. The testbench now allows six starts and stops a start that has
-used less than 12 s of CPU time after 60 s. Its decks also name the
-Icarus image from the run folder (./cosim_conversions), as signoff's own
-decks do. No signoff deck has been seen to stall. Between a stalled
-conversions process and a signoff deck's process in that run, the signal
-masks, open files, thread count and CPU affinity read the same in /proc;
-the environment differs in signoff's own variables and the Python paths,
-and the decks in the image's name and in how the kit is included. Which of
-these matters was not found, so the retry stays.
+the conversions at tt stalled twice in a row, and the third start ran
+through but measured nothing. Its log gives the cause: "/tmp/ci.aejy/main/
+.../cosim_conversions: Unable to open input file", then "mismatched
+XSPICE/co-simulator input counts: 4/0". The CI folder was /tmp/ci.AeJY, and
+ngspice lowercases the model line, quoted sim_args included, so the absolute
+path to the image named no file. In the bridge's published source the
+Icarus thread then leaves the simulation at once and answers the hand-over
+without the lock that the bridge's protocol assumes, and here ngspice either
+waited for ever or ran with no logic. Every CI run that stalled had a capital
+letter in its folder's name (ci.dNsH, ci2.DVlQ, ci3.q3fS, ci.AeJY), and the
+one that did not (ci.zgfs) ran through; the runs by hand were under
+/work/main. signoff's own decks name their image from the run folder
+(./cosim1823), which is why none of them stalled. The testbench now does
+the same (./cosim_conversions, tested with a capital in the folder's name),
+and a log that says the image could not be opened, or that the
+co-simulator's port counts do not match, fails the deck. The stall
+watchdog is kept, with six starts and a stop after 60 s below 12 s of CPU
+time, in case a start stalls for another reason.
 
 15 Parameter extraction
 =======================

@@ -222,3 +222,9 @@ watchdog did not act. The per-testbench times of this run were not taken: the
 spans of the file modification times in its run folders sum to 547 minutes,
 more than the 181 core-minutes that the spec check had, so they do not give
 each run's own time.
+
+The CI run on commit 0bb14a0, also from a clean clone on an otherwise idle
+machine, took 34.9 minutes (14:07:55 to 14:42:48 UTC): 1402 s for the
+channel's spec check and 630 s for its three fault runs. Its folder's name
+had capital letters, and the model testbench's conversions started once at
+each corner.

@@ -1602,7 +1602,9 @@ the same (./cosim_conversions, tested with a capital in the folder's name),
 and a log that says the image could not be opened, or that the
 co-simulator's port counts do not match, fails the deck. The stall
 watchdog is kept, with six starts and a stop after 60 s below 12 s of CPU
-time, in case a start stalls for another reason.
+time, in case a start stalls for another reason. The CI run on commit
+0bb14a0, from a folder named /tmp/CI.cfzO, ran each corner's conversions
+once and measured them.
 
 15 Parameter extraction
 =======================

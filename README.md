@@ -75,17 +75,19 @@ The layout plots in doc/ are generated from the GDS.
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
 from the `signoff run signoff/leap_bounce.toml` of the CI run on commit
-d131780, with the input stage, the up/down copy, int_cap and both comparators
+0bb14a0, with the input stage, the up/down copy, int_cap and both comparators
 extracted (capacitance only) and every other block on its schematic (signoff
 labels such rows "schematic"). Mismatch rows are 30 fixed-seed samples at tt.
 Limits are those of the specification and the project's own rows. The
 datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
 OPEN: 51 of 53 rows met, and the two missed rows are on the pending list. The
-whole CI run took 33.6 minutes on 8 cores with no other load.
+whole CI run took 34.9 minutes on 8 cores with no other load, from a clone
+in a folder whose name has capital letters. The CI run on commit d131780,
+with the same cells, gave the same table to its printed digits.
 
-The model testbench finished at all three corners in that run; no transistor
-conversion deck stalled, so its stall watchdog (failure notes, section 14.3)
-did not act.
+The model testbench finished at all three corners in that run. Its
+transistor conversions had stalled in earlier CI runs because ngspice
+lowercased the path of the Icarus image (failure notes, section 14.3).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|

@@ -1600,11 +1600,11 @@ one that did not (ci.zgfs) ran through; the runs by hand were under
 (./cosim1823), which is why none of them stalled. The testbench now does
 the same (./cosim_conversions, tested with a capital in the folder's name),
 and a log that says the image could not be opened, or that the
-co-simulator's port counts do not match, fails the deck. The stall
-watchdog is kept, with six starts and a stop after 60 s below 12 s of CPU
-time, in case a start stalls for another reason. The CI run on commit
-0bb14a0, from a folder named /tmp/CI.cfzO, ran each corner's conversions
-once and measured them.
+co-simulator's port counts do not match, fails the deck. The CI run on
+commit 0bb14a0, from a folder named /tmp/CI.cfzO, ran each corner's
+conversions once and measured them. The stall watchdog and its restarts
+were then removed, since their cause is mended at its source; a deck that
+hangs now fails by the testbench's time-out.
 
 15 Parameter extraction
 =======================

@@ -72,8 +72,7 @@ def resolve(path, leaves, depth=0):
 
 
 # Each deck gets a link of its own to the Icarus image, as signoff gives its
-# runs. Two of three corners' conversions, all naming the one image, hung on
-# a futex in CI.
+# runs.
 COSIM_IMAGE = re.compile(r'sim_args=\["([^"]+)"\]')
 
 
@@ -123,61 +122,15 @@ set ngbehavior=hsa
 """
 
 
-# In CI about one start in three of the transistor conversions stopped on a
-# futex in d_cosim's Icarus bridge at the start of the transient and never
-# resumed, twice in a row at one corner in one run. A run that has used less
-# than STALL_CPU seconds of CPU after STALL_WALL seconds is stopped and
-# started again, at most RUN_ATTEMPTS times in all. A healthy run has used
-# about a CPU second per second by then, and a stalled one about 4 s.
-STALL_WALL = 60.0
-STALL_CPU = 12.0
-RUN_ATTEMPTS = 6
-
-
-def cpu_seconds(pid):
-    """User plus system CPU time of a running process, from /proc."""
-    try:
-        with open(f"/proc/{pid}/stat") as handle:
-            fields = handle.read().rsplit(")", 1)[1].split()
-    except OSError:
-        return None
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
-def stalled(process, wall=STALL_WALL, cpu=STALL_CPU, poll=5.0):
-    """Waits for the process; True if it stalled and was stopped."""
-    waited = 0.0
-    while True:
-        try:
-            process.wait(timeout=poll)
-            return False
-        except subprocess.TimeoutExpired:
-            waited += poll
-        if waited >= wall:
-            used = cpu_seconds(process.pid)
-            if used is not None and used < cpu:
-                process.kill()
-                process.wait()
-                return True
-            wall = float("inf")
-
-
 def run_deck(deck, folder, name):
     log = os.path.join(folder, f"{name}.log")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICE_INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder, OMP_NUM_THREADS="1")
-    for attempt in range(RUN_ATTEMPTS):
-        with open(log, "w") as handle:
-            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=folder,
-                                       stdin=subprocess.DEVNULL, stdout=handle,
-                                       stderr=subprocess.STDOUT, env=environment)
-            if not stalled(process):
-                break
-        print(f"run_deck: {name} stalled at the start, attempt {attempt + 1}", file=sys.stderr)
-    else:
-        raise ExtractionError(f"ngspice stalled {RUN_ATTEMPTS} times on {name}; see {log}")
-    result = process
+    with open(log, "w") as handle:
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=folder,
+                                stdin=subprocess.DEVNULL, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import math
 import os
-import subprocess
 import sys
 
 import pytest
@@ -292,19 +291,6 @@ def test_cosim_image_missing_fails(tmp_path):
     line = f'.model bounce_logic d_cosim sim_args=["{tmp_path / "none"}"]'
     with pytest.raises(extract.ExtractionError):
         extract.local_cosim(line, str(tmp_path), "conversions")
-
-
-def test_idle_run_is_stopped_as_stalled():
-    process = subprocess.Popen(["sleep", "30"])
-    assert extract.stalled(process, wall=1.0, cpu=0.5, poll=0.2)
-    assert process.returncode is not None
-
-
-def test_busy_run_is_left_to_finish():
-    busy = "import time\nend = time.process_time() + 1.5\nwhile time.process_time() < end: pass\n"
-    process = subprocess.Popen([sys.executable, "-c", busy])
-    assert not extract.stalled(process, wall=1.0, cpu=0.3, poll=0.2)
-    assert process.returncode == 0
 
 
 @pytest.mark.parametrize("line", [

@@ -36,7 +36,7 @@ def simulate(bench, corners=CORNERS, config=PLOTS, jobs=2):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
-        raise PlotError(f"{' '.join(command)} failed: {result.stderr.strip()[-400:]}")
+        raise PlotError(f"{' '.join(command)} failed: {(result.stderr or result.stdout).strip()[-400:]}")
     return sim_folder(bench, config)
 
 

@@ -228,3 +228,12 @@ machine, took 34.9 minutes (14:07:55 to 14:42:48 UTC): 1402 s for the
 channel's spec check and 630 s for its three fault runs. Its folder's name
 had capital letters, and the model testbench's conversions started once at
 each corner.
+
+The CI run on commit 3827e83, the same cells with the model testbench's
+restarts removed, took 38.9 minutes (15:12:20 to 15:51:15 UTC) on the same
+idle machine: 1580 s for the spec check and 690 s for the fault runs, against
+1402 s and 630 s on commit 0bb14a0, with the same table. The two runs differ
+by four minutes with nothing else running, so the 40 minutes hold with a
+margin of one to five minutes, and a slower machine or any other load would
+exceed them. Cutting the overrange runs, the longest, is the next place to
+look.

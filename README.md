@@ -82,7 +82,8 @@ Limits are those of the specification and the project's own rows. The
 datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
 OPEN: 51 of 53 rows met, and the two missed rows are on the pending list. The
 whole CI run took 34.9 minutes on 8 cores with no other load, from a clone
-in a folder whose name has capital letters. The CI run on commit d131780,
+in a folder whose name has capital letters. The CI run on commit 3827e83,
+with the same cells, gave the same table in 38.9 minutes. The CI run on commit d131780,
 with the same cells, gave the same table to its printed digits.
 
 The model testbench finished at all three corners in that run. Its

@@ -6,12 +6,14 @@
 
 A record is one line of the ngspice log:
 
-    conversion TAG k=5 max=0 vref=0.40012 vhold=0.73104 idiode=5.1e-08 idd=8.2e-05 ipin=0
+    conversion TAG k=5 max=0 vref=0.40012 vhold=0.73104 idiode=5.1e-08 idd=8.2e-05 ipin=0 up=3 down=2 sw=5
 
 k and max are read from COUNT and MAX, vref is RES at the end of SETTLE, vhold
 is RES in hold, idiode the diode current with its dark current averaged over
 the integration, idd the supply current and ipin the ATEST pin current over
-the same window.
+the same window. up counts the UP pulses that began while SW was low, down the
+DOWN pulses that began while SW was high, and sw the SW edges, all during
+INTEGRATE. The model's records carry no pulses.
 """
 
 import math
@@ -24,6 +26,7 @@ INTEGRATION = 100.0e-6
 STEP = 1.0
 
 FIELDS = ("k", "max", "vref", "vhold", "idiode", "idd", "ipin")
+TURN_FIELDS = ("up", "down", "sw")
 RECORD = re.compile(r"^conversion\s+(\S+)\s+(.*)$")
 
 
@@ -34,7 +37,7 @@ class RecordError(ValueError):
 # ------------------------------------------------------------------------------
 # Records
 # ------------------------------------------------------------------------------
-def parse(lines):
+def parse(lines, fields=FIELDS + TURN_FIELDS):
     records = {}
     for line in lines:
         match = RECORD.match(line.strip())
@@ -52,7 +55,7 @@ def parse(lines):
                 raise RecordError(f"field {name} of record {tag} is not a number: '{text}'")
             if not math.isfinite(values[name]):
                 raise RecordError(f"field {name} of record {tag} is not finite")
-        missing = [name for name in FIELDS if name not in values]
+        missing = [name for name in fields if name not in values]
         if missing:
             raise RecordError(f"record {tag} lacks {', '.join(missing)}")
         if tag in records:
@@ -98,6 +101,32 @@ def gain(record, reference="idiode"):
 def error_pct(record, reference, source="idiode"):
     """Error against the line through the origin and the reference result."""
     return 100.0 * (gain(record, source) / gain(reference) - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Turns
+# ------------------------------------------------------------------------------
+def whole(record, name):
+    value = record[name]
+    count = int(round(value))
+    if count < 0 or abs(value - count) > 1e-3:
+        raise RecordError(f"{name}={value} is not a count")
+    return count
+
+
+def unexplained_turns(record):
+    """SW edges that no comparator pulse explains.
+
+    SW is low when INTEGRATE starts, so of n edges ceil(n / 2) rise and the
+    rest fall. Each rise needs an UP pulse and each fall a DOWN pulse. COUNT
+    saturates above 255, so there the edges seen on SW are taken.
+    """
+    edges = whole(record, "sw")
+    if record["max"] < 0.5:
+        edges = max(edges, whole(record, "k"))
+    rises = (edges + 1) // 2
+    falls = edges // 2
+    return max(0, rises - whole(record, "up")) + max(0, falls - whole(record, "down"))
 
 
 # ------------------------------------------------------------------------------
@@ -158,6 +187,7 @@ def figures(bench, records):
         out["test_500n_ratio"] = gain(test, "ipin") / gain(fresh)
     else:
         raise RecordError(f"unknown testbench '{bench}'")
+    out["unexplained_turns"] = sum(unexplained_turns(record) for record in records.values())
     return out
 
 

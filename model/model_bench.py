@@ -57,7 +57,7 @@ def run_model(binary, parameters, conversions, folder, name="model"):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    records = rebuild.parse(result.stdout.splitlines())
+    records = rebuild.parse(result.stdout.splitlines(), fields=rebuild.FIELDS)
     rebuild.need(records, *[tag for tag, _, _ in conversions])
     return records
 
@@ -152,6 +152,8 @@ def main():
         model = run_model(binary, parameters, conversions, folder)
 
         out = figures(transistors, model, sigma_20p)
+        out["unexplained_turns"] = sum(rebuild.unexplained_turns(record)
+                                       for record in transistors.values())
         out.update(parameter_figures(values))
         out.update(noise_terms)
         out["i_dark_pa"] = dark * 1e12

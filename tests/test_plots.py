@@ -124,7 +124,7 @@ def supply_log(folder, idd="9.0e-05", drop=None):
         if tag == drop:
             continue
         lines.append(f"conversion {tag} k=1 max=0 vref=0.4 vhold=0.5 idiode={current} "
-                     f"idd={idd} ipin=0")
+                     f"idd={idd} ipin=0 up=1 down=0 sw=1")
     (folder / "tt" / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -227,9 +227,9 @@ def test_missing_range_fails(tmp_path):
 def model_folder(folder, drop_tag=None, drop_figure=None):
     corner = folder / "tt"
     corner.mkdir()
-    records = {"10n": "k=0 max=0 vref=0.4 vhold=1.395 idiode=1.0e-08",
-               "100n": "k=10 max=0 vref=0.4 vhold=0.4 idiode=1.0e-07",
-               "1u": "k=100 max=0 vref=0.4 vhold=0.5 idiode=1.0e-06"}
+    records = {"10n": "k=0 max=0 vref=0.4 vhold=1.395 idiode=1.0e-08 up=0 down=0 sw=0",
+               "100n": "k=10 max=0 vref=0.4 vhold=0.4 idiode=1.0e-07 up=5 down=5 sw=10",
+               "1u": "k=100 max=0 vref=0.4 vhold=0.5 idiode=1.0e-06 up=50 down=50 sw=100"}
     lines = [f"conversion {tag} {text} idd=0 ipin=0" for tag, text in records.items()
              if tag != drop_tag]
     (corner / "conversions.log").write_text("\n".join(lines) + "\n")

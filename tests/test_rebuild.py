@@ -14,9 +14,14 @@ HERE = os.path.dirname(__file__)
 SCRIPT = os.path.join(HERE, "..", "benches", "rebuild.py")
 
 
-def record(tag, k, vref, vhold, idiode, maximum=0, idd=80e-6, ipin=0.0):
+def record(tag, k, vref, vhold, idiode, maximum=0, idd=80e-6, ipin=0.0, up=None, down=None,
+           sw=None):
+    # by default every edge has its pulse: SW starts low, so UP explains the odd edges
+    edges = k if sw is None else sw
+    up = (edges + 1) // 2 if up is None else up
+    down = edges // 2 if down is None else down
     return (f"conversion {tag} k={k} max={maximum} vref={vref} vhold={vhold} "
-            f"idiode={idiode} idd={idd} ipin={ipin}")
+            f"idiode={idiode} idd={idd} ipin={ipin} up={up} down={down} sw={edges}")
 
 
 # ------------------------------------------------------------------------------
@@ -215,6 +220,72 @@ def test_duplicate_record_fails():
 
 
 # ------------------------------------------------------------------------------
+# Turns against comparator pulses
+# ------------------------------------------------------------------------------
+def turns(line):
+    return rebuild.unexplained_turns(rebuild.parse([line])["a"])
+
+
+def test_every_edge_with_its_pulse():
+    assert turns(record("a", 94, 0.4, 1.1, 1e-6)) == 0
+    assert turns(record("a", 9, 0.4, 0.9, 95e-9)) == 0
+    assert turns(record("a", 0, 0.4, 0.42, 200e-12)) == 0
+
+
+def test_flip_adds_two_unexplained_edges():
+    # the latch flips and returns between two true turns: 94 edges, 92 pulses
+    line = record("a", 94, 0.4, 1.1, 1e-6, up=46, down=46, sw=94)
+    assert turns(line) == 2
+    lines = [record("100n", 10, 0.4, 0.4, 100e-9), line.replace("conversion a", "conversion 1u"),
+             record("1n", 0, 0.4, 0.41, 1e-9), record("10n", 0, 0.4, 1.39, 10e-9)]
+    assert rebuild.figures("linearity", rebuild.parse(lines))["unexplained_turns"] == 2
+
+
+def test_flip_that_the_counter_took_alone():
+    # COUNT holds an edge that the saved SW waveform does not show
+    assert turns(record("a", 12, 0.4, 0.4, 1.2e-7, up=5, down=5, sw=10)) == 2
+
+
+def test_edges_past_full_scale_are_taken_from_sw():
+    # COUNT saturates at 255, the 600 SW edges are still checked
+    assert turns(record("a", 255, 0.4, 0.9, 6e-6, maximum=1, up=300, down=300, sw=600)) == 0
+    assert turns(record("a", 255, 0.4, 0.9, 6e-6, maximum=1, up=299, down=299, sw=600)) == 2
+
+
+def test_unequal_pulse_counts_in_both_orders():
+    # three edges rise, fall, rise: two UP pulses and one DOWN pulse explain them
+    assert turns(record("a", 3, 0.4, 0.9, 35e-9, up=2, down=1, sw=3)) == 0
+    # swapped, a rise has no UP pulse
+    assert turns(record("a", 3, 0.4, 0.9, 35e-9, up=1, down=2, sw=3)) == 1
+    # chatter explains no more than the edges seen
+    assert turns(record("a", 2, 0.4, 0.9, 25e-9, up=4, down=1, sw=2)) == 0
+
+
+def test_record_without_its_pulse_counts_fails():
+    line = record("a", 10, 0.4, 0.4, 100e-9)
+    for name in ("up", "down", "sw"):
+        shortened = " ".join(item for item in line.split() if not item.startswith(name + "="))
+        with pytest.raises(rebuild.RecordError):
+            rebuild.parse([shortened])
+
+
+def test_pulse_count_that_is_no_count_fails():
+    for text in ("up=2.5", "down=-1", "sw=9.4"):
+        name = text.split("=")[0]
+        line = " ".join(text if item.startswith(name + "=") else item
+                        for item in record("a", 9, 0.4, 0.9, 95e-9).split())
+        with pytest.raises(rebuild.RecordError):
+            turns(line)
+
+
+def test_model_records_need_no_pulses():
+    line = "conversion a k=10 max=0 vref=0.4 vhold=0.4 idiode=1e-7 idd=0 ipin=0"
+    assert rebuild.parse([line], fields=rebuild.FIELDS)["a"]["k"] == 10
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse([line])
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def run(tmp_path, bench, text, with_dir=True):
@@ -234,6 +305,14 @@ def test_command_prints_figures(tmp_path):
     # k = 10 (even), r = 0.05 V, so VR = 10.05 V and 1 pF x VR / 100 us = 100.5 nA
     assert "residue_100n_v = 0.05" in result.stdout
     assert "current_100n_na = 100.5" in result.stdout
+    assert "unexplained_turns = 0" in result.stdout
+
+
+def test_command_prints_unexplained_turns(tmp_path):
+    text = record("100n", 11, 0.4, 0.55, 100e-9, up=5, down=4, sw=11) + "\n"
+    result = run(tmp_path, "channel", text)
+    assert result.returncode == 0
+    assert "unexplained_turns = 2" in result.stdout
 
 
 def test_command_fails_without_log(tmp_path):

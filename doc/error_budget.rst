@@ -63,8 +63,9 @@ reached -6.35%. With the low-threshold mirror and the filtered comparator
 well, loop_delay at tt reads 28.6 ns at VTH and 36.3 ns at VTL, and the
 integrator's slope error shows as VG between 19.0 and 26.2 mV off VTL on
 the ramps at 1 uA over every crossing. The lead is unchanged. Over the
-thirteen corners of the corner crossings document, section 3 (commit
-7a978e5, core extracted), the 1 uA error spans -1.69% at fs, 1.62 V, 70 C
+thirteen corners of the corner crossings document, section 3, run with the
+core extracted on a revision between commits d9081bb and f569db5 that is no
+longer in the history, the 1 uA error spans -1.69% at fs, 1.62 V, 70 C
 to +2.35% at ss_cold, so the residual delay spans about -13 ns to +9 ns
 around its tt value. The project rows vg_offset_rise_1u and
 vg_offset_fall_1u hold VG within 35 mV of VTL on the 1 uA ramps, which is

@@ -1392,7 +1392,8 @@ mean, and the sensitivity estimate on the schematic is 1.25 mV. The target is
 not met in the channel's testbench, and no layout was chosen by its draws.
 With the filtered well of section 11.2 added, the draws moved again, and the
 30 samples read 4.61 mV in the comparator's configuration and 3.15 mV in the
-channel's mismatch testbench (signoff sim, tt, commit 7a978e5).
+channel's mismatch testbench (signoff sim, tt, on a revision between
+commits d9081bb and f569db5, no longer in the history).
 
 11.11 Pending row under which nothing failed
 --------------------------------------------
@@ -1412,7 +1413,8 @@ At the fs, 1.98 V, 70 C crossing the schematic's lower trip point moved from
 comparator_trip --corner fs_high_hot --schematic``). Its cause was not traced.
 This crossing was already open. With the filtered well of section 11.2 the
 lower trip point there reads 0.31 mV and the delay 23.7 ns on the schematic,
-and 0.31 mV and 36.5 ns extracted (signoff sim, commit 7a978e5).
+and 0.31 mV and 36.5 ns extracted (signoff sim, on a revision between
+commits d9081bb and f569db5, no longer in the history).
 
 11.13 Load on INT
 -----------------
@@ -1433,7 +1435,8 @@ one, and was not run at the other corners.
 The low-threshold mirror of section 11.1 has a larger threshold mismatch
 than the standard one of the same area, and the integrator offset rose from
 7.43 mV to 8.61 mV at 3 sigma of the 30 samples (mismatch, signoff sim, tt,
-commit 7a978e5). A third attempt doubled the pair (W = 64 um, L = 2 um) and
+on a revision between commits d9081bb and f569db5, no longer in the
+history). A third attempt doubled the pair (W = 64 um, L = 2 um) and
 gave the mirror 48 um2 a device (W = 12 um, L = 4 um, the driver's current
 density). It read 5.13 mV, still above the 5 mV row, and integrator_loop read
 41.7 degrees of phase margin at ff_hot in reset against the 50 degrees of the
@@ -1562,22 +1565,23 @@ the turn never comes. The test now uses 2.505 uA, away from the boundary.
 14.3 Transistor conversions that did not end in CI
 --------------------------------------------------
 
-In the CI run of commit a867508 the model testbench timed out after
-20 minutes at tt and ff_hot. Both logs ended after the circuit listing, so
-the transistor conversions under d_cosim never reported, while the same deck
-finished at ss_cold in 3.5 minutes, and in the fault run that followed at all
-corners. Run by hand from the same folder it ended in 6 minutes. In the
+In the CI run of a revision between commits d9081bb and f569db5, no longer
+in the history, whose cells are those of commit d131780, the model
+testbench timed out after 20 minutes at tt and ff_hot. Both logs ended
+after the circuit listing, so the transistor conversions under d_cosim never
+reported, while the same deck finished at ss_cold in 3.5 minutes, and in the
+fault run that followed at all corners. Run by hand from the same folder it ended in 6 minutes. In the
 next CI run, with signoff's start-up settings and a line-buffered log, the
 conversions at tt and ff_hot again stopped at 4 to 6 s of CPU time, each
 process waiting on a futex. The three corners start their conversions
 within seconds of each other, and every deck named the one Icarus image in
 build/logic, while signoff gives each of its own runs a link of its own to
 that image. Three runs by hand on one image and one with a held-open input
-did not hang. A backtrace of a stalled run (gdb, CI run on commit 9c1e085)
-shows the hand-over of ngspice's Icarus bridge (ivlng.so) lost: the main
-thread waits in cr_yield_to_sim for the Verilog thread, and the Verilog
-thread waits in run_vvp for the main thread, each on its own condition
-variable. This was then taken for a race in the installed bridge; the cause
+did not hang. A backtrace of a stalled run (gdb, in the CI run of a later
+revision, also no longer in the history) shows the hand-over of ngspice's
+Icarus bridge (ivlng.so) lost: the main thread waits in cr_yield_to_sim for
+the Verilog thread, and the Verilog thread waits in run_vvp for the main
+thread, each on its own condition variable. This was then taken for a race in the installed bridge; the cause
 was in the decks, as the last run below showed. Each deck
 of the model testbench gets its own link to the image, one OpenMP thread and
 no input, as signoff's runs have, and a deck that has used less than 15 s of

@@ -210,11 +210,11 @@ pessimistic by the clock latency (0.2 to 0.6 ns) for the setup of outputs
 and the hold of inputs, and optimistic by as much for the setup of inputs
 and the hold of outputs, which keep more than 10 ns of slack.
 
-The results below are from ``signoff sim signoff/leap_bounce.toml flow`` on
-commits d68171f and f473f67, which gave the same figures, on the routed
+The results below are from ``python3 flow/flow.py``, the command of the
+flow testbench, run on commit 3cf6edd with NUM_CORES = 2, on the routed
 layout with OpenROAD's extracted parasitics. The block has 299 cells on a
-die of 6858 um2, and the command took 87 to 110 s of wall time with
-2 threads.
+die of 6858 um2, and the command took 2 min 4 s of wall time on a machine
+shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +243,9 @@ die of 6858 um2, and the command took 87 to 110 s of wall time with
 5 Results
 =========
 
-The logic figures below are from ``signoff sim signoff/leap_bounce.toml
-logic`` on commit bdd66d9, with the RTL around the model at its design values.
+The logic figures below are from ``python3 tests/logic/logic_bench.py``, the
+command of the logic testbench, run on commit 3cf6edd with the RTL around the
+model at its design values.
 
 .. list-table::
    :header-rows: 1
@@ -263,12 +264,14 @@ logic`` on commit bdd66d9, with the RTL around the model at its design values.
      - 0 bits in 4802 samples
 
 The planted fault tests/faults/counter_wraps.patch lets the rises counter
-wrap past 255 instead of saturating. In its fault run under ``signoff run
-signoff/leap_bounce.toml --only faults`` on commit f85dbb6 the logic_bench
-row read 4 failures and failed, so the fault is caught. The patched copy of
-commit bdd66d9, run by hand, reads the same 4 failures. The conversions of
-512.5 traversals (COUNT 0) and of 600.5 traversals after RST_N (COUNT 88)
-lost MAX, while 999.5 traversals still read MAX because the wrapped count
-happens to exceed 255 there. The clean run of that command was stopped
-before it finished, because it runs every channel row, so the catch was
-judged against the clean figure of the ``signoff sim`` run above.
+wrap past 255 instead of saturating. It was applied with ``patch -p1`` to a
+checkout of commit 3cf6edd made with ``git worktree add``, the logic was
+built there as ``make logic`` builds it, and ``python3
+tests/logic/logic_bench.py`` was run in that checkout. The bench read 4
+failures of 306 checks and no unknown output bit in 4802 samples, so the
+fault is caught against the clean figures above. The conversions of 512.5
+traversals (COUNT 0) and of 600.5 traversals after RST_N (COUNT 88) lost
+MAX, while 999.5 traversals still read MAX because the wrapped count happens
+to exceed 255 there. The fault run of ``signoff run signoff/leap_bounce.toml
+--only faults`` on a revision between commits d9081bb and f569db5, no longer
+in the history, also read 4 failures on the logic_bench row.

@@ -234,7 +234,8 @@ them in the transistor conversions.
 ================================
 
 The figures below are from ``signoff sim signoff/leap_bounce.toml model``
-on commit 905a2e0, at tt and ss_cold in one run and at ff_hot in another,
+on an earlier revision, no longer in the history, at tt and ss_cold in one
+run and at ff_hot in another,
 with the input stage, the copy, int_cap and the comparators extracted
 (capacitance only) and the other blocks on their schematics. Agreement is
 the model's rebuilt current against the transistors' for the same diode
@@ -285,10 +286,11 @@ current, and the model's own errors are against its own 100 nA line.
      - 18.4
 
 The loop deck's static ramps were then widened (section 17.2 of the
-failure notes). A run at tt on commit 05046b6 gave the same figures within
-0.001%, with v_oh = 0.081 mV and v_ol = -0.084 mV (slope times delay on
-the 2 mV/us ramps) and delays 0.03 to 0.76 ns shorter, in 9 min 7 s of CPU
-time. tests/cases/model_tt.params holds its parameters.
+failure notes). A run at tt on a later revision between commits d9081bb and
+f569db5, also no longer in the history, gave the same figures within
+0.001%, with v_oh = 0.081 mV and v_ol = -0.084 mV (slope times delay on the
+2 mV/us ramps) and delays 0.03 to 0.76 ns shorter, in 9 min 7 s of CPU time.
+tests/cases/model_tt.params holds its parameters.
 
 The model errors at 1 uA follow the residual of the loop delay against the
 lead, which the transistors show too (linearity read +0.91%, +2.67% and
@@ -390,8 +392,9 @@ photocurrent, whose diode current at ff_hot carries 56 pA of dark current.
      - 1.285
      - none
 
-An earlier run, on commit d1cb8db with earlier cells, read 7.34% at ss_cold
-and -6.50% at ff_hot near full scale.
+An earlier run with earlier cells, on a revision between commits d9081bb
+and f569db5 that is no longer in the history, read 7.34% at ss_cold and
+-6.50% at ff_hot near full scale.
 
 The mismatch sweep was last run by ``make model-mismatch`` on commit
 37e7205, whose cells are those of the CI run on commit d131780 (19 min 36 s
@@ -417,7 +420,8 @@ met. The table below gives the 30 samples.
      - -1.15, 1.46
      - -0.77, 1.43
 
-An earlier run, on commit 7c72377 with earlier cells, stopped at sample 24,
+An earlier run with earlier cells, on a revision between commits d9081bb
+and f569db5 that is no longer in the history, stopped at sample 24,
 whose lower comparator (in the loop deck's own draw) tripped about 10 mV
 above VTL, outside the 5 mV either side that the loop deck then swept, so
 the fall copy was never seen. The deck has since swept 10 mV either side at
@@ -448,10 +452,10 @@ cell that r_lead comes from. Its [[fault]] fails the row model_error_1u. A
 run of the model testbench on a patched copy (signoff sim at tt) read
 r_lead = 7.13 kohm and a model error of -8.19% at 1 uA, while the
 agreement with the transistors stayed within 0.11%. A run of
-``signoff run signoff/leap_bounce.toml --only faults -j 2`` on commit a792c60
-read -8.19% at tt and -7.58% at ss_cold under the patch. It was stopped
-before its ff_hot run and its clean reruns had finished, so the faults
-check has not been run to its verdict.
+``signoff run signoff/leap_bounce.toml --only faults -j 2`` on an earlier
+revision, no longer in the history, read -8.19% at tt and -7.58% at ss_cold
+under the patch. It was stopped before its ff_hot run and its clean reruns
+had finished, so that run reached no verdict.
 
 9 What the model leaves out
 ===========================

@@ -2,9 +2,13 @@
 # ------------------------------------------------------------------------------
 # model_bench.py  model against the transistors at one corner
 # ------------------------------------------------------------------------------
-"""The command testbench 'model'. It extracts the model's parameters from the
-block decks at the corner that signoff sets, runs the model in Icarus, runs
-the channel on transistors at 10 nA, 100 nA and 1 uA, and prints the figures.
+"""The command testbenches 'model' and 'model_line'. Both extract the model's
+parameters from the block decks at the corner that signoff sets and run the
+model in Icarus. 'model' also runs the channel on transistors at 10 nA,
+100 nA and 1 uA and compares them; 'model_line' (argument line) prints only
+the model's own errors against its 100 nA line, in a fraction of the time.
+
+    model_bench.py [line]
 """
 
 import os
@@ -84,8 +88,7 @@ def figures(transistors, model, sigma_20p):
     out["error_20p_pct"] = systematic + (3.0 * noise_pct if systematic >= 0.0 else -3.0 * noise_pct)
     out["error_20p_systematic_pct"] = systematic
     out["noise_20p_sigma_pct"] = noise_pct
-    for tag in ("1n", "10n", "1u"):
-        out[f"model_error_{tag}_pct"] = rebuild.error_pct(model[f"point_{tag}"], reference)
+    out.update(line_figures(model))
     return out
 
 
@@ -125,7 +128,16 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], vdd, temp)
 
 
-def main():
+def line_figures(model):
+    reference = model[LINE[0]]
+    return {f"model_error_{tag}_pct": rebuild.error_pct(model[f"point_{tag}"], reference)
+            for tag in ("1n", "10n", "1u")}
+
+
+def main(argv):
+    if argv not in ([], ["line"]):
+        print("usage: model_bench.py [line]", file=sys.stderr)
+        return 2
     try:
         folder, header, netlist, vdd, temp = environment()
 
@@ -134,6 +146,16 @@ def main():
         parameters = os.path.join(folder, "model.params")
         extract.write_parameters(parameters, values,
                                  f"extracted at {os.environ.get('SIGNOFF_CORNER', 'no corner')}")
+
+        # model line alone
+        if argv == ["line"]:
+            binary = compile_model(folder)
+            conversions = [(LINE[0], LINE[1] + dark, 0)]
+            conversions += [(tag, current + dark, 0) for tag, current in POINTS]
+            out = line_figures(run_model(binary, parameters, conversions, folder))
+            out.update(parameter_figures(values))
+            out["i_dark_pa"] = dark * 1e12
+            return report(out)
 
         # noise at 20 pA, an estimate from .noise and kT/C
         sigma_20p, noise_terms = noise.estimate(header, netlist, folder, values, 20e-12, temp)
@@ -161,10 +183,14 @@ def main():
             OSError) as problem:
         print(f"model_bench.py: {problem}", file=sys.stderr)
         return 1
+    return report(out)
+
+
+def report(out):
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

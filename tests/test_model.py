@@ -214,3 +214,34 @@ def test_missing_parameter_file_fails(binary, tmp_path):
 def test_typical_file_runs(binary, tmp_path):
     records = convert(binary, TYPICAL, tmp_path, ("a", 100e-9, 0))
     assert rebuilt_na(records["a"]) == pytest.approx(100.0, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Line errors and the command's arguments
+# ------------------------------------------------------------------------------
+def line_record(tag, k, vhold, idiode):
+    line = f"conversion {tag} k={k} max=0 vref=0.4 vhold={vhold} idiode={idiode} idd=0 ipin=0"
+    return model_bench.rebuild.parse([line], fields=model_bench.rebuild.FIELDS)[tag]
+
+
+def test_line_errors_against_the_model_100n_line():
+    model = {"line_100n": line_record("line_100n", 10, 0.4, 100e-9),
+             "point_1n": line_record("point_1n", 0, 0.502, 1e-9),       # 1.02 nA: +2 %
+             "point_10n": line_record("point_10n", 0, 1.39, 10e-9),     # 0.99 V: -1 %
+             "point_1u": line_record("point_1u", 103, 0.4, 1e-6)}       # 104 V: +4 %
+    out = model_bench.line_figures(model)
+    assert out["model_error_1n_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert out["model_error_10n_pct"] == pytest.approx(-1.0, abs=1e-9)
+    assert out["model_error_1u_pct"] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_line_errors_need_every_point():
+    model = {"line_100n": line_record("line_100n", 10, 0.4, 100e-9),
+             "point_1n": line_record("point_1n", 0, 0.502, 1e-9)}
+    with pytest.raises(KeyError):
+        model_bench.line_figures(model)
+
+
+def test_unknown_argument_is_refused():
+    assert model_bench.main(["nokit"]) == 2
+    assert model_bench.main(["line", "extra"]) == 2

@@ -105,7 +105,8 @@ CROSS_CORNERS := ss_hot ff_low_hot sf_low_cold sf_high_hot fs_low_cold \
 # own folder.
 CROSS_LINEARITY := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
                    fs_low_cold fs_low_hot fs_high_cold fs_high_hot \
-                   ss_passives_low ff_passives_high tt ss_cold ff_hot
+                   ss_passives_low ff_passives_high ff_cold_passives_high \
+                   tt ss_cold ff_hot
 
 crossings: build crossings-linearity
 	@mkdir -p build/crossings

@@ -65,6 +65,6 @@ foreach tag fresh_1n bright_1u after_1u_1n
   let idd = -supply
   echo "conversion $tag k=$&k max=$&mx vref=$&vref vhold=$&vhold idiode=$&idiode idd=$&idd ipin=$&ipin up=$&pulses_up down=$&pulses_down sw=$&sw_edges"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -72,7 +72,7 @@ if fails = 0
   let spacing = (v_up - v_down - 1.0) * 1000
   echo "spacing_error_mv = $&spacing"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 
 .end

@@ -140,7 +140,7 @@ if fails = 0
   echo "delay_slow_ns = $&delay_slow"
   echo "idd_ua = $&idd"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 
 .end

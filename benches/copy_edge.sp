@@ -134,6 +134,6 @@ if fails = 0
 else
   echo "$&fails measures failed"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

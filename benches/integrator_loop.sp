@@ -167,5 +167,6 @@ echo "unity_reset_mhz = $&fu_rm"
 echo "unity_integrate_mhz = $&fu_mm"
 echo "gain_10k_reset_db = $&a0_r"
 echo "phase_margin_deg = $&pm_w"
+rusage time
 .endc
 .end

@@ -293,7 +293,7 @@ if fails = 0
 else
   echo "$&fails measures failed"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 
 .end

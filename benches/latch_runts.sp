@@ -292,7 +292,7 @@ if fails = 0
 else
   echo "$&fails measures failed"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 
 .end

@@ -95,6 +95,6 @@ let vg_rise_mv = 1000*vg_rise
 let vg_fall_mv = 1000*vg_fall
 echo "vg_rise_1u_mv = $&vg_rise_mv"
 echo "vg_fall_1u_mv = $&vg_fall_mv"
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -96,6 +96,6 @@ if fails = 0
   let amp_mv = off_amp * 1000
   echo "integrator_offset_mv = $&amp_mv"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -59,6 +59,6 @@ foreach tag bright
   let idd = -supply
   echo "conversion $tag k=$&k max=$&mx vref=$&vref vhold=$&vhold idiode=$&idiode idd=$&idd ipin=$&ipin up=$&pulses_up down=$&pulses_down sw=$&sw_edges"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -36,6 +36,6 @@ let settle = 1000 * t_last
 let ratio = final / diode
 echo "settle_ms = $&settle"
 echo "rise_ratio_end = $&ratio"
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -72,6 +72,6 @@ foreach tag 100n 20n 500n
   let idd = -supply
   echo "conversion $tag k=$&k max=$&mx vref=$&vref vhold=$&vhold idiode=$&idiode idd=$&idd ipin=$&ipin up=$&pulses_up down=$&pulses_down sw=$&sw_edges"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -10,11 +10,14 @@
 
 * solver
 * gmin is lowered because the default 1e-12 S across every junction draws
-* several pA from VG and the input node, as much as the dim signal. Runs
-* with the default gmin accepted, after steps of about 1 ns near a turn, a
-* lone point with the whole latch flipped, with trapezoidal and with Gear
-* integration alike. Gear with the low gmin showed none in the runs made.
-.options gmin=1e-15 method=gear
+* several pA from VG and the input node, as much as the dim signal.
+* trtol is set below the 1 that ngspice uses with XSPICE devices, because a
+* latch that flips within one step after a long one changes its charges only
+* at the newest point, which the truncation test does not see. At trtol = 1
+* such flips were accepted about 10 ns before a turn (failure notes, section
+* 19.1). Every conversion record counts the SW edges that no comparator pulse
+* explains.
+.options gmin=1e-15 method=gear trtol=0.3
 
 * supply, 0.5 ohm each side
 * the deck places VRIPPLE between VDDR and VDDS

@@ -199,6 +199,6 @@ echo "measure i_diode = $&i_diode"
 echo "measure pulse_copy = $&pulse_copy"
 echo "measure i_ramp = $&i_ramp"
 echo "measure i_cap = $&i_cap"
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

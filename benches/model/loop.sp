@@ -148,6 +148,6 @@ foreach tag vth_slow vtl_slow vth_fast vtl_fast
   echo "measure delay_$tag = $&delay"
   let n = n + 1
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -67,6 +67,6 @@ foreach tag 1n 10n 100n 1u 2u
   let idd = -supply
   echo "conversion $tag k=$&k max=$&mx vref=$&vref vhold=$&vhold idiode=$&idiode idd=$&idd ipin=$&ipin up=$&pulses_up down=$&pulses_down sw=$&sw_edges"
 end
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

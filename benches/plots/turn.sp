@@ -41,6 +41,6 @@ let fb_peak_v = fb_peak
 echo "turn_vg_swing_mv = $&vg_swing_mv"
 echo "turn_int_peak_v = $&int_peak_v"
 echo "turn_fb_peak_v = $&fb_peak_v"
-rusage totcputime
+rusage time tranpoints
 .endc
 .end

@@ -12,7 +12,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 PLOTS   := $(DRAWN:%=doc/layout_%.png)
 
 .PHONY: all build logic layout plots matplotlib sheet-plots electrical-table channel signoff unit \
-        test crossings crossings-linearity model-range model-mismatch model-sweeps clean
+        test crossings crossings-linearity solver-accuracy model-range model-mismatch model-sweeps clean
 
 all: build
 
@@ -93,7 +93,7 @@ test: build signoff unit
 # ------------------------------------------------------------------------------
 # Each block's shortest testbench at the crossing corners of
 # benches/crossings/crossings.toml, on the schematic. One bench runs its corners in turn, and
-# up to three benches run at once, because one bench's runs share a folder.
+# up to three benches run at once, each run in a folder of its own.
 CROSS_BENCHES := startup copy_sweep capacitance integrator_loop comparator_trip \
                  latch_race settle buffer_loop
 CROSS_CORNERS := ss_hot ff_low_hot sf_low_cold sf_high_hot fs_low_cold \
@@ -108,11 +108,12 @@ CROSS_LINEARITY := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
                    ss_passives_low ff_passives_high ff_cold_passives_high \
                    tt ss_cold ff_hot
 
-crossings: build crossings-linearity
-	@mkdir -p build/crossings
+crossings: build crossings-linearity solver-accuracy
+	@mkdir -p build/crossings/runs
 	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
 	    'for corner in $(CROSS_CORNERS); do \
 	        signoff sim benches/crossings/crossings.toml {} --corner $$corner --schematic \
+	            --out build/crossings/runs/{}.$$corner \
 	            > build/crossings/{}.$$corner.log 2>&1 || echo "{} $$corner: a row missed or the run failed"; \
 	     done'
 	@grep -h '^row' build/crossings/*.log | sort > build/crossings/rows.txt
@@ -126,6 +127,22 @@ crossings-linearity: build
 	    || echo "linearity: a row missed or a run failed"
 	@grep -h '^row' build/crossings/linearity.log | sort > build/crossings/linearity_rows.txt
 	@grep -c 'missed' build/crossings/linearity_rows.txt || true
+
+# ------------------------------------------------------------------------------
+# Solver accuracy, outside CI
+# ------------------------------------------------------------------------------
+# One 1 uA conversion at a crossing corner, at the channel harness's settings
+# and again with reltol 1e-4, both at once.
+SOLVER_CORNER := ff_cold_passives_high
+
+solver-accuracy: build
+	@mkdir -p build/solver
+	signoff sim benches/solver/accuracy.toml lone_1u --corner $(SOLVER_CORNER) \
+	    --out build/solver/harness > build/solver/harness.log 2>&1 & \
+	signoff sim benches/solver/accuracy_reltol.toml lone_1u --corner $(SOLVER_CORNER) \
+	    --out build/solver/reltol > build/solver/reltol.log 2>&1; \
+	status=$$?; wait $$! || status=1; \
+	grep -h "^lone_1u\|^row" build/solver/harness.log build/solver/reltol.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Model sweeps, outside CI

@@ -140,6 +140,11 @@ def figures(bench, records):
         out["count_100n"] = reference["k"]
         out["residue_100n_v"] = reference["vhold"] - reference["vref"]
         out["current_100n_na"] = rebuilt_current(reference) * 1e9
+    elif bench == "lone_1u":
+        (bright,) = need(records, "1u")
+        out["count_1u"] = bright["k"]
+        out["current_1u_na"] = rebuilt_current(bright) * 1e9
+        out["gain_1u"] = gain(bright)
     elif bench == "linearity":
         reference, dim, mid, bright = need(records, "100n", "1n", "10n", "1u")
         out["error_1n_pct"] = error_pct(dim, reference)

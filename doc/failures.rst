@@ -4,6 +4,7 @@
 
 ==================================
 LEAP-BOUNCE design failure notes
+==================================
 
 Each note gives what was seen, its cause and the fix. Figures are from the
 schematic at tt unless a corner is named.
@@ -1777,3 +1778,70 @@ and stopped on the mismatch rows, whose where reads "tt, 3sigma of 30
 samples" and which carry two values, the mean less and plus three sigma.
 Commas are now read as spaces, and two values under one condition are shown
 as their range with that condition.
+
+
+19 Solver
+=========
+
+19.1 Latch flips that the truncation test accepts
+-------------------------------------------------
+
+At ff, 1.98 V, 0 C with resistors and MIM high, a lone 1 uA conversion read
+k = 94 where a run at reltol 1e-4 read 92. Counting the comparator pulses
+behind every SW edge (section 19.3) showed ten unexplained edges in that
+conversion. At 63.44 us the latch's LQ fell from 1.98 to 0.05 V and LQB rose
+within one 0.76 ns step that followed a 7.39 ns step, while SETN, CLRN and
+INT moved by a few mV and UP and DOWN stayed at 0 V, and it returned 0.5 ns
+later, which made two counts. The other eight were early falls about 10 ns
+before the true DOWN pulse, which left k unchanged but moved the turn. The
+CI corner ff_hot showed eleven (linearity with 16 over its four
+conversions), and ff, 1.98 V, 0 C, high one at 100 nA.
+
+Two things let the point through. ngspice lowers trtol from 7 to 1 in any
+deck with XSPICE devices, so trtol = 1 in the deck changed nothing. BSIM4's
+truncation estimate works on each device's charges from the last few points,
+and when the charges jump at the newest point only, the jump cancels out of
+the estimate, so a step that follows a long one passes the test while both
+latch states solve the step equations. After a rejection the solver shortens
+the step until such a point is accepted. Gear integration and gmin 1e-15,
+which section 10.2 had credited with removing the flips, do not.
+
+The channel harness now sets trtol = 0.3. Over the 1 uA conversion at tt,
+ss_cold, ff_hot and ff, 1.98 V, 0 C, high and the 100 nA conversion at the
+last, no SW edge was left unexplained, at 1.24 to 1.29 times the Newton
+iterations of trtol = 1 at 1 uA and 1.06 times at 100 nA, against 1.7 times
+for reltol 1e-4. A 5 ns step limit cost 1.23 times at 1 uA and 1.5 times at
+100 nA and still flipped eight times at ff_hot. maxord = 1 closes the window
+by construction but costs 2.7 times. Since trtol = 0.3 narrows the window
+without closing it, every channel testbench holds its SW edges to the
+comparator pulses (rows unexplained_turns_BENCH). The runs were made with
+signoff sim on copies of the harness in build/, with the cells of commit
+3cf6edd, and the
+solver-accuracy record is in the corner crossings document, section 4.
+
+19.2 Clock tick removed for speed
+---------------------------------
+
+The clock tick (CLKTICK) puts a breakpoint at every 25 ns clock edge, which
+costs about 4.5 points an edge and about 90% of a 100 nA conversion. Without
+it the 100 nA conversion at tt took a quarter of the Newton iterations, but
+read k = 12 instead of 9 and stopped on "time reversal" from the Icarus shim
+28 times, and the 1 uA conversion read 97 instead of 92. ngspice calls the
+co-simulator for a step before that step's truncation test, and d_cosim
+cannot abandon a step, so a step rejected afterwards has already moved the
+logic. With a 5 ns step limit instead of the tick, no reversal was seen in
+five runs at about the cost of the tick, but nothing rules one out, and that
+setting flipped 21 times at ff_hot. A tick with 25 ns ramps in place of 1 ns
+edges gave the same points to the last one. The tick stays.
+
+19.3 Pulse count at the comparator outputs
+------------------------------------------
+
+The first count of DOWN pulses that began while SW was high, at 0.9 V, read
+38 where SW had 47 falls, and the cause looked like a latch tripping below
+0.9 V on a slow comparator edge. The waveforms showed otherwise: on every
+explained edge the comparator output was at the rail 0.4 ns before SW
+crossed 0.9 V, and the nine unmatched falls were the flips of section 19.1,
+after which the true DOWN pulse found SW already low. The 0.9 V threshold
+stays.
+

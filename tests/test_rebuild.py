@@ -92,6 +92,16 @@ def test_overrange_reports_flag_count_and_current():
     assert rebuild.figures("overrange", rebuild.parse(lines))["max_flag"] == 0
 
 
+def test_lone_conversion_current():
+    # 92 bounces (even) and 0.54 V of residue: 92.54 V, 925.4 nA
+    out = rebuild.figures("lone_1u", rebuild.parse([record("1u", 92, 0.4, 0.94, 1e-6)]))
+    assert out["count_1u"] == 92
+    assert out["current_1u_na"] == pytest.approx(925.4)
+    assert out["gain_1u"] == pytest.approx(0.9254)
+    with pytest.raises(rebuild.RecordError):
+        rebuild.figures("lone_1u", rebuild.parse([record("100n", 9, 0.4, 0.9, 1e-7)]))
+
+
 def test_overrange_without_its_record_fails():
     with pytest.raises(rebuild.RecordError):
         rebuild.figures("overrange", rebuild.parse([record("3u", 255, 0.4, 0.9, 3e-6, maximum=1)]))

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# crossings_table.py  corner crossing tables from make crossings
+# ------------------------------------------------------------------------------
+"""Writes doc/crossings_tables.rst from the row lines that make crossings and
+make solver-accuracy leave in build/.
+
+    crossings_table.py --run "commit abc1234" [--build build] [--out doc/crossings_tables.rst]
+
+Every row of every testbench must have a figure at each of its corners, and a
+log with no row line, or a row line that does not parse, fails.
+"""
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+
+ROW = re.compile(r"^row (\S+), (met|missed)(?: \(stretch\))? on the (\w+): (\S+)(?: (\S+))? "
+                 r"\((.*)\) at (.+?)\s*$")
+SUMMARY = re.compile(r"^lone_1u (\S+): .*\bcurrent_1u_na=(\S+?),.*\bunexplained_turns=(\S+?)(?:,|$)")
+
+BLOCK_CORNERS = ("ss_hot", "ff_low_hot", "sf_low_cold", "sf_high_hot", "fs_low_cold",
+                 "fs_high_hot", "ss_passives_low", "ff_passives_high")
+LINEARITY_CORNERS = ("sf_low_cold", "sf_low_hot", "sf_high_cold", "sf_high_hot",
+                     "fs_low_cold", "fs_low_hot", "fs_high_cold", "fs_high_hot",
+                     "ss_passives_low", "ff_passives_high", "ff_cold_passives_high",
+                     "tt", "ss_cold", "ff_hot")
+LINEARITY_ROWS = (("error_1n", "1 nA (%)"), ("error_10n", "10 nA (%)"),
+                  ("error_1u", "1 uA (%)"), ("vg_offset_rise_1u", "VG rising (mV)"),
+                  ("vg_offset_fall_1u", "VG falling (mV)"),
+                  ("unexplained_turns_linearity", "Unexplained turns"))
+
+
+class TableError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+def rows_of(path):
+    """{(row, corner): (value, unit, met)} from one signoff sim log."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.startswith("row "):
+                continue
+            match = ROW.match(line.strip())
+            if not match:
+                raise TableError(f"{path}: unparsed row line '{line.strip()}'")
+            name, verdict, _, value, unit, _, corner = match.groups()
+            try:
+                number = float(value)
+            except ValueError:
+                raise TableError(f"{path}: row {name} has no number: '{value}'")
+            found[(name, corner)] = (number, unit or "", verdict == "met")
+    if not found:
+        raise TableError(f"{path}: no row line")
+    return found
+
+
+def block_rows(build):
+    rows = {}
+    for corner in BLOCK_CORNERS:
+        logs = sorted(glob.glob(os.path.join(build, "crossings", f"*.{corner}.log")))
+        if not logs:
+            raise TableError(f"no block testbench log at {corner}")
+        for path in logs:
+            bench = os.path.basename(path)[:-len(f".{corner}.log")]
+            for (name, at), figure in rows_of(path).items():
+                if at != corner:
+                    raise TableError(f"{path}: row {name} is at {at}, not {corner}")
+                rows.setdefault((name, bench), {})[corner] = figure
+    return rows
+
+
+def linearity_rows(build):
+    found = rows_of(os.path.join(build, "crossings", "linearity.log"))
+    rows = {}
+    for name, _ in LINEARITY_ROWS:
+        for corner in LINEARITY_CORNERS:
+            if (name, corner) not in found:
+                raise TableError(f"linearity: no {name} at {corner}")
+            rows.setdefault(name, {})[corner] = found[(name, corner)]
+    return rows
+
+
+def solver_record(build):
+    record = {}
+    for setting in ("harness", "reltol"):
+        path = os.path.join(build, "solver", f"{setting}.log")
+        with open(path) as handle:
+            matches = [SUMMARY.match(line.strip()) for line in handle]
+        matches = [match for match in matches if match]
+        if len(matches) != 1:
+            raise TableError(f"{path}: expected one lone_1u summary, found {len(matches)}")
+        corner, current, turns = matches[0].groups()
+        record[setting] = (corner, float(current), float(turns))
+    if record["harness"][0] != record["reltol"][0]:
+        raise TableError("the two solver runs are at different corners")
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def cell(figure):
+    value, _, met = figure
+    text = f"{value:.3g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
+    return text if met else text + " *"
+
+
+def list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + lines:
+        out.append(f"   * - {row[0]}")
+        out.extend(f"     - {item}" for item in row[1:])
+    return out + [""]
+
+
+def render(run, blocks, linearity, solver):
+    out = [".. " + "-" * 76,
+           ".. crossings_tables.rst  generated by doc/plots/crossings_table.py",
+           ".. " + "-" * 76, "",
+           f"The tables below were generated from the runs of {run}. A figure",
+           "marked with an asterisk misses its limit.", ""]
+    out.append("Block testbenches on the schematic, each row at the crossing corners:")
+    out.append("")
+    lines = []
+    for (name, bench), figures in sorted(blocks.items(), key=lambda item: (item[0][1], item[0][0])):
+        unit = next(iter(figures.values()))[1]
+        label = f"{name} ({bench})" + (f", {unit}" if unit else "")
+        lines.append([label] + [cell(figures[c]) if c in figures else "not run"
+                                for c in BLOCK_CORNERS])
+    out += list_table(["Row (testbench)"] + list(BLOCK_CORNERS), lines)
+    out.append("Linearity with the core extracted, each corner:")
+    out.append("")
+    lines = [[corner] + [cell(linearity[name][corner]) for name, _ in LINEARITY_ROWS]
+             for corner in LINEARITY_CORNERS]
+    out += list_table(["Corner"] + [label for _, label in LINEARITY_ROWS], lines)
+    corner, harness, turns = solver["harness"]
+    _, reference, reference_turns = solver["reltol"]
+    gap = 100.0 * (harness / reference - 1.0)
+    out.append(f"One 1 uA conversion at {corner} (make solver-accuracy):")
+    out.append("")
+    out += list_table(["Settings", "Rebuilt current (nA)", "Unexplained turns"],
+                      [["channel harness", f"{harness:.2f}", f"{turns:.0f}"],
+                       ["harness and reltol 1e-4", f"{reference:.2f}", f"{reference_turns:.0f}"],
+                       ["difference", f"{gap:+.3f} %", ""]])
+    return "\n".join(out).rstrip() + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--run", required=True, help="the run that made the logs, for the text")
+    parser.add_argument("--build", default=os.path.join(ROOT, "build"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "crossings_tables.rst"))
+    options = parser.parse_args(argv)
+    try:
+        text = render(options.run, block_rows(options.build), linearity_rows(options.build),
+                      solver_record(options.build))
+    except (OSError, TableError) as problem:
+        print(f"crossings_table.py: {problem}", file=sys.stderr)
+        return 1
+    with open(options.out, "w") as handle:
+        handle.write(text)
+    print(f"wrote {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

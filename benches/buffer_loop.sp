@@ -83,5 +83,6 @@ echo "unity_035_mhz = $&fl_mhz"
 echo "unity_090_mhz = $&fm_mhz"
 echo "unity_145_mhz = $&fh_mhz"
 echo "phase_margin_deg = $&pm_w"
+rusage time
 .endc
 .end

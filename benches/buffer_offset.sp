@@ -45,5 +45,6 @@ echo "offset_040_mv = $&off_ref"
 echo "offset_140_mv = $&off_hold"
 echo "offset_step_mv = $&off_step"
 echo "buffer_idd_ua = $&idd_ref"
+rusage time
 .endc
 .end

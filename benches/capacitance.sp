@@ -111,5 +111,6 @@ echo "q_reset_fc = $&qr"
 echo "q_hold_fc = $&qh"
 echo "leak_fa = $&lk"
 echo "vg_ramp_mv = $&vgr"
+rusage time
 .endc
 .end

@@ -76,5 +76,6 @@ if s_fall > s_rise
   let spread = s_fall
 end
 echo "ratio_spread_pct = $&spread"
+rusage time
 .endc
 .end

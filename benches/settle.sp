@@ -68,5 +68,6 @@ echo "settle_small_up_us = $&s_small_up"
 echo "settle_mid_up_us = $&s_mid_up"
 echo "settle_small_down_us = $&s_small_down"
 echo "settle_us = $&worst"
+rusage time
 .endc
 .end

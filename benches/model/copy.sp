@@ -33,5 +33,6 @@ foreach current 100n 0
   echo "measure fall_copy_$current = $&m_copy"
   echo "measure fall_diode_$current = $&m_diode"
 end
+rusage time
 .endc
 .end

@@ -23,5 +23,6 @@ setplot noise1
 wrdata noise_input.data onoise_spectrum
 setplot noise2
 echo "measure copy_noise_total = $&onoise_total"
+rusage time
 .endc
 .end

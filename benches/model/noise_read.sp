@@ -64,5 +64,6 @@ setplot noise1
 wrdata noise_read.data onoise_spectrum
 setplot noise2
 echo "measure read_noise_total = $&onoise_total"
+rusage time
 .endc
 .end

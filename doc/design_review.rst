@@ -314,3 +314,74 @@ extracted.
        which saves about 85 s of CPU time in each run with a 50 ms wait. No
        figure was dropped.
      - The testbench run times document, from the CI run.
+
+5 Findings on the whole specification
+=====================================
+
+The review of the channel with the whole specification built gave findings
+28 to 37. The table below keeps the four that concern the solver, the run
+time and the records, with the fix taken and the run that covers it.
+Findings 28, 30, 33, 34, 35 and 37 (the lead against temperature and the
+passives, and the model at the bright end) are open and belong to the next
+revision of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - At ff, 1.98 V, 0 C with resistors and MIM high the latch exchanged
+       states within one step with no comparator output and went back, two
+       false counts, and no check could see a flip at any corner.
+     - serious
+     - Each conversion record carries the UP pulses that began while SW was
+       low, the DOWN pulses that began while SW was high and the SW edges of
+       INTEGRATE, and rebuild.py reports the edges that they leave
+       unexplained. The count showed flips at the CI corner ff_hot too (16
+       in the linearity testbench), most of them turns about 10 ns early.
+       The harness sets trtol = 0.3 (failure notes, section 19.1).
+     - Rows unexplained_turns_BENCH (at most 0) in all eleven channel
+       testbenches and the model testbench at every corner
+       (RESULT_29); linearity at ff, 1.98 V, 0 C, high in the corner
+       crossings document, section 3.
+   * - 31
+     - CI used 251 CPU-minutes, past what a 2-core machine finishes in 120
+       minutes, and the model fault reran the model's transistor
+       conversions at three corners.
+     - serious
+     - Where a conversion's time goes was measured first (failure notes,
+       sections 19.1 and 19.2): the clock tick, about 90% of a 100 nA
+       conversion, cannot be removed without time reversals in the Icarus
+       bridge. The model's line errors have a testbench of their own with no
+       transistor conversions, so the model fault reruns 1.8 instead of 7.8
+       CPU-minutes a corner. No figure, row or corner left CI.
+     - The testbench run times document, from the final clean-clone run
+       (RESULT_31).
+   * - 32
+     - The crossings record and other documents named runs on commits that
+       the history no longer holds.
+     - moderate
+     - The crossings were rerun, the logic bench, the flow and the counter
+       fault rerun, and every other reference to a lost commit rephrased as
+       a revision no longer in the history.
+     - The corner crossings document (make crossings on RESULT_32), the
+       logic document, section 5, and a check of every commit hash in the
+       documents against git log.
+   * - 36
+     - reltol 1e-4 everywhere would raise CI's conversions by about 1.6
+       times, and a turn check alone cannot see solver error that adds no
+       turn.
+     - serious
+     - trtol = 0.3 removed every unexplained edge in the runs made, at 1.06
+       times the Newton iterations at 100 nA and 1.24 to 1.29 times at
+       1 uA, against 1.7 times for reltol 1e-4.
+     - The solver-accuracy record (make solver-accuracy), in the corner
+       crossings document, section 4: the 1 uA conversion at ff, 1.98 V,
+       0 C, high reads 925.42 nA at the harness's settings and 925.34 nA
+       with reltol 1e-4 (+0.009%, 0.3% allowed).
+

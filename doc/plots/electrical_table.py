@@ -27,6 +27,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 # Testbenches that are commands rather than decks, and what they simulate.
 COMMAND_SOURCES = {
     "model": "model and transistors",
+    "model_line": "model, parameters from block runs",
     "logic": "RTL around the model",
     "flow": "routed logic netlist",
 }

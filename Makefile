@@ -75,10 +75,15 @@ channel: build
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
+# Past six ngspice runs at a time this machine's cores slow each other (a
+# 100 nA conversion took 78 s of CPU time alone or five at once, 116 s nine at
+# once), so the CPU time grows faster than the throughput.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 signoff: build
 	@set -e; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    echo "signoff run -j $(JOBS) $$config"; \
+	    signoff run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending

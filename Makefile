@@ -12,7 +12,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 PLOTS   := $(DRAWN:%=doc/layout_%.png)
 
 .PHONY: all build logic layout plots matplotlib sheet-plots electrical-table channel signoff unit \
-        test crossings crossings-linearity solver-accuracy model-range model-mismatch model-sweeps clean
+        test crossings crossings-tables crossings-linearity solver-accuracy model-range model-mismatch model-sweeps clean
 
 all: build
 
@@ -123,6 +123,12 @@ crossings: build crossings-linearity solver-accuracy
 	     done'
 	@grep -h '^row' build/crossings/*.log | sort > build/crossings/rows.txt
 	@grep -c 'missed' build/crossings/rows.txt || true
+
+# The tables of the corner crossings document, from the logs above, for example
+#   make crossings-tables RUN="commit abc1234"
+crossings-tables:
+	@test -n "$(RUN)" || { echo "name the run: make crossings-tables RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) doc/plots/crossings_table.py --run "$(RUN)"
 
 crossings-linearity: build
 	@mkdir -p build/crossings

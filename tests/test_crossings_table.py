@@ -40,10 +40,12 @@ def write_build(folder, drop_corner=None, garble=False):
 
 def test_tables_from_row_lines(tmp_path):
     write_build(tmp_path)
-    out = tmp_path / "tables.rst"
+    doc = tmp_path / "doc"
+    doc.mkdir()
     assert crossings_table.main(["--run", "commit abc1234", "--build", str(tmp_path),
-                                 "--out", str(out)]) == 0
-    text = out.read_text()
+                                 "--doc", str(doc)]) == 0
+    text = "".join((doc / name).read_text() for name in
+                   ("crossings_blocks.rst", "crossings_linearity.rst", "crossings_solver.rst"))
     assert "settle_time (settle), us" in text
     assert "     - 1.15\n" in text
     # a missed figure carries its asterisk

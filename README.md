@@ -49,6 +49,15 @@ The blocks are hand-written SPICE subcircuits in cells/, one a file, and the
 logic is SystemVerilog in logic/, run inside the channel testbenches through
 ngspice's d_cosim with Icarus.
 
+A cross-coupled latch can flip in ngspice within one time step with no input
+moving, which the truncation test does not see. Every conversion record
+therefore counts the UP pulses that began while SW was low, the DOWN pulses
+that began while SW was high and the SW edges of INTEGRATE, and each channel
+testbench holds the edges that no pulse explains at zero (rows
+unexplained_turns_BENCH). The channel harness runs ngspice at trtol = 0.3,
+under which no such edge was seen at any corner run (failure notes,
+section 19).
+
 A real-number SystemVerilog model of the analog channel (model/) takes its
 parameters from short block simulations at the corner it is run at: the copy
 ratios, the loop delay at two slopes, the trip offsets, the integrator's slope
@@ -171,6 +180,16 @@ The whole check that CI runs (build, `signoff run` on each configuration in
 signoff/, then the project's own tests):
 
     make test
+
+`signoff run` runs at most six simulations at a time (`make test JOBS=N`
+sets another number), because past six on this machine the runs slow each
+other more than they add (the testbench run times document, section 3).
+
+Outside CI, `make crossings` runs each block's shortest testbench and the
+channel's linearity at the corner crossings, and `make solver-accuracy` one
+1 uA conversion at the harness's settings against the same at reltol 1e-4;
+`make crossings-tables RUN="..."` writes their tables for the corner
+crossings document.
 
 Required tools are ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog,
 Python 3 with pytest and numpy, the sky130A kit under PDK_ROOT, Magic, Netgen,

@@ -214,11 +214,11 @@ from their own runs (`make plots`, which installs matplotlib). The electrical
 table of the datasheet is generated from a whole sign-off run by
 doc/plots/electrical_table.py (`make electrical-table`).
 
-Commits named by the documents as the source of a run before commit f569db5
-(for example a867508, 7a978e5, c0982b8 and 9c1e085) are not in this
-repository's history: the work from commit d9081bb onwards was committed
-again as the five commits f569db5 to d131780, with the same files as the
-last of them. The CI run on commit d131780 repeated every row of the CI run
-on commit a867508 to the five digits that its results table printed, the
-model rows aside (that run did not measure them), so the cells of a867508
-are those of d131780.
+The work from commit d9081bb onwards was committed again as the five
+commits f569db5 to d131780, with the same files as the last of them, so the
+revisions in between are not in this repository's history. The documents
+name a run on one of them as a revision between commits d9081bb and f569db5,
+no longer in the history. The CI run on commit d131780 repeated every row of
+the last CI run on such a revision to the five digits that its results table
+printed, the model rows aside, so that revision's cells are those of
+d131780.

@@ -369,7 +369,7 @@ revision of the loop.
      - The crossings were rerun, the logic bench, the flow and the counter
        fault rerun, and every other reference to a lost commit rephrased as
        a revision no longer in the history.
-     - The corner crossings document (make crossings on RESULT_32), the
+     - The corner crossings document (make crossings on commit c311f71), the
        logic document, section 5, and a check of every commit hash in the
        documents against git log.
    * - 36

@@ -17,19 +17,24 @@ def write_build(folder, drop_corner=None, garble=False):
         (crossings / f"settle.{corner}.log").write_text(
             f"settle {corner}: settle_us=1.1\n"
             f"row settle_time, met on the schematic: 1.15 us (at most 2) at {corner}\n")
-    lines = []
-    for corner in crossings_table.LINEARITY_CORNERS:
-        if corner == drop_corner:
-            continue
-        lines += [f"row error_1n, met on the schematic: 0.25 % (at least -3, at most 3) at {corner}",
-                  f"row error_10n, met on the schematic: -0.5 % (at least -3, at most 3) at {corner}",
-                  f"row error_1u, missed on the schematic: 3.4 % (at least -3, at most 3) at {corner}",
-                  f"row vg_offset_rise_1u, met on the schematic: -22 mV (at least -35, at most 35) at {corner}",
-                  f"row vg_offset_fall_1u, met on the schematic: 21 mV (at least -35, at most 35) at {corner}",
-                  f"row unexplained_turns_linearity, met on the schematic: 0 (at most 0) at {corner}"]
+    rows = {"error_1n": ("%", 0.25, "at least -3, at most 3"),
+            "error_10n": ("%", -0.5, "at least -3, at most 3"),
+            "error_1u": ("%", 3.4, "at least -3, at most 3"),
+            "vg_offset_rise_1u": ("mV", -22, "at least -35, at most 35"),
+            "vg_offset_fall_1u": ("mV", 21, "at least -35, at most 35"),
+            "unexplained_turns_linearity": ("", 0, "at most 0")}
+    log, csv = [], ["row,where,value,unit,netlist"]
+    for name, (unit, value, limit) in rows.items():
+        log.append(f"row {name}, met on the schematic: {value} {unit} ({limit}) at tt; "
+                   f"14 values from {value} to {value}".replace("  (", " ("))
+        for corner in crossings_table.LINEARITY_CORNERS:
+            if corner != drop_corner:
+                csv.append(f"{name},{corner},{value},{unit},schematic")
     if garble:
-        lines.append("row error_1n, met on the schematic: about right at tt")
-    (crossings / "linearity.log").write_text("\n".join(lines) + "\n")
+        csv.append("error_1n,tt,about right,%,schematic")
+    (crossings / "linearity.log").write_text("\n".join(log) + "\n")
+    (crossings / "linearity" / "spec").mkdir(parents=True)
+    (crossings / "linearity" / "spec" / "values.csv").write_text("\n".join(csv) + "\n")
     solver = folder / "solver"
     solver.mkdir()
     (solver / "harness.log").write_text(

@@ -79,14 +79,49 @@ def block_rows(build):
     return rows
 
 
+LIMIT = re.compile(r"^(?:at least (\S+))?(?:, )?(?:at most (\S+))?$")
+
+
+def limits_of(text):
+    match = LIMIT.match(text.strip())
+    if not match or not any(match.groups()):
+        raise TableError(f"unparsed limits '{text}'")
+    low, high = (float(value) if value is not None else None for value in match.groups())
+    return low, high
+
+
 def linearity_rows(build):
-    found = rows_of(os.path.join(build, "crossings", "linearity.log"))
+    """Values per corner from the run's spec/values.csv, limits from its log."""
+    limits = {}
+    with open(os.path.join(build, "crossings", "linearity.log")) as handle:
+        for line in handle:
+            if line.startswith("row "):
+                match = ROW.match(line.strip().split(";")[0])
+                if not match:
+                    raise TableError(f"linearity.log: unparsed row line '{line.strip()}'")
+                limits[match.group(1)] = (limits_of(match.group(6)), match.group(5) or "")
+    values = {}
+    with open(os.path.join(build, "crossings", "linearity", "spec", "values.csv")) as handle:
+        header = handle.readline().strip().split(",")
+        if header[:4] != ["row", "where", "value", "unit"]:
+            raise TableError(f"values.csv: unexpected header {header}")
+        for line in handle:
+            fields = line.strip().split(",")
+            try:
+                values[(fields[0], fields[1])] = float(fields[2])
+            except (IndexError, ValueError):
+                raise TableError(f"values.csv: unparsed line '{line.strip()}'")
     rows = {}
     for name, _ in LINEARITY_ROWS:
+        if name not in limits:
+            raise TableError(f"linearity: no row line for {name}")
+        (low, high), unit = limits[name]
         for corner in LINEARITY_CORNERS:
-            if (name, corner) not in found:
+            if (name, corner) not in values:
                 raise TableError(f"linearity: no {name} at {corner}")
-            rows.setdefault(name, {})[corner] = found[(name, corner)]
+            value = values[(name, corner)]
+            met = (low is None or value >= low) and (high is None or value <= high)
+            rows.setdefault(name, {})[corner] = (value, unit, met)
     return rows
 
 

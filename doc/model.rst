@@ -226,20 +226,24 @@ non-zero exit.
 
 The model runs at the transistors' measured diode currents for the
 agreement figures, and at 100 nA, 20 pA, 1 nA, 10 nA and 1 uA plus the
-corner's dark current for its own errors. Each run takes about 8 to 9
-CPU minutes a corner (8 min 41 s at ff_hot, 9 min 7 s at tt), about 5 of
-them in the transistor conversions.
+corner's dark current for its own errors. A run of the model testbench took
+7 min 43 s of CPU time at tt alone on the machine (signoff sim on commit
+3cf6edd), about 5 minutes of it in the transistor conversions. The
+testbench model_line (``model_bench.py line``) runs the same block decks and
+the model but no transistor conversion, and prints the model's own errors
+in 1 min 48 s at tt (signoff sim on commit e9be80a), so the planted fault
+of section 8 reruns only that.
 
 5 Agreement with the transistors
 ================================
 
-The figures below are from ``signoff sim signoff/leap_bounce.toml model``
-on an earlier revision, no longer in the history, at tt and ss_cold in one
-run and at ff_hot in another,
-with the input stage, the copy, int_cap and the comparators extracted
-(capacitance only) and the other blocks on their schematics. Agreement is
-the model's rebuilt current against the transistors' for the same diode
-current, and the model's own errors are against its own 100 nA line.
+The figures below are from the model and model_line testbenches of the CI
+run on commit 75bc8ae (``signoff run signoff/leap_bounce.toml``), with the
+input stage, the copy, int_cap and the comparators extracted (capacitance
+only) and the other blocks on their schematics. Agreement is the model's
+rebuilt current against the transistors' for the same diode current, and the
+model's own errors are against its own 100 nA line. The transistor
+conversions have no unexplained turn at any of the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -251,39 +255,39 @@ current, and the model's own errors are against its own 100 nA line.
      - ff_hot
    * - agree_10n_pct
      - within 2%
-     - -0.007
-     - -0.179
-     - 0.086
+     - -0.079
+     - -0.006
+     - 0.063
    * - agree_100n_pct
      - within 2%
-     - 0.026
-     - 0.013
-     - 0.045
+     - 0.028
+     - 0.019
+     - 0.033
    * - agree_1u_pct
      - within 2%
-     - 0.108
-     - -0.119
-     - 0.083
+     - -0.012
+     - -0.123
+     - -0.138
    * - model_error_1n_pct
      - within 3%
-     - -0.062
-     - -0.220
-     - 0.504
+     - -0.029
+     - -0.199
+     - 0.433
    * - model_error_10n_pct
      - within 3%
-     - 0.026
-     - -0.085
-     - 0.340
+     - 0.059
+     - -0.065
+     - 0.258
    * - model_error_1u_pct
      - within 3%
-     - 0.972
-     - 2.530
-     - -2.532
+     - 1.044
+     - 2.214
+     - -0.642
    * - error_20p_pct (stretch, tt only)
      - within 10%
-     - -58.6
-     - -60.6
-     - 18.4
+     - -54.5
+     - 
+     - 
 
 The loop deck's static ramps were then widened (section 17.2 of the
 failure notes). A run at tt on a later revision between commits d9081bb and
@@ -448,14 +452,13 @@ run on commit d131780), so the sweep shows the channel past 3% from about
 
 tests/faults/integrator_short_lead.patch enters the integrator's lead
 resistor at a tenth of its length (L = 6.04 um for 60.4 um), a slip in a
-cell that r_lead comes from. Its [[fault]] fails the row model_error_1u. A
+cell that r_lead comes from. Its [[fault]] fails the row model_error_1u of
+the model_line testbench. A
 run of the model testbench on a patched copy (signoff sim at tt) read
 r_lead = 7.13 kohm and a model error of -8.19% at 1 uA, while the
-agreement with the transistors stayed within 0.11%. A run of
-``signoff run signoff/leap_bounce.toml --only faults -j 2`` on an earlier
-revision, no longer in the history, read -8.19% at tt and -7.58% at ss_cold
-under the patch. It was stopped before its ff_hot run and its clean reruns
-had finished, so that run reached no verdict.
+agreement with the transistors stayed within 0.11%. In the fault run of the
+CI run on commit 75bc8ae the row read -7.77 to -8.66% over the three
+corners (-8.66% at ff_hot), so the fault is caught.
 
 9 What the model leaves out
 ===========================

@@ -84,20 +84,15 @@ The layout plots in doc/ are generated from the GDS.
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
 from the `signoff run signoff/leap_bounce.toml` of the CI run on commit
-0bb14a0, with the input stage, the up/down copy, int_cap and both comparators
+75bc8ae, with the input stage, the up/down copy, int_cap and both comparators
 extracted (capacitance only) and every other block on its schematic (signoff
 labels such rows "schematic"). Mismatch rows are 30 fixed-seed samples at tt.
-Limits are those of the specification and the project's own rows. The
+Limits are those of the specification and the project's own rows, and the
 datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
-OPEN: 51 of 53 rows met, and the two missed rows are on the pending list. The
-whole CI run took 34.9 minutes on 8 cores with no other load, from a clone
-in a folder whose name has capital letters. The CI run on commit 3827e83,
-with the same cells, gave the same table in 38.9 minutes. The CI run on commit d131780,
-with the same cells, gave the same table to its printed digits.
-
-The model testbench finished at all three corners in that run. Its
-transistor conversions had stalled in earlier CI runs because ngspice
-lowercased the path of the Icarus image (failure notes, section 14.3).
+OPEN: @MET@ rows met, and the two missed rows are on the pending list.
+The whole CI run used @CPU@ CPU-minutes in @WALL@ minutes on 8 cores,
+against 200 CPU-minutes and 30 minutes, and both are on the pending list
+(the testbench run times document).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -157,17 +152,21 @@ lowercased the path of the Icarus image (failure notes, section 14.3).
 | model error at 10 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.25814 % (ff_hot) | met |
 | model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 2.214 % (ss_cold) | met |
 
-The ripple stretch row reads 0.42% at ff_hot against 0.3%, and the model's
-20 pA stretch figure is not met (the model document, section 6). The drawn
-leaves' own configurations passed in that run: the comparator (DRC, LVS and
-its trip spacing, 4.61 mV at 3 sigma), the input stage, the copy and int_cap
-with its planted layout fault caught. The channel's three planted faults were
-caught in the same run: the integrator's small Miller capacitor by its phase
-margin (5.4 deg), the short lead resistor by the model's 1 uA error (-8.7%)
-and the wrapping counter by the logic bench (4 failures). Every missed row and part not finished
-is listed with its reason in signoff/pending, which CI prints. The corner
-crossings, with linearity on the extracted core at the sf, fs and passive
-crossings, are recorded in the corner crossings document in doc/.
+Every SW edge in every conversion of that run has its comparator pulse.
+With the solver's flips gone, the ripple stretch row is met (0.26% at
+ss_cold, 0.3% allowed), and the model's 20 pA stretch figure is still not
+met (the model document, section 6). The drawn leaves' own configurations
+passed in that run: the comparator (DRC, LVS and its trip spacing, @SPACING@
+at 3 sigma), the input stage, the copy and int_cap with its planted layout
+fault caught. The channel's three planted faults were caught in the same
+run: the integrator's small Miller capacitor by its phase margin (@MILLER@),
+the short lead resistor by the model's 1 uA error (@LEAD@) and the wrapping
+counter by the logic bench (@COUNTER@). Every missed row and part not
+finished is listed with its reason in signoff/pending, which CI prints. The
+corner crossings, with linearity on the extracted core at the sf, fs and
+passive crossings, are recorded in the corner crossings document in doc/;
+there the 1 uA error misses at ff, 1.98 V, 0 C with the passives high
+(+4.19%), which is on the pending list too.
 
 ## 3 Set-up
 

@@ -347,7 +347,7 @@ revision of the loop.
        The harness sets trtol = 0.3 (failure notes, section 19.1).
      - Rows unexplained_turns_BENCH (at most 0) in all eleven channel
        testbenches and the model testbench at every corner
-       (RESULT_29); linearity at ff, 1.98 V, 0 C, high in the corner
+       (all 0 at tt, ss_cold and ff_hot in the CI run on commit 75bc8ae); linearity at ff, 1.98 V, 0 C, high in the corner
        crossings document, section 3.
    * - 31
      - CI used 251 CPU-minutes, past what a 2-core machine finishes in 120
@@ -361,7 +361,7 @@ revision of the loop.
        transistor conversions, so the model fault reruns 1.8 instead of 7.8
        CPU-minutes a corner. No figure, row or corner left CI.
      - The testbench run times document, from the final clean-clone run
-       (RESULT_31).
+       (the CI run on commit 75bc8ae used 310 CPU-minutes in 55 minutes, so both limits are missed and stand on the pending list).
    * - 32
      - The crossings record and other documents named runs on commits that
        the history no longer holds.

@@ -128,6 +128,11 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], vdd, temp)
 
 
+def line_conversions(dark):
+    """The model's own 100 nA line and points, with the corner's dark current."""
+    return [(LINE[0], LINE[1] + dark, 0)] + [(tag, current + dark, 0) for tag, current in POINTS]
+
+
 def line_figures(model):
     reference = model[LINE[0]]
     return {f"model_error_{tag}_pct": rebuild.error_pct(model[f"point_{tag}"], reference)
@@ -149,10 +154,8 @@ def main(argv):
 
         # model line alone
         if argv == ["line"]:
-            binary = compile_model(folder)
-            conversions = [(LINE[0], LINE[1] + dark, 0)]
-            conversions += [(tag, current + dark, 0) for tag, current in POINTS]
-            out = line_figures(run_model(binary, parameters, conversions, folder))
+            model = run_model(compile_model(folder), parameters, line_conversions(dark), folder)
+            out = line_figures(model)
             out.update(parameter_figures(values))
             out["i_dark_pa"] = dark * 1e12
             return report(out)
@@ -169,8 +172,7 @@ def main(argv):
         # model
         binary = compile_model(folder)
         conversions = [(f"agree_{tag}", transistors[tag]["idiode"], 0) for tag in TRANSISTOR_TAGS]
-        conversions.append((LINE[0], LINE[1] + dark, 0))
-        conversions += [(tag, current + dark, 0) for tag, current in POINTS]
+        conversions += line_conversions(dark)
         model = run_model(binary, parameters, conversions, folder)
 
         out = figures(transistors, model, sigma_20p)

@@ -1845,3 +1845,104 @@ crossed 0.9 V, and the nine unmatched falls were the flips of section 19.1,
 after which the true DOWN pulse found SW already low. The 0.9 V threshold
 stays.
 
+
+19.4 Run time of a conversion
+-----------------------------
+
+The CI run on commit 75bc8ae used 310 CPU-minutes against 200. The clock
+tick put a breakpoint at both edges of CLK, every 25 ns, and each breakpoint
+restarts the step at a tenth of the gap, so a quiet ramp cost about 4.4
+points per 25 ns. The logic acts on rising CLK edges only, so the harness now
+divides CLKD by two before the tick, and the steps in which an output of the
+logic can change still end on their edge. The default matrix solver (Sparse
+1.3) spent about a fifth of the analysis time in factoring, and the harness
+now selects KLU.
+
+Runs without any tick and with a maximum step of 10 or 20 ns cost about as
+much as the divided tick, and stopped on time reversals at ff_hot (six at
+10 ns, one at 20 ns) and at ff, 1.98 V, 0 C with resistors and MIM high
+(three at 20 ns). They were dropped. A run with ``.options bypass=1`` read
+k = 10 for 100 nA at tt, against 9, and was dropped too.
+
+The following table gives single conversions made with signoff sim on copies
+of the harness in build/, with the cells of commit 793765b. Runs in one row
+group ran at the same time, with up to five other runs on the machine, so
+their analysis times compare within the group only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - Harness
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Analysis time (s)
+     - k
+     - Rebuilt
+   * - 100 nA, tt
+     - both edges, Sparse
+     - 21686
+     - 995
+     - 57408
+     - 67.1
+     - 9
+     - 99.557 nA
+   * - 100 nA, tt
+     - rising edges, Sparse
+     - 12085
+     - 1039
+     - 39123
+     - 46.9
+     - 9
+     - 99.556 nA
+   * - 100 nA, tt
+     - rising edges, KLU
+     - 12087
+     - 1051
+     - 39058
+     - 36.3
+     - 9
+     - 99.552 nA
+   * - 1 uA, ff, 1.98 V, 0 C, high
+     - rising edges, Sparse
+     - 32533
+     - 9857
+     - 139243
+     - 192.0
+     - 92
+     - 925.44 nA
+   * - 1 uA, ff, 1.98 V, 0 C, high
+     - rising edges, KLU
+     - 32549
+     - 9865
+     - 138832
+     - 116.4
+     - 92
+     - 925.44 nA
+   * - 10 uA, tt (overrange)
+     - both edges, Sparse
+     - 109858
+     - 40330
+     - 485994
+     - 586.7
+     - 255, MAX
+     - 
+   * - 10 uA, tt (overrange)
+     - rising edges, KLU
+     - 103394
+     - 42064
+     - 476742
+     - 453.5
+     - 255, MAX
+     - 
+
+The 1 uA conversion at ff, 1.98 V, 0 C, high read 925.42 nA with the former
+harness, and 925.37 nA at reltol 1e-4 (section 19.1). At ff_hot the divided
+tick with KLU read k = 112 and 1120.51 nA (1120.47 nA before), and at ss_cold
+k = 90 with the residue 0.8 mV from the former harness's. No run had an
+unexplained SW edge or a time reversal. Above full scale the turns dominate,
+and the divided tick saves little there; KLU's factoring takes 64 s of the
+453 s, against 129 s of 587 s with Sparse. The two 100 nA conversions of the
+ripple testbench at ff_hot took 218 s against 308 s, with the ripple shift
+within 0.005% of the former harness's.

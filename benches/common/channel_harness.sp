@@ -17,7 +17,10 @@
 * such flips were accepted about 10 ns before a turn (failure notes, section
 * 19.1). Every conversion record counts the SW edges that no comparator pulse
 * explains.
+* KLU factors the matrix in about half the time of the default solver, with
+* the same counts and residues within 1 mV (failure notes, section 19.4).
 .options gmin=1e-15 method=gear trtol=0.3
+.options klu
 
 * supply, 0.5 ohm each side
 * the deck places VRIPPLE between VDDR and VDDS
@@ -73,11 +76,15 @@ ACLK     CLKRATE CLKD    clock20
 .model clock20 d_osc cntl_array=[0 0.5 1] freq_array=[1k 1k 20Meg]
 
 * clock ticks on an analog node
-* Each edge is a breakpoint, so the analog step stays under a clock period
-* while the clock is fast and grows while it idles. The Icarus co-simulation
-* cannot back up past a rejected step, so long steps near SW edges must be
-* avoided.
-ACLKTICK [CLKD] [CLKTICK] fromlogic
+* Each rising CLK edge is a breakpoint, so every step that the logic can act
+* in ends on its edge, and the step stays under a clock period while the
+* clock is fast. The Icarus co-simulation cannot back up past a rejected
+* step, and runs without these breakpoints stopped on time reversals. The
+* logic acts on rising edges only, so the divider leaves the falling ones out
+* and halves the points of a quiet ramp.
+ADIV     CLKD    CLKDIV  rising
+.model rising d_fdiv div_factor=2 high_cycles=1 rise_delay=1e-12 fall_delay=1e-12
+ACLKTICK [CLKDIV] [CLKTICK] fromlogic
 RCLKTICK CLKTICK 0       1Meg
 
 * system reset

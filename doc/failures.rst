@@ -1944,5 +1944,5 @@ k = 90 with the residue 0.8 mV from the former harness's. No run had an
 unexplained SW edge or a time reversal. Above full scale the turns dominate,
 and the divided tick saves little there; KLU's factoring takes 64 s of the
 453 s, against 129 s of 587 s with Sparse. The two 100 nA conversions of the
-ripple testbench at ff_hot took 218 s against 308 s, with the ripple shift
-within 0.005% of the former harness's.
+ripple testbench at ff_hot took 218 s against 308 s, and the ripple shift
+read +0.252% against +0.249%.

@@ -1865,9 +1865,10 @@ much as the divided tick, and stopped on time reversals at ff_hot (six at
 k = 10 for 100 nA at tt, against 9, and was dropped too.
 
 The following table gives single conversions made with signoff sim on copies
-of the harness in build/, with the cells of commit 793765b. Runs in one row
-group ran at the same time, with up to five other runs on the machine, so
-their analysis times compare within the group only.
+of the harness in build/, with the cells of commit 793765b. The runs of the
+100 nA and of the 10 uA conversion ran at the same time, with up to five
+other runs on the machine, and the two 1 uA runs in different batches, so
+the analysis times compare only roughly.
 
 .. list-table::
    :header-rows: 1

@@ -165,7 +165,7 @@ CLK.
    * - INTEGRATE
      - 2000 (100 us)
      - INTEG = 1: the hold switch is closed, SW picks the copy, and every SW
-       edge is counted
+       edge is counted. An overflow ends this phase early (section 8).
    * - HOLD
      - 4
      - INTEG = 0: the comparators are gated off, so the latch and SW freeze,
@@ -201,7 +201,10 @@ from bright to dim light.
      - depends on the phase of START against CLK
    * - INTEG high
      - 2000 CLK
-     -
+     - below the overflow
+   * - SW edge 257 to INTEG falling
+     - 3 to 4 CLK
+     - overflow only, unless INTEG falls first at 2000 CLK
    * - INTEG falling to COUNT and MAX captured
      - 4 CLK
      - DONE rises on the same CLK edge
@@ -220,7 +223,7 @@ from bright to dim light.
      - the input stage recovers through the diode current
    * - Conversion time, START rising to DONE rising
      - 2087 to 2088 CLK (104.4 us)
-     - RESET, SETTLE, INTEGRATE and HOLD
+     - RESET, SETTLE, INTEGRATE and HOLD, shorter after an overflow
 
 3.3 Result
 ----------
@@ -399,9 +402,21 @@ between 1.5 uA and 5 uA.
 
 The threshold at each corner is also the first row of the table in section 5.
 
-Above full scale the count saturates at 255 and MAX stays set. The integrator
-keeps INT bouncing faster than 255 times in 100 us for brighter light, and
-the counter counts in the SW domain, so brighter light never reads dark. The
+Above full scale the integration ends early. The counter sets an overflow
+flag on SW edge 257, the 129th rise, after which k exceeds 255 whatever the
+state of SW. The flag is synchronised to CLK by two registers and ends
+INTEGRATE as if its 2000 CLK had run out, within the time given in section
+3.2. HOLD then follows as in a full conversion, so the comparators are gated
+off, SW freezes, and COUNT and MAX are captured 4 CLK after INTEG falls,
+with DONE rising on the same CLK edge. The result is COUNT 255 and MAX 1.
+RES then holds the charge of a shortened integration and carries no
+information. A count of 256 edges sets no flag, so that conversion runs its
+2000 CLK and reads COUNT 255 and MAX 1 at the normal end.
+
+Ending the integration early stops the integrator slewing and the
+comparators and the latch toggling for the rest of the 100 us. The
+integrator keeps INT bouncing faster for brighter light, and the counter
+counts in the SW domain, so brighter light never reads dark. The
 overrange_max row of section 4 requires MAX at 3, 4 and 10 uA on transistors
 at every corner. The model leaves out the integrator's slew limit (the model
 document, section 9), which matters only above full scale.

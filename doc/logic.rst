@@ -12,8 +12,8 @@ LEAP-BOUNCE logic
 bounce_logic contains the conversion sequencer (conversion_timer) on the
 20 MHz CLK and the bounce counter (bounce_counter), which counts in the SW
 domain. SW comes from the analog bounce latch and is asynchronous to CLK.
-START is synchronised by two registers, and RST_N resets every register
-asynchronously.
+START and the counter's overflow flag are each synchronised to CLK by two
+registers, and RST_N resets every register asynchronously.
 
 The ports are listed below.
 
@@ -56,7 +56,8 @@ The ports are listed below.
 
 A rising edge of START, in any phase, starts a conversion from RESET. The
 phases follow in the order below, counted on CLK. RST and INTEG are
-registered, so every phase is exactly its number of cycles long.
+registered, so every phase is exactly its number of cycles long, except
+INTEGRATE when an overflow ends it (section 1.3).
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,7 @@ registered, so every phase is exactly its number of cycles long.
      - 40
      - RST = 0, INTEG = 0
    * - INTEGRATE
-     - 2000
+     - 2000, fewer after an overflow
      - INTEG = 1, every SW edge counted
    * - HOLD
      - 4
@@ -94,6 +95,55 @@ frozen SW once INTEG has fallen. COUNT is min(k, 255) and MAX is set when
 k exceeds 255. The CLK domain samples rises and SW 4 CLK after INTEG falls,
 when neither moves.
 
+The registers of the count are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Module
+     - Clock
+     - Cleared by
+     - Function
+   * - rises[7:0]
+     - bounce_counter
+     - SW rising
+     - RST
+     - rising edges of SW, saturating at 255
+   * - overflow
+     - bounce_counter
+     - SW rising
+     - RST
+     - set by the rise that takes rises from 128 to 129 (SW edge 257)
+   * - overflow_sync[1:0]
+     - conversion_timer
+     - CLK
+     - RST_N
+     - two-register synchroniser of overflow
+   * - COUNT[7:0], MAX
+     - bounce_counter
+     - CLK
+     - RST
+     - min(k, 255) and k > 255, taken at the capture
+
+1.3 Overflow
+------------
+
+With 128 rises k is 255 or 256, depending on SW, so the overflow flag waits
+for the 129th rise. From that edge on k is at least 257 and MAX is certain.
+Because the flag rises at most once per conversion and is cleared only by
+RST, a plain two-register synchroniser carries it to CLK. When the synchronised flag is
+seen in INTEGRATE, the sequencer moves to HOLD as if the cycle count had run
+out, so HOLD, the capture and DONE follow INTEG's fall as in a full
+conversion.
+
+INTEG falls 3 to 4 CLK after SW edge 257: up to one CLK until the first
+synchroniser register samples the flag, one to the second register, one for
+the sequencer to leave INTEGRATE, and one for the INTEG register. A
+conversion of 256 edges or fewer keeps its 2000 CLK, and 256 edges (128
+rises, SW low) read COUNT 255 and MAX 1 at the normal end. RES then holds
+the charge of a shortened integration and carries no information.
+
 RST_N is released without a synchroniser. This is safe because in IDLE
 every register's next value equals its reset value while START is low, so a
 register that leaves reset one CLK late holds the same value and none can go
@@ -103,12 +153,14 @@ metastable.
 ============
 
 tests/logic/tb_reset.sv starts with every register unknown, holds RST_N low
-for 10 CLK, releases it 7 ns after a CLK edge, waits 200 CLK, and runs one
-conversion with SW toggling every 700 ns during INTEGRATE. Every output bit
-is sampled on both CLK edges and on any output change, from 1 ns after
-RST_N falls until 100 CLK after DONE. Each X or Z bit of a sample adds one
-to unknown_outputs. The test stops with an error if DONE does not rise
-within 2200 CLK of START.
+for 10 CLK, releases it 7 ns after a CLK edge, waits 200 CLK, and runs two
+conversions, with SW toggling every 700 ns during INTEGRATE in the first
+(142 edges) and every 150 ns in the second, which the overflow ends early.
+Every output bit is sampled on both CLK edges and on any output change,
+from 1 ns after RST_N falls until 100 CLK after the second DONE. Each X or Z
+bit of a sample adds one to unknown_outputs. The test stops with an error if
+DONE does not fall within 8 CLK of a START or does not rise within 2200 CLK
+of it.
 
 3 Testbench around the model
 ============================
@@ -121,12 +173,14 @@ loop delay of 61 ns equal to the lead's R C, so every traversal is exactly
 1 V. The testbench refuses any other parameter file, because its expected
 values assume these.
 
-For each conversion the expected edge count is floor(IPD x T / C) over 1 V,
-where T is the INTEG high time that the testbench measures, and COUNT and
-MAX must follow it. Below full scale the rebuilt VR (k + r for even k,
-k + 1 - r for odd k, with r read 2 us into the hold less RES at the end of
-SETTLE) must lie within 2 mV of IPD x T / C. Each conversion also checks the
-lengths of SETTLE (40 CLK) and INTEGRATE (2000 CLK), the capture at least
+For each conversion the expected edge count is floor(IPD x 100 us / C) over
+1 V, the count of a full integration, and COUNT and MAX must follow it.
+Below 257 expected edges INTEGRATE must last 2000 CLK, and from 257 on INTEG
+must fall within 4 CLK of the 257th SW edge of INTEGRATE. Below full scale
+the rebuilt VR (k + r for even k, k + 1 - r for odd k, with r read 2 us into
+the hold less RES at the end of SETTLE) must lie within 2 mV of IPD x T / C,
+where T is the INTEG high time that the testbench measures. Each
+conversion also checks the length of SETTLE (40 CLK), the capture at least
 3 CLK after INTEG falls, and the START-to-INTEG latency. The cases are
 listed below.
 
@@ -142,14 +196,19 @@ listed below.
        999.5 traversals (999.5 is 10 uA)
    * - Turn within 20 ns of INTEG falling
      - turns 5 and 6 at 10 ns before and after, turn 101 at 4 ns before and
-       after, turns 254, 255 and 256 at 15 ns before, turn 256 at 15 ns after
+       after, turns 254, 255 and 256 at 15 ns before, turn 256 at 15 ns
+       after, turn 257 at 15 ns before and after
+   * - Overflow near the end
+     - turn 257 at 410 ns before INTEG would fall
    * - START again
-     - in RESET (20 CLK in), in INTEGRATE (1000 CLK in, and 1500 CLK in at
-       400.5 traversals), on the first CLK after INTEG falls, 2 CLK after
-       INTEG falls, after DONE, and held high through a whole conversion
+     - in RESET (20 CLK in), in INTEGRATE (1000 CLK in, and 1200 CLK in at
+       400.5 traversals, before its overflow), on the first CLK after INTEG
+       falls, 2 CLK after INTEG falls, 1 CLK after an overflow ends
+       INTEGRATE at 400.5 traversals, after DONE, and held high through a
+       whole conversion
    * - RST_N low
-     - in INTEGRATE (700 CLK in, and 1900 CLK in at 600.5 traversals), and
-       while a MAX result is held
+     - in INTEGRATE (700 CLK in, and 800 CLK in at 600.5 traversals, before
+       its overflow), and while a MAX result is held
 
 A turn that would come after INTEG falls is lost in the model, because the
 latch is frozen, so it is not counted. A conversion that does not start
@@ -203,7 +262,8 @@ the 100 C one, so it bounds the slow end, and 1.95 V at -40 C bounds the
 fast end. At 10 uA into 1 pF each 1 V traversal takes 100 ns, so SW rises
 every 200 ns at its fastest bounce rate. The crossings are bounded rather
 than cut, because COUNT and MAX sample the SW domain 4 CLK after INTEG
-falls and the counter is cleared while RST holds the latch.
+falls, the overflow flag enters a two-register synchroniser, and the
+counter is cleared while RST holds the latch.
 The port budgets count from the CLK edge at the port, not from the mean
 clock arrival at the registers. Against the latter, the figures are
 pessimistic by the clock latency (0.2 to 0.6 ns) for the setup of outputs
@@ -211,10 +271,10 @@ and the hold of inputs, and optimistic by as much for the setup of inputs
 and the hold of outputs, which keep more than 10 ns of slack.
 
 The results below are from ``python3 flow/flow.py``, the command of the
-flow testbench, run on commit 3cf6edd with NUM_CORES = 2, on the routed
-layout with OpenROAD's extracted parasitics. The block has 299 cells on a
-die of 6858 um2, and the command took 2 min 4 s of wall time on a machine
-shared with other simulations.
+flow testbench, run on the logic of this revision with NUM_CORES = 2, on the
+routed layout with OpenROAD's extracted parasitics. The block has 335 cells
+on a die of 7456 um2, and the command took 1 min 35 s of wall time on a
+machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -230,22 +290,22 @@ shared with other simulations.
      - 0
      - 0
    * - setup_slack_ns
-     - 37.386
-     - 39.061
-     - 37.386
+     - 37.369
+     - 39.054
+     - 37.369
      - at least 0
    * - hold_slack_ns
-     - 0.863
-     - 0.192
-     - 0.192
+     - 0.853
+     - 0.197
+     - 0.197
      - at least 0
 
 5 Results
 =========
 
 The logic figures below are from ``python3 tests/logic/logic_bench.py``, the
-command of the logic testbench, run on commit 3cf6edd with the RTL around the
-model at its design values.
+command of the logic testbench, run on the logic of this revision with the
+RTL around the model at its design values.
 
 .. list-table::
    :header-rows: 1
@@ -257,21 +317,21 @@ model at its design values.
    * - logic_bench
      - failures
      - 0
-     - 0 of 306 checks
+     - 0 of 335 checks
    * - logic_reset
      - unknown_outputs
      - 0
-     - 0 bits in 4802 samples
+     - 0 bits in 6736 samples
 
-The planted fault tests/faults/counter_wraps.patch lets the rises counter
-wrap past 255 instead of saturating. It was applied with ``patch -p1`` to a
-checkout of commit 3cf6edd made with ``git worktree add``, the logic was
-built there as ``make logic`` builds it, and ``python3
-tests/logic/logic_bench.py`` was run in that checkout. The bench read 4
-failures of 306 checks and no unknown output bit in 4802 samples, so the
-fault is caught against the clean figures above. The conversions of 512.5
-traversals (COUNT 0) and of 600.5 traversals after RST_N (COUNT 88) lost
-MAX, while 999.5 traversals still read MAX because the wrapped count happens
-to exceed 255 there. The fault run of ``signoff run signoff/leap_bounce.toml
---only faults`` on a revision between commits d9081bb and f569db5, no longer
-in the history, also read 4 failures on the logic_bench row.
+The planted fault tests/faults/overflow_one_early.patch sets the overflow
+flag one rise early, on the rise that takes rises from 127 to 128 (SW edge
+255). It was applied with ``git apply`` to a copy of logic/, model/,
+tests/logic/ and tests/cases/, and ``python3 tests/logic/logic_bench.py``
+was run in that copy. The bench read 27 failures of 335 checks and no
+unknown output bit in 6724 samples, so the fault is caught against the clean
+figures above. INTEGRATE ended before its 2000 CLK in 5 conversions of 255
+or 256 edges, INTEG fell before SW edge 257 in the 11 conversions that should
+overflow, and 11 conversions lost MAX, among them 257.7 traversals (COUNT 255
+without MAX). At 255.3 traversals the 255th edge comes too late to end
+INTEGRATE early, so that conversion passes. The fault has not yet been run
+under ``signoff run signoff/leap_bounce.toml --only faults``.

@@ -466,8 +466,9 @@ corners (-8.66% at ff_hot), so the fault is caught.
 - The copy ratios are taken at 100 nA and held over the range. copy_sweep
   bounds their spread from 1 nA to 1 uA at 1%.
 - The integrator's slew limit, which sets how INT bounces above full scale,
-  is not modelled, so the model's count above full scale rises with the
-  light without bound. MAX is set either way.
+  is not modelled, so the model's bounce rate above full scale rises with
+  the light without bound. The overflow ends INTEGRATE at SW edge 257 and
+  MAX is set either way.
 - The charge that the steering switch moves at each turn (copy_edge, within
   1 fC at 100 nA) is not a parameter.
 - The residue buffer's offset and settling are not modelled, so RES is INT.

@@ -9,7 +9,8 @@ module bounce_counter (
     input  logic       sw,
     input  logic       capture,
     output logic [7:0] count,
-    output logic       max
+    output logic       max,
+    output logic       overflow
 );
 
     logic [7:0] rises;
@@ -23,6 +24,17 @@ module bounce_counter (
             rises <= '0;
         else if (rises != 8'hFF)
             rises <= rises + 1'b1;
+    end
+
+    // overflow flag
+    // At 128 rises k is still 255 or 256, so the flag waits for the 129th
+    // rise (edge 257), after which MAX is certain. It rises once per
+    // conversion and is synchronised to CLK by the timer.
+    always_ff @(posedge sw or posedge clear) begin
+        if (clear)
+            overflow <= 1'b0;
+        else if (rises == 8'd128)
+            overflow <= 1'b1;
     end
 
     // edges = 2 x rises - SW, taken once SW is frozen

@@ -16,24 +16,27 @@ module bounce_logic (
 );
 
     logic capture;
+    logic overflow;
 
     conversion_timer timer (
-        .clk     (CLK),
-        .rst_n   (RST_N),
-        .start   (START),
-        .rst     (RST),
-        .integ   (INTEG),
-        .capture (capture),
-        .done    (DONE)
+        .clk      (CLK),
+        .rst_n    (RST_N),
+        .start    (START),
+        .overflow (overflow),
+        .rst      (RST),
+        .integ    (INTEG),
+        .capture  (capture),
+        .done     (DONE)
     );
 
     bounce_counter counter (
-        .clk     (CLK),
-        .clear   (RST),
-        .sw      (SW),
-        .capture (capture),
-        .count   (COUNT),
-        .max     (MAX)
+        .clk      (CLK),
+        .clear    (RST),
+        .sw       (SW),
+        .capture  (capture),
+        .count    (COUNT),
+        .max      (MAX),
+        .overflow (overflow)
     );
 
 endmodule

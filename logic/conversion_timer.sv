@@ -12,6 +12,7 @@ module conversion_timer #(
     input  logic clk,
     input  logic rst_n,
     input  logic start,
+    input  logic overflow,
     output logic rst,
     output logic integ,
     output logic capture,
@@ -31,15 +32,18 @@ module conversion_timer #(
     logic [11:0] cycles;
     logic [1:0]  start_sync;
     logic        start_seen;
+    logic [1:0]  overflow_sync;
 
-    // START is asynchronous to CLK
+    // START and the overflow flag are asynchronous to CLK
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_sync <= 2'b00;
-            start_seen <= 1'b0;
+            start_sync    <= 2'b00;
+            start_seen    <= 1'b0;
+            overflow_sync <= 2'b00;
         end else begin
-            start_sync <= {start_sync[0], start};
-            start_seen <= start_sync[1];
+            start_sync    <= {start_sync[0], start};
+            start_seen    <= start_sync[1];
+            overflow_sync <= {overflow_sync[0], overflow};
         end
     end
 
@@ -67,8 +71,10 @@ module conversion_timer #(
                         cycles <= 12'(INTEGRATE_CYCLES - 1);
                     end else
                         cycles <= cycles - 1'b1;
+                // An overflow leaves INTEGRATE as if the cycles had run out, so
+                // HOLD, the capture and DONE keep their timing.
                 INTEGRATE:
-                    if (cycles == 0) begin
+                    if (cycles == 0 || overflow_sync[1]) begin
                         state  <= HOLD;
                         cycles <= 12'(CAPTURE_CYCLES - 1);
                     end else

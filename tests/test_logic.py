@@ -21,5 +21,5 @@ def test_bounce_logic_sequence_and_counts(tmp_path):
     summary = re.search(r"^(\d+) checks, (\d+) failures$", result.stdout, re.M)
     assert summary, "the testbench printed no summary:\n" + result.stdout
     checks, failures = int(summary.group(1)), int(summary.group(2))
-    assert checks == 47, result.stdout
+    assert checks == 57, result.stdout
     assert failures == 0, result.stdout

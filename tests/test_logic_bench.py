@@ -124,16 +124,16 @@ def test_logic_bench_passes_the_design():
     assert "unknown_outputs = 0" in result.stdout.splitlines()
 
 
-def test_logic_bench_catches_a_wrapping_counter(tmp_path):
+def test_logic_bench_catches_an_early_overflow(tmp_path):
     root = copy_project(tmp_path)
     counter = root / "logic" / "bounce_counter.sv"
     text = counter.read_text()
-    assert "else if (rises != 8'hFF)" in text
-    counter.write_text(text.replace("else if (rises != 8'hFF)", "else"))
+    assert "else if (rises == 8'd128)" in text
+    counter.write_text(text.replace("else if (rises == 8'd128)", "else if (rises == 8'd127)"))
     result = run_runner(str(root))
     assert result.returncode == 0, result.stderr
     failed = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
-    assert any("512.5 traversals: COUNT" in line for line in failed), result.stdout
+    assert any("257.7 traversals: MAX 0, expected 1" in line for line in failed), result.stdout
     assert not any("255.3 traversals" in line for line in failed), result.stdout
     assert "failures = 0" not in result.stdout.splitlines()
 

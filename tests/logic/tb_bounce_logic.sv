@@ -15,6 +15,11 @@ module tb_bounce_logic;
     int failures = 0;
     int checks = 0;
 
+    // The flag sets on edge 257 and reaches INTEG through the two-register
+    // synchroniser, the sequencer and the INTEG register, in 3 to 4 CLK.
+    localparam int OVERFLOW_EDGES   = 257;
+    localparam int OVERFLOW_LATENCY = 4;
+
     bounce_logic dut (
         .CLK   (clk),
         .START (start),
@@ -37,11 +42,18 @@ module tb_bounce_logic;
         end
     endtask
 
+    realtime t_integ_off, t_done;
+    always @(negedge integ) t_integ_off = $realtime;
+    always @(posedge done)  t_done = $realtime;
+
     // one conversion with a given number of SW edges
-    // The edges are spread over the integration; the last one may fall within
-    // a few ns of INTEG's falling edge.
-    task automatic convert(input int edges, input int last_offset_ns);
-        realtime t_integ_on, t_integ_off, t_rst_off, t_done;
+    // The edges are spread over span_ns from INTEG rising; the last one may
+    // fall within a few ns of INTEG's falling edge. SW stops once INTEG falls,
+    // as the channel gates the comparators in HOLD.
+    task automatic convert(input int edges, input int last_offset_ns,
+                           input realtime span_ns = 100000.0 - 200.0);
+        realtime t_integ_on, t_rst_off, t_overflow_edge;
+        int given = 0;
         int expected_count;
         logic expected_max;
         @(negedge clk) start = 1'b1;
@@ -53,20 +65,34 @@ module tb_bounce_logic;
         t_integ_on = $realtime;
         check("SETTLE lasts 40 CLK", (t_integ_on - t_rst_off) == 40 * 50);
         if (edges > 0) begin
-            realtime spacing = (100000.0 - 200.0) / edges;
+            realtime spacing = span_ns / edges;
             for (int i = 0; i < edges; i++) begin
                 if (i == edges - 1 && last_offset_ns != 0)
                     #(t_integ_on + 100000.0 + last_offset_ns - $realtime);
                 else
                     #(spacing);
+                if (integ !== 1'b1)
+                    break;
                 sw = ~sw;
+                given++;
+                if (given == OVERFLOW_EDGES)
+                    t_overflow_edge = $realtime;
             end
         end
-        @(negedge integ);
-        t_integ_off = $realtime;
-        check("INTEGRATE lasts exactly 2000 CLK", (t_integ_off - t_integ_on) == 2000 * 50);
-        @(posedge done);
-        t_done = $realtime;
+        wait (integ === 1'b0);
+
+        // INTEGRATE runs its 2000 CLK unless the overflow flag ends it
+        if (edges < OVERFLOW_EDGES)
+            check("INTEGRATE lasts exactly 2000 CLK",
+                  given == edges && (t_integ_off - t_integ_on) == 2000 * 50);
+        else
+            check($sformatf("INTEG falls within %0d CLK of edge %0d", OVERFLOW_LATENCY,
+                            OVERFLOW_EDGES),
+                  given >= OVERFLOW_EDGES && t_integ_off > t_overflow_edge &&
+                  (t_integ_off - t_overflow_edge) <= OVERFLOW_LATENCY * 50 &&
+                  (t_integ_off - t_integ_on) <= 2000 * 50);
+
+        wait (done === 1'b1);
         check("DONE at least 3 CLK after INTEG falls", (t_done - t_integ_off) >= 3 * 50);
         expected_count = (edges > 255) ? 255 : edges;
         expected_max = (edges > 255);
@@ -91,6 +117,9 @@ module tb_bounce_logic;
         convert(256, 0);
         convert(257, 0);
         convert(600, 0);
+        // full count early in the integration, one edge short of the flag and on it
+        convert(256, 0, 50000.0);
+        convert(257, 0, 50000.0);
         // odd count whose last edge lands just before INTEG falls
         convert(5, -5);
         $display("%0d checks, %0d failures", checks, failures);

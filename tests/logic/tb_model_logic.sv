@@ -12,6 +12,12 @@ module tb_model_logic;
     localparam real     TRAVERSAL_V         = 1.0;
     localparam real     REBUILD_TOLERANCE_V = 2.0e-3;
 
+    // The flag sets on SW edge 257 and reaches INTEG through the
+    // two-register synchroniser, the sequencer and the INTEG register, in
+    // 3 to 4 CLK.
+    localparam int      OVERFLOW_EDGES      = 257;
+    localparam int      OVERFLOW_LATENCY    = 4;
+
     logic       clk = 1'b0;
     logic       start = 1'b0;
     logic       rst_n = 1'b0;
@@ -127,6 +133,7 @@ module tb_model_logic;
     realtime t_start, t_rst_fall, t_integ_rise, t_integ_fall, t_done;
     real     res_reference, res_hold;
     int      sw_edges;
+    realtime t_overflow_edge;
 
     always @(posedge start) t_start = $realtime;
     always @(negedge rst)   t_rst_fall = $realtime;
@@ -139,10 +146,14 @@ module tb_model_logic;
     always @(posedge integ) begin
         t_integ_rise = $realtime;
         sw_edges = 0;
+        t_overflow_edge = -1.0;
     end
 
     always @(sw)
-        if (integ === 1'b1) sw_edges++;
+        if (integ === 1'b1) begin
+            sw_edges++;
+            if (sw_edges == OVERFLOW_EDGES) t_overflow_edge = $realtime;
+        end
 
     // RES at the end of SETTLE, half a CLK before INTEG rises
     bit settling = 1'b0;
@@ -243,9 +254,11 @@ module tb_model_logic;
     // ------------------------------------------------------------------------
     // Result checks
     // ------------------------------------------------------------------------
-    // The expected edge count comes from the current and the measured
-    // integration time. COUNT and MAX follow it, and the rebuilt VR from
-    // COUNT and the residue must match the integrated charge.
+    // The expected edge count comes from the current over the full 2000 CLK,
+    // and COUNT and MAX follow it. Below 257 edges INTEGRATE must run its
+    // 2000 CLK, and the rebuilt VR from COUNT and the residue must match the
+    // charge integrated while INTEG was high. From 257 edges on, the overflow
+    // flag must end INTEGRATE early.
     task automatic check_result(input string name);
         real     integ_s;
         real     charge_v;
@@ -264,14 +277,22 @@ module tb_model_logic;
 
         integ_s = (t_integ_fall - t_integ_rise) * 1.0e-9;
         charge_v = ipd * integ_s / c_int;
-        expected_edges = $rtoi($floor(charge_v / TRAVERSAL_V));
+        expected_edges = $rtoi($floor(ipd * INTEG_CYCLES * CLK_PERIOD * 1.0e-9 / c_int /
+                                      TRAVERSAL_V));
         expected_count = expected_edges > 255 ? 255 : expected_edges;
         expected_max = expected_edges > 255;
 
         check($sformatf("%s: SETTLE lasts %0d CLK", name, SETTLE_CYCLES),
               cycles_between(t_rst_fall, t_integ_rise) == SETTLE_CYCLES);
-        check($sformatf("%s: INTEGRATE lasts %0d CLK", name, INTEG_CYCLES),
-              cycles_between(t_integ_rise, t_integ_fall) == INTEG_CYCLES);
+        if (expected_edges < OVERFLOW_EDGES)
+            check($sformatf("%s: INTEGRATE lasts %0d CLK", name, INTEG_CYCLES),
+                  cycles_between(t_integ_rise, t_integ_fall) == INTEG_CYCLES);
+        else
+            check($sformatf("%s: INTEG falls within %0d CLK of SW edge %0d", name,
+                            OVERFLOW_LATENCY, OVERFLOW_EDGES),
+                  t_overflow_edge >= 0 && t_integ_fall > t_overflow_edge &&
+                  t_integ_fall - t_overflow_edge <= OVERFLOW_LATENCY * CLK_PERIOD &&
+                  cycles_between(t_integ_rise, t_integ_fall) <= INTEG_CYCLES);
         check($sformatf("%s: DONE at least 3 CLK after INTEG falls", name),
               t_done - t_integ_fall >= 3 * CLK_PERIOD);
         check($sformatf("%s: COUNT and MAX move no sooner than 3 CLK after INTEG falls", name),
@@ -427,11 +448,15 @@ module tb_model_logic;
         convert("turn 255, 15 ns before INTEG falls", current_for_turn(255, 15.0));
         convert("turn 256, 15 ns before INTEG falls", current_for_turn(256, 15.0));
         convert("turn 256, 15 ns after INTEG falls", current_for_turn(256, -15.0));
+        convert("turn 257, 410 ns before INTEG falls", current_for_turn(257, 410.0));
+        convert("turn 257, 15 ns before INTEG falls", current_for_turn(257, 15.0));
+        convert("turn 257, 15 ns after INTEG falls", current_for_turn(257, -15.0));
 
         // START again in each phase
         restart("START in RESET", current_for(7.3), "RESET", 20);
         restart("START in INTEGRATE", current_for(7.3), "INTEGRATE", 1000);
-        restart("START in INTEGRATE past full scale", current_for(400.5), "INTEGRATE", 1500);
+        restart("START in INTEGRATE near overflow", current_for(400.5), "INTEGRATE", 1200);
+        restart("START after an overflow", current_for(400.5), "HOLD", 1);
         restart("START as INTEG falls", current_for(8.7), "HOLD", 0);
         restart("START in HOLD before DONE", current_for(8.3), "HOLD", 2);
         restart("START after DONE", current_for(9.3), "READY", 5);
@@ -439,7 +464,7 @@ module tb_model_logic;
 
         // RST_N low mid-conversion and over a held result
         system_reset("RST_N in INTEGRATE", current_for(12.7), 700);
-        system_reset("RST_N in INTEGRATE past full scale", current_for(600.5), 1900);
+        system_reset("RST_N in INTEGRATE near overflow", current_for(600.5), 800);
         reset_result("RST_N over MAX", current_for(300.5));
 
         $display("bench checks = %0d", checks);

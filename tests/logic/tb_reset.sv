@@ -54,31 +54,33 @@ module tb_reset;
     // ------------------------------------------------------------------------
     // Bounces during the integration
     // ------------------------------------------------------------------------
-    // SW toggles every 700 ns while INTEG is high and holds while it is low,
-    // as the gated latch does.
+    // SW toggles every sw_spacing while INTEG is high and holds while it is
+    // low, as the gated latch does. At 150 ns the overflow flag ends the
+    // integration at the 257th edge.
+    realtime sw_spacing = 700.0;
+
     initial forever begin
         @(posedge integ);
         while (integ) begin
-            #700;
+            #(sw_spacing);
             if (integ) sw = ~sw;
         end
     end
 
-    // ------------------------------------------------------------------------
-    // Sequence
-    // ------------------------------------------------------------------------
-    initial begin
-        int waited;
-
-        // registers start unknown, as at power-up
-        #13 rst_n = 1'b0;
-        #1 watching = 1'b1;
-        #(10 * CLK_PERIOD + 7) rst_n = 1'b1;
-        #(200 * CLK_PERIOD);
-
+    task automatic convert(input realtime spacing);
+        int waited = 0;
+        sw_spacing = spacing;
         @(negedge clk) start = 1'b1;
         repeat (3) @(negedge clk);
         start = 1'b0;
+
+        // DONE of the last result falls in RESET
+        while (done !== 1'b0 && waited < 8) begin
+            @(posedge clk);
+            waited++;
+        end
+        if (done !== 1'b0)
+            $fatal(1, "DONE did not fall within %0d CLK of START", waited);
 
         waited = 0;
         while (done !== 1'b1 && waited < 2200) begin
@@ -92,6 +94,20 @@ module tb_reset;
         // latch forced back to the rise copy for the next RESET
         sw = 1'b0;
         #(100 * CLK_PERIOD);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+    initial begin
+        // registers start unknown, as at power-up
+        #13 rst_n = 1'b0;
+        #1 watching = 1'b1;
+        #(10 * CLK_PERIOD + 7) rst_n = 1'b1;
+        #(200 * CLK_PERIOD);
+
+        convert(700.0);
+        convert(150.0);
         watching = 1'b0;
 
         $display("reset samples = %0d", samples);

@@ -3,8 +3,8 @@
 LEAP-BOUNCE is a light-to-digital channel on SKY130 at 1.8 V (1.62 to 1.98 V,
 0 to 70 C) for the ambient-light input of a microcontroller that shares its
 supply. It turns a photodiode current of 200 pA to 1 uA into an 8-bit bounce
-count and a residue voltage in one integration of exactly 2000 clock periods
-(100 us at 20 MHz).
+count and a residue voltage in one integration of 2000 clock periods (100 us
+at 20 MHz), which ends early above full scale.
 
 ## 1 Design
 
@@ -38,8 +38,10 @@ delay does not, so the cancellation is exact only near tt.
 Above full scale (about 2.3 uA at ff_hot and 2.95 uA at ss_cold) the count
 saturates at 255 and MAX is set. The integrator's first stage slews at
 6 V/us and its 32 uA load sources the rise copy while slewing INT, so INT
-keeps bouncing faster than 255 times in 100 us for brighter light. Inputs of
-3, 4 and 10 uA read MAX at every corner.
+keeps bouncing faster than 255 times in 100 us for brighter light. The
+counter flags SW edge 257, after which MAX is certain, and the flag ends the
+integration early, so the channel does not slew and toggle for the rest of
+the 100 us. Inputs of 3, 4 and 10 uA read MAX at every corner.
 
 TM must be stable 0.2 ms before START when test mode is entered. After TM
 falls, and after power-up, START must wait the input start-up time (50 ms at

@@ -126,9 +126,10 @@ crossings: build crossings-linearity solver-accuracy
 
 # The tables of the corner crossings document, from the logs above, for example
 #   make crossings-tables RUN="commit abc1234"
+# BLOCK_RUN names the block runs where they come from an earlier run.
 crossings-tables:
 	@test -n "$(RUN)" || { echo "name the run: make crossings-tables RUN=\"...\"" >&2; exit 1; }
-	$(PYTHON) doc/plots/crossings_table.py --run "$(RUN)"
+	$(PYTHON) doc/plots/crossings_table.py --run "$(RUN)" $(if $(BLOCK_RUN),--block-run "$(BLOCK_RUN)")
 
 crossings-linearity: build
 	@mkdir -p build/crossings

@@ -28,6 +28,7 @@ STEP = 1.0
 FIELDS = ("k", "max", "vref", "vhold", "idiode", "idd", "ipin")
 TURN_FIELDS = ("up", "down", "sw")
 RECORD = re.compile(r"^conversion\s+(\S+)\s+(.*)$")
+PSEUDO_OPERATING_POINT = "Transient op started"
 
 
 class RecordError(ValueError):
@@ -40,6 +41,10 @@ class RecordError(ValueError):
 def parse(lines, fields=FIELDS + TURN_FIELDS):
     records = {}
     for line in lines:
+        # a pseudo-transient operating point can leave the input stage unsettled
+        if PSEUDO_OPERATING_POINT in line:
+            raise RecordError("the operating point fell back to a pseudo-transient, "
+                              "so the channel need not have started settled")
         match = RECORD.match(line.strip())
         if not match:
             continue

@@ -1854,9 +1854,7 @@ tick put a breakpoint at both edges of CLK, every 25 ns, and each breakpoint
 restarts the step at a tenth of the gap, so a quiet ramp cost about 4.4
 points per 25 ns. The logic acts on rising CLK edges only, so the harness now
 divides CLKD by two before the tick, and the steps in which an output of the
-logic can change still end on their edge. The default matrix solver (Sparse
-1.3) spent about a fifth of the analysis time in factoring, and the harness
-now selects KLU.
+logic can change still end on their edge.
 
 Runs without any tick and with a maximum step of 10 or 20 ns cost about as
 much as the divided tick, and stopped on time reversals at ff_hot (six at
@@ -1864,11 +1862,19 @@ much as the divided tick, and stopped on time reversals at ff_hot (six at
 (three at 20 ns). They were dropped. A run with ``.options bypass=1`` read
 k = 10 for 100 nA at tt, against 9, and was dropped too.
 
+The KLU solver factored the matrix in half the time of the default Sparse
+1.3, and a 100 nA conversion at tt took 36 s against 47 s. At ss_cold,
+however, the linearity testbench took 707257 Newton iterations with KLU
+against 219800 with Sparse (703 s against 306 s), the fs corners at 1.98 V
+took about 1000 s against about 200 s at the other crossings, and at sf,
+1.98 V, 70 C the operating point failed (section 19.5). KLU was dropped, and
+the harness keeps Sparse.
+
 The following table gives single conversions made with signoff sim on copies
-of the harness in build/, with the cells of commit 793765b. The runs of the
-100 nA and of the 10 uA conversion ran at the same time, with up to five
-other runs on the machine, and the two 1 uA runs in different batches, so
-the analysis times compare only roughly.
+of the harness in build/, with the cells of commit 793765b. The runs of each
+conversion ran at the same time, with up to five other runs on the machine,
+except the two 1 uA runs, which ran in different batches, so the analysis
+times compare only roughly.
 
 .. list-table::
    :header-rows: 1
@@ -1921,29 +1927,66 @@ the analysis times compare only roughly.
      - 116.4
      - 92
      - 925.44 nA
-   * - 10 uA, tt (overrange)
+   * - linearity (1 nA to 1 uA), ss_cold
      - both edges, Sparse
-     - 109858
-     - 40330
-     - 485994
-     - 586.7
-     - 255, MAX
-     - 
-   * - 10 uA, tt (overrange)
+     - 102341
+     - 10502
+     - 290580
+     - 398.6
+     - 0, 0, 8, 90
+     -
+   * - linearity (1 nA to 1 uA), ss_cold
+     - rising edges, Sparse
+     - 65335
+     - 11760
+     - 219800
+     - 305.8
+     - 0, 0, 8, 90
+     -
+   * - linearity (1 nA to 1 uA), ss_cold
      - rising edges, KLU
-     - 103394
-     - 42064
-     - 476742
-     - 453.5
-     - 255, MAX
-     - 
+     - 74060
+     - 14755
+     - 707257
+     - 703.0
+     - 0, 0, 8, 90
+     -
 
 The 1 uA conversion at ff, 1.98 V, 0 C, high read 925.42 nA with the former
-harness, and 925.37 nA at reltol 1e-4 (section 19.1). At ff_hot the divided
-tick with KLU read k = 112 and 1120.51 nA (1120.47 nA before), and at ss_cold
-k = 90 with the residue 0.8 mV from the former harness's. No run had an
-unexplained SW edge or a time reversal. Above full scale the turns dominate,
-and the divided tick saves little there; KLU's factoring takes 64 s of the
-453 s, against 129 s of 587 s with Sparse. The two 100 nA conversions of the
-ripple testbench at ff_hot took 218 s against 308 s, and the ripple shift
-read +0.252% against +0.249%.
+harness and 925.37 nA at reltol 1e-4 (section 19.1). At ff_hot the divided
+tick read k = 112 and 1120.51 nA with KLU (1120.47 nA before). Above full
+scale the turns dominate and the divided tick saves little: a 10 uA
+conversion at tt took 476742 iterations against 485994.
+
+The divided tick is not free of flips. In the linearity testbench at fs,
+1.98 V, 70 C, with Sparse and with KLU alike, the latch turned 0.18 us
+before INTEG fell in the 10 nA conversion, within a 0.26 ns step after steps
+of 4.5 ns, with SETN high and UP low, while INT stood 0.3 mV above VTH and
+the upper comparator had not yet tripped. k stayed 1, because the true UP
+pulse came after SW had turned, and the turn came early by about the
+comparator's delay. The conversion with both edges ticked had no such edge
+there (commit c311f71). Both settings hold the turn check at the CI corners
+and at ff, 1.98 V, 0 C, high, which is the criterion the harness was chosen
+by (section 19.1), and the corner crossings document records the flip.
+
+19.5 Operating point with KLU
+-----------------------------
+
+With KLU the corner crossings read the 1 nA conversion at sf, 1.98 V, 70 C
+39.9% low. A lone 1 nA conversion there read the same residue with either
+clock tick on Sparse (0.504947 V) and 0.446441 V with KLU, with three times
+the Newton iterations. With KLU both gmin stepping methods and source
+stepping failed at that corner, and ngspice fell back to a pseudo-transient
+operating point that left PD at 0.29 V instead of VB. The input stage
+settles only through the diode current, so the 1 nA conversion, 1 us into
+the run, started with PD still recovering. Sparse finds the settled point by
+true gmin stepping at every corner run.
+
+The operating point of an integrator outside reset is not unique either (INT
+sat at 0.004 V with Sparse and at 1.49 V with KLU), but the reset at START
+clears that. A nodeset of PD and PDJ at 0.4 V let KLU's true gmin stepping
+complete at sf, 1.98 V, 70 C with PD at 0.40145 V, the Sparse value, where
+more gmin or source steps did not. The harness keeps that nodeset with
+Sparse, and rebuild.py now rejects every log in which the operating point
+fell back to a pseudo-transient, so a channel testbench cannot start
+unsettled unseen.

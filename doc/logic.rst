@@ -271,7 +271,7 @@ and the hold of inputs, and optimistic by as much for the setup of inputs
 and the hold of outputs, which keep more than 10 ns of slack.
 
 The results below are from ``python3 flow/flow.py``, the command of the
-flow testbench, run on the logic of this revision with NUM_CORES = 2, on the
+flow testbench, run on the logic of commit 9bfc01f with NUM_CORES = 2, on the
 routed layout with OpenROAD's extracted parasitics. The block has 335 cells
 on a die of 7456 um2, and the command took 1 min 35 s of wall time on a
 machine shared with other simulations.
@@ -304,7 +304,7 @@ machine shared with other simulations.
 =========
 
 The logic figures below are from ``python3 tests/logic/logic_bench.py``, the
-command of the logic testbench, run on the logic of this revision with the
+command of the logic testbench, run on the logic of commit 9bfc01f with the
 RTL around the model at its design values.
 
 .. list-table::

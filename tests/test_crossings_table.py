@@ -85,3 +85,14 @@ def test_solver_runs_at_two_corners_fail(tmp_path):
         "lone_1u tt: k=100, current_1u_na=1006.3, gain_1u=1.0063, unexplained_turns=0\n")
     with pytest.raises(crossings_table.TableError):
         crossings_table.solver_record(str(tmp_path))
+
+
+def test_block_run_named_apart(tmp_path):
+    write_build(tmp_path)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    assert crossings_table.main(["--run", "commit abc1234", "--block-run", "commit def5678",
+                                 "--build", str(tmp_path), "--doc", str(doc)]) == 0
+    assert "commit def5678" in (doc / "crossings_blocks.rst").read_text()
+    assert "commit def5678" not in (doc / "crossings_linearity.rst").read_text()
+    assert "commit abc1234" in (doc / "crossings_solver.rst").read_text()

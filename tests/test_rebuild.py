@@ -335,3 +335,20 @@ def test_command_fails_without_folder(tmp_path):
 
 def test_command_fails_on_unknown_bench(tmp_path):
     assert run(tmp_path, "nokit", record("100n", 10, 0.4, 0.45, 100e-9)).returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+def test_pseudo_transient_operating_point_fails():
+    lines = ["Note: Starting source stepping", "Warning: source stepping failed",
+             "Note: Transient op started", "Note: Transient op finished successfully",
+             record("a", 10, 0.40, 0.50, 101e-9)]
+    with pytest.raises(rebuild.RecordError):
+        rebuild.parse(lines)
+
+
+def test_gmin_stepping_operating_point_passes():
+    lines = ["Warning: Dynamic gmin stepping failed", "Note: True gmin stepping completed",
+             record("a", 10, 0.40, 0.50, 101e-9)]
+    assert rebuild.parse(lines)["a"]["k"] == 10

@@ -17,10 +17,7 @@
 * such flips were accepted about 10 ns before a turn (failure notes, section
 * 19.1). Every conversion record counts the SW edges that no comparator pulse
 * explains.
-* KLU factors the matrix in about half the time of the default solver, with
-* the same counts and residues within 1 mV (failure notes, section 19.4).
 .options gmin=1e-15 method=gear trtol=0.3
-.options klu
 
 * supply, 0.5 ohm each side
 * the deck places VRIPPLE between VDDR and VDDS
@@ -48,6 +45,13 @@ CIBIAS   VDD     IBIAS   0.2p
 * VPDSENSE carries the photocurrent and the junction's dark current
 XPD      VSS     PDJ     sky130_fd_pr__photodiode area=2500 perim=200
 VPDSENSE PD      PDJ     0
+
+* The input stage settles only through the diode current, so the operating
+* point must be the settled one, with PD at VB. A search that falls back to a
+* pseudo-transient can leave PD far from it (0.29 V at sf, 1.98 V, 70 C with
+* the KLU solver, failure notes, section 19.5), and rebuild.py rejects such
+* a log.
+.nodeset v(PD)=0.4 v(PDJ)=0.4
 
 * tester at ATEST, held near 0 V through 100 Mohm when idle
 VATSENSE ATEST   ATESTN  0

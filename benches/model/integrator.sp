@@ -14,7 +14,6 @@ model integrator: reset level, switch charges, lead, slope error and leakage
 * gmin is lowered as in the channel testbenches, because the default puts
 * several pA onto VG.
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 gmin=1e-15
-.options klu
 
 VSUPPLY  VDDS    0       {vdd}
 RVDD     VDDS    VDD     0.5

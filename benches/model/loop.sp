@@ -63,8 +63,6 @@ XUPPER   INT VTH UP NB PB VDD VSS               comparator
 XLOWER   VTL INT DOWN NB PB VDD VSS             comparator
 XLATCH   UP DOWN RST INTEG SW SWB VDD VSS       bounce_latch
 
-.options klu
-
 .control
 set num_threads=1
 * Gear, because the trapezoidal rule rings in the IOUT source current

@@ -163,10 +163,13 @@ def banner(name):
             ".. " + "-" * 76, ""]
 
 
-def render(run, blocks, linearity, solver):
-    """The three tables, as {file name: text}."""
-    note = [f"The table below was generated from the runs of {run}. A figure",
-            "marked with an asterisk misses its limit.", ""]
+def render(run, blocks, linearity, solver, block_run=None):
+    """The three tables, as {file name: text}; block_run names the block runs if other."""
+    def note_of(name):
+        return [f"The table below was generated from the runs of {name}. A figure",
+                "marked with an asterisk misses its limit.", ""]
+
+    note = note_of(run)
     out = {}
     lines = []
     for (name, bench), figures in sorted(blocks.items(), key=lambda item: (item[0][1], item[0][0])):
@@ -174,7 +177,7 @@ def render(run, blocks, linearity, solver):
         label = f"{name} ({bench})" + (f", {unit}" if unit else "")
         lines.append([label] + [cell(figures[c]) if c in figures else "not run"
                                 for c in BLOCK_CORNERS])
-    out["crossings_blocks.rst"] = banner("crossings_blocks.rst") + note + list_table(
+    out["crossings_blocks.rst"] = banner("crossings_blocks.rst") + note_of(block_run or run) + list_table(
         ["Row (testbench)"] + list(BLOCK_CORNERS), lines)
     lines = [[corner] + [cell(linearity[name][corner]) for name, _ in LINEARITY_ROWS]
              for corner in LINEARITY_CORNERS]
@@ -197,12 +200,13 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--run", required=True, help="the run that made the logs, for the text")
+    parser.add_argument("--block-run", help="the run that made the block logs, if not --run")
     parser.add_argument("--build", default=os.path.join(ROOT, "build"))
     parser.add_argument("--doc", default=os.path.join(ROOT, "doc"))
     options = parser.parse_args(argv)
     try:
         tables = render(options.run, block_rows(options.build), linearity_rows(options.build),
-                        solver_record(options.build))
+                        solver_record(options.build), options.block_run)
     except (OSError, TableError) as problem:
         print(f"crossings_table.py: {problem}", file=sys.stderr)
         return 1

@@ -70,14 +70,17 @@ passive crossings and the CI corners.
      - 0
      - high
 
-All runs below were made on commit c311f71, with the channel harness
-at trtol = 0.3 (failure notes, section 19.1). ``make crossings`` runs them:
-``signoff sim benches/crossings/crossings.toml BENCH --corner CORNER
---schematic`` for each block testbench and corner, each in a folder of its
-own, ``make crossings-linearity`` for linearity, and ``make
-solver-accuracy``. doc/plots/crossings_table.py writes the tables of
-sections 2 to 4 from their logs. For time, the three parts of this run were
-started by hand side by side with the same commands (linearity with -j 5).
+The block testbenches were run on commit c311f71, and the channel's
+linearity and the solver-accuracy record on commit 926af6e, with the channel
+harness at trtol = 0.3 (failure notes, section 19.1), the clock tick on rising
+CLK edges only (section 19.4) and the nodeset of PD (section 19.5). The cells
+and block testbenches did not change between the two commits.
+``make crossings`` runs them: ``signoff sim benches/crossings/crossings.toml
+BENCH --corner CORNER --schematic`` for each block testbench and corner, each
+in a folder of its own, ``make crossings-linearity`` for linearity, and
+``make solver-accuracy``. doc/plots/crossings_table.py writes the tables of
+sections 2 to 4 from their logs (``make crossings-tables RUN="commit 926af6e"
+BLOCK_RUN="commit c311f71"``).
 
 2 Block testbenches
 ===================
@@ -96,17 +99,24 @@ margin and the residue buffer's at least 51.9 degrees (ss_passives_low).
 
 .. include:: crossings_linearity.rst
 
-No conversion at any of the fourteen corners has an SW edge that no
-comparator pulse explains. The 1 uA error misses its 3% at one crossing,
-ff_cold_passives_high (ff, 1.98 V, 0 C, resistors and MIM high), where it
-reads +4.19%. There the lead, long with the high passives, over-cancels a
-loop delay that is short with fast devices in the cold, which is the case
-the CI corners do not reach because they pair the MOS and passive corners.
-The LEAP-BOUNCE Architecture, section 12.1, gives +4.2% for a run there
-with reltol 1e-4, so the figure is the circuit's and not the solver's. It is not mended here. Over
-the other thirteen corners the 1 uA error spans -1.80% (fs_low_hot) to
-+2.36% (ss_cold), and 1 nA and 10 nA stay within 1.74% and 0.34%. VG sits
-19 to 27 mV off VTL between the turns, within the 35 mV rows.
+One conversion of the fifty-six has an SW edge that no comparator pulse
+explains: at fs_high_hot the latch turned in the 10 nA conversion 0.18 us
+before INTEG fell, in one short step, while INT stood 0.3 mV above VTH and
+the upper comparator had not yet tripped (failure notes, section 19.4). k
+stayed 1 and the 10 nA error reads -0.12%, but the turn came early by about
+the comparator's delay. The same corner had no such edge with both CLK edges
+ticked (commit c311f71). The miss is on the pending list.
+
+The 1 uA error misses its 3% at one crossing, ff_cold_passives_high (ff,
+1.98 V, 0 C, resistors and MIM high), where it reads +4.19%. There the lead,
+long with the high passives, over-cancels a loop delay that is short with
+fast devices in the cold, which is the case the CI corners do not reach
+because they pair the MOS and passive corners. The LEAP-BOUNCE Architecture,
+section 12.1, gives +4.2% for a run there with reltol 1e-4, so the figure is
+the circuit's and not the solver's. It is not mended here. Over the other
+thirteen corners the 1 uA error spans -1.79% (fs_low_hot) to +2.36%
+(ss_cold), and 1 nA and 10 nA stay within 1.75% and 0.34%. VG sits 19 to
+26 mV off VTL between the turns, within the 35 mV rows.
 
 The supply current row, which holds at tt alone, is printed at every corner
 by these runs and reads up to 129.0 uA at fs_high_hot.
@@ -117,7 +127,7 @@ by these runs and reads up to 129.0 uA at fs_high_hot.
 .. include:: crossings_solver.rst
 
 The harness's trtol = 0.3 changes the rebuilt current of the 1 uA conversion
-at ff_cold_passives_high by +0.009% against reltol 1e-4 added to the same
+at ff_cold_passives_high by +0.010% against reltol 1e-4 added to the same
 settings, well inside the 0.3% allowed, and neither run has an unexplained
 turn. The same conversion at trtol = 1, the setting before, read 947.03 nA
 with ten unexplained edges, 2.34% above the reltol run (failure notes,

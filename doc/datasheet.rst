@@ -272,12 +272,13 @@ mismatch rows hold 30 fixed-seed samples at tt.
 
 The electrical table is generated from the spec/values.csv and spec/table.md
 of a signoff run by doc/plots/electrical_table.py (``make electrical-table``).
-The table below is from the CI run on commit 75bc8ae, whose circuits are
-those of this revision; the generator found a value for every row at each
+The table below is from the CI run on commit c65b60c, whose circuits,
+logic and testbenches are those of this revision; the generator found a value for every row at each
 corner that the row is run at. Two rows are missed, the comparator delay and
 the integrator offset, and both are on the pending list with their reasons.
 The curves and figures of sections 5 to 7 come from runs on commits 726eb3b
-and d131780, before the channel harness's trtol = 0.3, and were not rerun.
+and d131780, before the channel harness's trtol = 0.3, the clock tick on
+rising edges and the overflow's early end, and were not rerun.
 
 .. include:: electrical_table.rst
 

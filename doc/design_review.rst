@@ -347,7 +347,7 @@ revision of the loop.
        The harness sets trtol = 0.3 (failure notes, section 19.1).
      - Rows unexplained_turns_BENCH (at most 0) in all eleven channel
        testbenches and the model testbench at every corner
-       (all 0 at tt, ss_cold and ff_hot in the CI run on commit 75bc8ae); linearity at ff, 1.98 V, 0 C, high in the corner
+       (all 0 at tt, ss_cold and ff_hot in the CI run on commit c65b60c); linearity at ff, 1.98 V, 0 C, high in the corner
        crossings document, section 3.
    * - 31
      - CI used 251 CPU-minutes, past what a 2-core machine finishes in 120
@@ -355,13 +355,17 @@ revision of the loop.
        conversions at three corners.
      - serious
      - Where a conversion's time goes was measured first (failure notes,
-       sections 19.1 and 19.2): the clock tick, about 90% of a 100 nA
+       sections 19.1, 19.2 and 19.4): the clock tick, about 90% of a 100 nA
        conversion, cannot be removed without time reversals in the Icarus
-       bridge. The model's line errors have a testbench of their own with no
-       transistor conversions, so the model fault reruns 1.8 instead of 7.8
-       CPU-minutes a corner. No figure, row or corner left CI.
+       bridge, but the logic acts on rising edges only, so only those are
+       ticked now. An overflow ends the integration at SW edge 257. The
+       model's line errors have a testbench of their own with no transistor
+       conversions, so the model fault reruns 1.8 instead of 7.8 CPU-minutes
+       a corner. No figure, row or corner left CI.
      - The testbench run times document, from the final clean-clone run
-       (the CI run on commit 75bc8ae used 310 CPU-minutes in 55 minutes, so both limits are missed and stand on the pending list).
+       (the CI run on commit c65b60c used 220 CPU-minutes in 40 minutes, and
+       the one on commit 75bc8ae 310 in 55, so both limits are still missed
+       and stand on the pending list).
    * - 32
      - The crossings record and other documents named runs on commits that
        the history no longer holds.
@@ -369,7 +373,8 @@ revision of the loop.
      - The crossings were rerun, the logic bench, the flow and the counter
        fault rerun, and every other reference to a lost commit rephrased as
        a revision no longer in the history.
-     - The corner crossings document (make crossings on commit c311f71), the
+     - The corner crossings document (block testbenches on commit c311f71,
+       linearity and solver accuracy on commit 926af6e), the
        logic document, section 5, and a check of every commit hash in the
        documents against git log.
    * - 36
@@ -377,11 +382,13 @@ revision of the loop.
        times, and a turn check alone cannot see solver error that adds no
        turn.
      - serious
-     - trtol = 0.3 removed every unexplained edge in the runs made, at 1.06
-       times the Newton iterations at 100 nA and 1.24 to 1.29 times at
-       1 uA, against 1.7 times for reltol 1e-4.
-     - The solver-accuracy record (make solver-accuracy), in the corner
-       crossings document, section 4: the 1 uA conversion at ff, 1.98 V,
-       0 C, high reads 925.42 nA at the harness's settings and 925.34 nA
-       with reltol 1e-4 (+0.009%, 0.3% allowed).
+     - trtol = 0.3 removed every unexplained edge at the CI corners and at
+       ff, 1.98 V, 0 C, high, at 1.06 times the Newton iterations at 100 nA
+       and 1.24 to 1.29 times at 1 uA, against 1.7 times for reltol 1e-4.
+       With the tick on rising CLK edges one edge remains at the crossing
+       fs, 1.98 V, 70 C (failure notes, section 19.4), on the pending list.
+     - The solver-accuracy record (make solver-accuracy on commit 926af6e),
+       in the corner crossings document, section 4: the 1 uA conversion at
+       ff, 1.98 V, 0 C, high reads 925.44 nA at the harness's settings and
+       925.35 nA with reltol 1e-4 (+0.010%, 0.3% allowed).
 

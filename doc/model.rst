@@ -238,7 +238,7 @@ of section 8 reruns only that.
 ================================
 
 The figures below are from the model and model_line testbenches of the CI
-run on commit 75bc8ae (``signoff run signoff/leap_bounce.toml``), with the
+run on commit c65b60c (``signoff run signoff/leap_bounce.toml``), with the
 input stage, the copy, int_cap and the comparators extracted (capacitance
 only) and the other blocks on their schematics. Agreement is the model's
 rebuilt current against the transistors' for the same diode current, and the
@@ -255,8 +255,8 @@ conversions have no unexplained turn at any of the three corners.
      - ff_hot
    * - agree_10n_pct
      - within 2%
-     - -0.079
-     - -0.006
+     - -0.024
+     - -0.062
      - 0.063
    * - agree_100n_pct
      - within 2%
@@ -265,9 +265,9 @@ conversions have no unexplained turn at any of the three corners.
      - 0.033
    * - agree_1u_pct
      - within 2%
-     - -0.012
-     - -0.123
-     - -0.138
+     - -0.014
+     - -0.122
+     - -0.141
    * - model_error_1n_pct
      - within 3%
      - -0.029
@@ -457,7 +457,7 @@ the model_line testbench. A
 run of the model testbench on a patched copy (signoff sim at tt) read
 r_lead = 7.13 kohm and a model error of -8.19% at 1 uA, while the
 agreement with the transistors stayed within 0.11%. In the fault run of the
-CI run on commit 75bc8ae the row read -7.77 to -8.66% over the three
+CI run on commit c65b60c the row read -7.77 to -8.66% over the three
 corners (-8.66% at ff_hot), so the fault is caught.
 
 9 What the model leaves out

@@ -57,8 +57,8 @@ therefore counts the UP pulses that began while SW was low, the DOWN pulses
 that began while SW was high and the SW edges of INTEGRATE, and each channel
 testbench holds the edges that no pulse explains at zero (rows
 unexplained_turns_BENCH). The channel harness runs ngspice at trtol = 0.3,
-under which no such edge was seen at any corner run (failure notes,
-section 19).
+under which no such edge was seen at the CI corners, and one at the corner
+crossings, at fs, 1.98 V, 70 C (failure notes, section 19).
 
 A real-number SystemVerilog model of the analog channel (model/) takes its
 parameters from short block simulations at the corner it is run at: the copy
@@ -86,55 +86,55 @@ The layout plots in doc/ are generated from the GDS.
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
 from the `signoff run signoff/leap_bounce.toml` of the CI run on commit
-75bc8ae, with the input stage, the up/down copy, int_cap and both comparators
+c65b60c, with the input stage, the up/down copy, int_cap and both comparators
 extracted (capacitance only) and every other block on its schematic (signoff
 labels such rows "schematic"). Mismatch rows are 30 fixed-seed samples at tt.
 Limits are those of the specification and the project's own rows, and the
 datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
 OPEN: 63 of its 65 spec items passed, and the two missed rows are on the
 pending list.
-The whole CI run used 310 CPU-minutes in 55 minutes on 8 cores,
+The whole CI run used 220 CPU-minutes in 40 minutes on 8 cores,
 against 200 CPU-minutes and 30 minutes, and both are on the pending list
 (the testbench run times document).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| rebuilt current over diode current at 100 nA, typical corner | at least 0.95, at most 1.05 | 0.99557 (tt) | met |
+| rebuilt current over diode current at 100 nA, typical corner | at least 0.95, at most 1.05 | 0.99552 (tt) | met |
 | rebuilt current over diode current at 100 nA; the window holds the MIM corners (11.5%) and the copy ratio | at least 0.8, at most 1.2 | 1.1257 (ff_hot) | met |
-| error at 1 nA, core extracted once drawn | at least -3, at most 3 | 0.25428 % (ss_cold) | met |
-| error at 10 nA, core extracted once drawn | at least -3, at most 3 | 0.22745 % (ff_hot) | met |
-| error at 1 uA, core extracted once drawn | at least -3, at most 3 | 2.3595 % (ss_cold) | met |
-| error at 200 pA and 70 C | at least -10, at most 10 | 0.65551 % (ss_cold temp=70) | met |
-| shift of the 100 nA result under a 50 mV, 10 MHz square ripple on VDD with 2 ns edges | at least -1, at most 1 | 0.25989 % (ss_cold) | met |
-| stretch goal for the ripple shift | at least -0.3, at most 0.3 | 0.25989 % (ss_cold) | met (stretch) |
+| error at 1 nA, core extracted once drawn | at least -3, at most 3 | 0.16918 % (ff_hot) | met |
+| error at 10 nA, core extracted once drawn | at least -3, at most 3 | 0.22827 % (ff_hot) | met |
+| error at 1 uA, core extracted once drawn | at least -3, at most 3 | 2.3589 % (ss_cold) | met |
+| error at 200 pA and 70 C | at least -10, at most 10 | 0.64888 % (ss_cold temp=70) | met |
+| shift of the 100 nA result under a 50 mV, 10 MHz square ripple on VDD with 2 ns edges | at least -1, at most 1 | 0.26936 % (ss_cold) | met |
+| stretch goal for the ripple shift | at least -0.3, at most 0.3 | 0.26936 % (ss_cold) | met (stretch) |
 | worst settling to 1 mV into 5 pF for inputs from 0.35 to 1.45 V | at most 2 | 1.1523 us (ss_cold) | met |
 | residue buffer loop phase margin into 5 pF, worst over its input range | at least 50 | 57.882 deg (ss_cold) | met |
 | integrator amplifier phase margin, worst of the reset and integrate feedback | at least 50 | 56.379 deg (ff_hot) | met |
 | time from a VDD ramp until the rise copy is within 1% of the diode current at 200 pA | at most 50 | 36.269 ms (ss_cold) | met |
-| 20 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | -0.16131 % (tt) | met |
-| 500 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | 0.79043 % (ss_cold) | met |
+| 20 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | -0.16049 % (tt) | met |
+| 500 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | 0.79048 % (ss_cold) | met |
 | VDD current averaged over the integration at 1 uA input | at most 120 | 112.89 uA (tt) | met |
 | upper minus lower trip point, less the 1 V threshold difference | at least -6, at most 6 | 3.1476 mV (tt, 3sigma of 30 samples) | met |
 | down copy over up copy, less one, at 100 nA | at least -3, at most 3 | 2.0112 % (tt, 3sigma of 30 samples) | met |
-| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | -0.078962 % (tt) | met |
-| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | 0.03336 % (ff_hot) | met |
-| model rebuilt current against the transistors at 1 uA | at least -2, at most 2 | -0.13765 % (ff_hot) | met |
+| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | 0.063122 % (ff_hot) | met |
+| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | 0.033466 % (ff_hot) | met |
+| model rebuilt current against the transistors at 1 uA | at least -2, at most 2 | -0.14106 % (ff_hot) | met |
 | model error at 20 pA and 27 C | at least -10, at most 10 | -54.457 % (tt) | missed (stretch) |
 | failed checks of the self-checking bench | at most 0 | 0 (tt) | met |
 | outputs unknown after reset | at most 0 | 0 (tt) | met |
 | violations after detailed routing | at most 0 | 0 (tt) | met |
-| worst setup slack over the slow and fast corners | at least 0 | 37.386 ns (tt) | met |
-| worst hold slack over the slow and fast corners | at least 0 | 0.1924 ns (tt) | met |
+| worst setup slack over the slow and fast corners | at least 0 | 37.369 ns (tt) | met |
+| worst hold slack over the slow and fast corners | at least 0 | 0.1969 ns (tt) | met |
 | 3, 4 and 10 uA on transistors read MAX | at least 1 | 1 (tt bright=3u) | met |
-| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.028023 % (ss_cold temp=70) | met |
-| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.11977 % (ss_cold) | met |
+| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.0049252 % (ss_cold temp=70) | met |
+| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.046769 % (ss_cold) | met |
 | no photocurrent gives no bounce | at most 0 | 0 (tt) | met |
-| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.9948 pA (tt) | met |
+| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.9682 pA (tt) | met |
 | 15 nA ends on one bounce | at least 1, at most 1 | 1 (tt) | met |
 | 35 nA ends on three bounces | at least 3, at most 3 | 3 (tt) | met |
-| error at 15 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.2271 % (ff_hot) | met |
-| error at 35 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.1747 % (ff_hot) | met |
-| 200 pA after a 500 nA test and the stated wait, against a fresh 200 pA | at least -3, at most 3 | 0.053784 % (tt) | met |
+| error at 15 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.22673 % (ff_hot) | met |
+| error at 35 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.17473 % (ff_hot) | met |
+| 200 pA after a 500 nA test and the stated wait, against a fresh 200 pA | at least -3, at most 3 | -0.66939 % (ss_cold) | met |
 | time from a step of the light from 1 uA to 200 pA until the rise copy is within 1% of its final current | at most 50 | 5.9828 ms (tt) | met |
 | ATEST pin current less the programmed current; the tester's 100 Mohm at 0.4 V draws 4 nA | at least 3.5, at most 4.5 | 3.9794 nA (ff_hot) | met |
 | spread of each copy's ratio to the diode current from 1 nA to 1 uA | at most 1 | 0.27124 % (ss_cold) | met |
@@ -149,28 +149,29 @@ against 200 CPU-minutes and 30 minutes, and both are on the pending list
 | integrator offset, VG less VTL, which sets the reset level against the lower trip point; odd counts carry twice it | at least -5, at most 5 | 8.6071 mV (tt, 3sigma of 30 samples) | missed |
 | SW pulses that return after a runt of 0.1 to 3 ns on UP or DOWN during integration, from either state | at most 0 | 0 (tt) | met |
 | buffer offset at 0.4 V less that at 1.4 V, systematic | at least -1, at most 1 | -0.065391 mV (ss_cold) | met |
-| VG less VTL half way along a rising ramp at 1 uA, mean of five ramps | at least -35, at most 35 | -22.062 mV (ff_hot) | met |
-| VG less VTL half way along a falling ramp at 1 uA, mean of five ramps | at least -35, at most 35 | 22.533 mV (ff_hot) | met |
+| VG less VTL half way along a rising ramp at 1 uA, mean of five ramps | at least -35, at most 35 | -22.112 mV (ff_hot) | met |
+| VG less VTL half way along a falling ramp at 1 uA, mean of five ramps | at least -35, at most 35 | 22.528 mV (ff_hot) | met |
 | model error at 1 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.43284 % (ff_hot) | met |
 | model error at 10 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.25814 % (ff_hot) | met |
 | model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 2.214 % (ss_cold) | met |
 | SW edges during integration that no UP or DOWN pulse explains, each of the 12 conversion testbenches | at most 0 | 0 (every corner) | met |
 
 Every SW edge in every conversion of that run has its comparator pulse.
-With the solver's flips gone, the ripple stretch row is met (0.26% at
+With the solver's flips gone, the ripple stretch row is met (0.27% at
 ss_cold, 0.3% allowed), and the model's 20 pA stretch figure is still not
 met (the model document, section 6). The drawn leaves' own configurations
 passed in that run: the comparator (DRC, LVS and its trip spacing, 4.61 mV
 at 3 sigma), the input stage, the copy and int_cap with its planted layout
 fault caught. The channel's three planted faults were caught in the same
 run: the integrator's small Miller capacitor by its phase margin (5.4 deg),
-the short lead resistor by the model's 1 uA error (-8.7%) and the wrapping
-counter by the logic bench (4 failures). Every missed row and part not
+the short lead resistor by the model's 1 uA error (-8.7%) and the overflow
+flag set one rise early by the logic bench (27 failures). Every missed row and part not
 finished is listed with its reason in signoff/pending, which CI prints. The
 corner crossings, with linearity on the extracted core at the sf, fs and
 passive crossings, are recorded in the corner crossings document in doc/;
 there the 1 uA error misses at ff, 1.98 V, 0 C with the passives high
-(+4.19%), which is on the pending list too.
+(+4.19%), and one turn at fs, 1.98 V, 70 C is unexplained, both on the
+pending list too.
 
 ## 3 Set-up
 
@@ -192,7 +193,8 @@ Outside CI, `make crossings` runs each block's shortest testbench and the
 channel's linearity at the corner crossings, and `make solver-accuracy` one
 1 uA conversion at the harness's settings against the same at reltol 1e-4;
 `make crossings-tables RUN="..."` writes their tables for the corner
-crossings document.
+crossings document (BLOCK_RUN="..." names the block runs where they come
+from an earlier run).
 
 Required tools are ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog,
 Python 3 with pytest and numpy, the sky130A kit under PDK_ROOT, Magic, Netgen,

@@ -94,7 +94,9 @@ or which later part brings it.
    * - 10
      - A wrapping rises counter made 6 uA read as 540 nA.
      - serious
-     - Saturating rises counter, sticky MAX, COUNT = min(k, 255).
+     - Saturating rises counter, sticky MAX, COUNT = min(k, 255). Since
+       commit 9bfc01f an overflow at SW edge 257 also ends the integration,
+       and the logic fault sets that flag one rise early.
      - ``overrange`` at 3 uA on transistors exists. It reads MAX at tt and
        ff_hot but k = 249 at ss_cold, which is listed as open. The sweep over 250 to
        1100 edges comes with the logic bench, and 100 uA with the model.

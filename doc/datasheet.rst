@@ -276,9 +276,10 @@ The table below is from the CI run on commit c65b60c, whose circuits,
 logic and testbenches are those of this revision; the generator found a value for every row at each
 corner that the row is run at. Two rows are missed, the comparator delay and
 the integrator offset, and both are on the pending list with their reasons.
-The curves and figures of sections 5 to 7 come from runs on commits 726eb3b
-and d131780, before the channel harness's trtol = 0.3, the clock tick on
-rising edges and the overflow's early end, and were not rerun.
+The curves and figures of sections 5 and 6 come from runs on commit
+ac4f60c. Those of section 7 come from runs on commit 726eb3b, before the
+channel harness's trtol = 0.3, the clock tick on rising edges and the
+overflow's early end.
 
 .. include:: electrical_table.rst
 
@@ -317,7 +318,7 @@ end of SETTLE and at hold, and the leakage, grow against the signal.
 The waveforms below show INT, the capacitor node FB, VG and SW at the first
 turn at VTH and the first turn at VTL at 1 uA. They come from the run
 ``signoff sim benches/plots/plots.toml turn`` at tt, ss_cold and ff_hot on
-commit 726eb3b, whose cells are those of the CI run on commit d131780, with
+commit ac4f60c, with
 the input stage, the up/down copy, int_cap and the comparators extracted
 (capacitance only) and the other blocks on their schematics. The plot is
 drawn by doc/plots/turn.py.
@@ -343,15 +344,15 @@ and each turn kicks it towards the other side before the integrator recovers.
      - 33.0
      - 29.5
    * - INT crossing VTL to SW falling (ns)
-     - 35.4
+     - 35.5
      - 39.2
      - 30.4
    * - FB short of VTH at SW rising (mV)
-     - 34.2
+     - 34.1
      - 40.4
      - 25.1
    * - FB short of VTL at SW falling (mV)
-     - 26.3
+     - 26.2
      - 32.3
      - 21.4
    * - VG less VTL on the rising ramp (mV)

@@ -361,8 +361,9 @@ each extracting its parameters from the block decks first.
   own 100 nA line.
 
 The range sweep was last run by doc/plots/transfer.py (as ``make
-model-range`` does) on commit 726eb3b, whose cells and model are those of
-the CI run on commit d131780, with the core extracted as in section 5. Every
+model-range`` does) on commit ac4f60c, with the core extracted as in
+section 5, and read the same figures to the digits below as the run on
+commit 726eb3b before the tick and overflow changes. Every
 point from 2.6 uA to 100 uA read MAX at every corner, no point below the
 threshold did, and the rebuilt current never fell as the light grew. The
 table below gives its results; the error at 200 pA is of a 200 pA
@@ -443,8 +444,8 @@ Its row on the worst error from 1 nA to full scale (3%) failed at ss_cold
 in the last run, at 6.37%. The error grows with the slope, because the lead
 and the loop delay cancel exactly only near tt, so the residual that reads
 2.2% at 1 uA at ss_cold reads 6.4% near full scale. The specification's
-rows stop at 1 uA, where the transistors read up to +2.35% at ss_cold (CI
-run on commit d131780), so the sweep shows the channel past 3% from about
+rows stop at 1 uA, where the transistors read up to +2.36% at ss_cold (CI
+run on commit c65b60c), so the sweep shows the channel past 3% from about
 1.29 uA up at that corner. The row is on the pending list.
 
 8 Planted fault

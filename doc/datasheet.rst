@@ -277,9 +277,8 @@ logic and testbenches are those of this revision; the generator found a value fo
 corner that the row is run at. Two rows are missed, the comparator delay and
 the integrator offset, and both are on the pending list with their reasons.
 The curves and figures of sections 5 and 6 come from runs on commit
-ac4f60c. Those of section 7 come from runs on commit 726eb3b, before the
-channel harness's trtol = 0.3, the clock tick on rising edges and the
-overflow's early end.
+ac4f60c, and those of section 7 from runs on commit e268829, whose circuits
+and testbenches are the same.
 
 .. include:: electrical_table.rst
 
@@ -379,7 +378,7 @@ The VDD current averaged over the integration is drawn below against the
 diode current at each corner, from benches/plots/supply.sp (conversions at
 1 nA, 10 nA, 100 nA, 1 uA and 2 uA) run by doc/plots/supply.py through
 ``signoff sim benches/plots/plots.toml supply``, with the drawn leaves
-extracted. The runs were made on commit 726eb3b. Each light step
+extracted. The runs were made on commit e268829. Each light step
 gets a wait of only 20 us, which is enough for the supply current but not for
 the rebuilt current, so the counts of this testbench are not conversion
 results.

@@ -93,9 +93,10 @@ Limits are those of the specification and the project's own rows, and the
 datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
 OPEN: 63 of its 65 spec items passed, and the two missed rows are on the
 pending list.
-The whole CI run used 220 CPU-minutes in 40 minutes on 8 cores,
-against 200 CPU-minutes and 30 minutes, and both are on the pending list
-(the testbench run times document).
+The whole CI run used 220 CPU-minutes in 40 minutes on 8 cores, and a
+second run of the same circuits on commit fd09951 used 267 in 48, against
+200 CPU-minutes and 30 minutes, and both are on the pending list (the
+testbench run times document).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|

@@ -67,28 +67,25 @@ module tb_reset;
         end
     end
 
-    task automatic convert(input realtime spacing);
+    task automatic wait_done(input logic level, input int limit);
         int waited = 0;
+        while (done !== level && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+        if (done !== level)
+            $fatal(1, "DONE did not reach %b within %0d CLK of START", level, waited);
+    endtask
+
+    task automatic convert(input realtime spacing);
         sw_spacing = spacing;
         @(negedge clk) start = 1'b1;
         repeat (3) @(negedge clk);
         start = 1'b0;
 
         // DONE of the last result falls in RESET
-        while (done !== 1'b0 && waited < 8) begin
-            @(posedge clk);
-            waited++;
-        end
-        if (done !== 1'b0)
-            $fatal(1, "DONE did not fall within %0d CLK of START", waited);
-
-        waited = 0;
-        while (done !== 1'b1 && waited < 2200) begin
-            @(posedge clk);
-            waited++;
-        end
-        if (done !== 1'b1)
-            $fatal(1, "DONE did not rise within %0d CLK of START", waited);
+        wait_done(1'b0, 8);
+        wait_done(1'b1, 2200);
         $display("conversion count %0d max %b", count, max);
 
         // latch forced back to the rise copy for the next RESET

@@ -6,17 +6,17 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-LOGIC   := logic/conversion_timer.sv logic/bounce_counter.sv logic/bounce_logic.sv
+LOGIC   := logic/clock_gate.sv logic/conversion_timer.sv logic/bounce_counter.sv logic/bounce_logic.sv
 DRAWN   := int_cap input_stage updown_copy comparator
 GDS     := $(DRAWN:%=build/gds/%.gds)
 PLOTS   := $(DRAWN:%=doc/layout_%.png)
 
-.PHONY: all build logic layout plots matplotlib sheet-plots electrical-table channel signoff unit \
+.PHONY: all build logic routed layout plots matplotlib sheet-plots electrical-table channel signoff unit \
         test crossings crossings-tables crossings-linearity solver-accuracy model-range model-mismatch model-sweeps clean
 
 all: build
 
-build: logic layout
+build: logic layout routed
 
 # ------------------------------------------------------------------------------
 # Logic for the d_cosim co-simulation
@@ -26,6 +26,16 @@ logic: build/logic/bounce_logic
 build/logic/bounce_logic: $(LOGIC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s bounce_logic -o $@ $(LOGIC)
+
+# ------------------------------------------------------------------------------
+# Logic through the stock flow, read by the flow and supply testbenches
+# ------------------------------------------------------------------------------
+ROUTED := build/flow/results/sky130hd/bounce_logic/base/6_final.odb
+
+routed: $(ROUTED)
+
+$(ROUTED): $(LOGIC) flow/config.mk flow/constraint.sdc flow/flow.py
+	$(PYTHON) flow/flow.py route
 
 # ------------------------------------------------------------------------------
 # Drawn leaves, built from the script with klayout.db
@@ -186,5 +196,5 @@ clean:
 logic-bench:
 	$(PYTHON) tests/logic/logic_bench.py
 
-flow:
+flow: routed
 	$(PYTHON) flow/flow.py

@@ -5,7 +5,8 @@ export DESIGN_NAME     = bounce_logic
 export DESIGN_NICKNAME = bounce_logic
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/logic/conversion_timer.sv \
+export VERILOG_FILES = $(PROJECT_ROOT)/logic/clock_gate.sv \
+                       $(PROJECT_ROOT)/logic/conversion_timer.sv \
                        $(PROJECT_ROOT)/logic/bounce_counter.sv \
                        $(PROJECT_ROOT)/logic/bounce_logic.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
@@ -29,3 +30,14 @@ export SETUP_SLACK_MARGIN = 0.1
 # ------------------------------------------------------------------------------
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
+
+# ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+# CLK reaches six registers, the gate's latch and its AND, so the smallest
+# clock buffer drives every branch. The stock tree of clkbuf_16 cells, with
+# delay buffers to balance the gated branch and dummy loads, drew more
+# current at 20 MHz than the registers that it fed.
+export CTS_ARGS = -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+                  -sink_clustering_enable -sink_clustering_size 30 \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_1}

@@ -100,7 +100,7 @@ def corner_timing(env, results, liberty, corner):
     return worst_slacks(result.stdout)
 
 
-def main():
+def flow_environment():
     env = dict(os.environ, PROJECT_ROOT=ROOT)
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not env.get(name):
@@ -109,12 +109,26 @@ def main():
         if not shutil.which(tool):
             raise FlowError(f"missing tool: {tool}")
     env.setdefault("NUM_CORES", "2")
+    return env
 
-    run_flow(env)
+
+def main(argv):
+    if argv not in ([], ["route"]):
+        raise FlowError("usage: flow.py [route]")
+    env = flow_environment()
+
+    # The build routes the logic once, and the timing bench and the supply
+    # testbench read the same results.
+    if argv == ["route"]:
+        run_flow(env)
+        return
 
     settings = make_variables(["RESULTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"], env)
-    with open(os.path.join(settings["LOG_DIR"], "5_2_route.json")) as metrics:
-        violations = route_violations(metrics.read())
+    try:
+        with open(os.path.join(settings["LOG_DIR"], "5_2_route.json")) as metrics:
+            violations = route_violations(metrics.read())
+    except OSError as error:
+        raise FlowError(f"no routed results, run 'make build' first: {error}")
 
     per_corner = {}
     for corner in CORNERS:
@@ -133,7 +147,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module bounce_counter (
-    input  logic       clk,
+    input  logic       tick,
     input  logic       clear,
     input  logic       sw,
     input  logic       capture,
@@ -14,6 +14,7 @@ module bounce_counter (
 );
 
     logic [7:0] rises;
+    logic [1:0] sw_sync;
 
     // SW domain
     // The rising edges of SW itself clock this register. A synchroniser on
@@ -29,7 +30,7 @@ module bounce_counter (
     // overflow flag
     // At 128 rises k is still 255 or 256, so the flag waits for the 129th
     // rise (edge 257), after which MAX is certain. It rises once per
-    // conversion and is synchronised to CLK by the timer.
+    // conversion and is synchronised to the tick by the timer.
     always_ff @(posedge sw or posedge clear) begin
         if (clear)
             overflow <= 1'b0;
@@ -37,13 +38,21 @@ module bounce_counter (
             overflow <= 1'b1;
     end
 
-    // edges = 2 x rises - SW, taken once SW is frozen
-    wire [8:0] edges = {rises, 1'b0} - {8'd0, sw};
+    // tick domain
+    // SW enters the count through a synchroniser, so that it stays a clock
+    // only. Capture comes three ticks after INTEG falls, when rises and the
+    // synchronised SW have held still for two ticks.
+    always_ff @(posedge tick or posedge clear) begin
+        if (clear)
+            sw_sync <= 2'b00;
+        else
+            sw_sync <= {sw_sync[0], sw};
+    end
 
-    // CLK domain
-    // capture comes at least 3 CLK after INTEG falls, so rises and SW are
-    // static when they are sampled here
-    always_ff @(posedge clk or posedge clear) begin
+    // edges = 2 x rises - SW
+    wire [8:0] edges = {rises, 1'b0} - {8'd0, sw_sync[1]};
+
+    always_ff @(posedge tick or posedge clear) begin
         if (clear) begin
             count <= '0;
             max   <= 1'b0;

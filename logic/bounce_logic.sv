@@ -15,6 +15,7 @@ module bounce_logic (
     output logic [7:0] COUNT
 );
 
+    logic tick;
     logic capture;
     logic overflow;
 
@@ -23,6 +24,7 @@ module bounce_logic (
         .rst_n    (RST_N),
         .start    (START),
         .overflow (overflow),
+        .tick     (tick),
         .rst      (RST),
         .integ    (INTEG),
         .capture  (capture),
@@ -30,7 +32,7 @@ module bounce_logic (
     );
 
     bounce_counter counter (
-        .clk      (CLK),
+        .tick     (tick),
         .clear    (RST),
         .sw       (SW),
         .capture  (capture),

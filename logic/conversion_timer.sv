@@ -4,15 +4,17 @@
 `timescale 1ns/1ps
 
 module conversion_timer #(
-    parameter int RESET_CYCLES     = 40,
-    parameter int SETTLE_CYCLES    = 40,
-    parameter int INTEGRATE_CYCLES = 2000,
-    parameter int CAPTURE_CYCLES   = 4
+    parameter int TICK_CYCLES     = 8,
+    parameter int RESET_TICKS     = 5,
+    parameter int SETTLE_TICKS    = 5,
+    parameter int INTEGRATE_TICKS = 250,
+    parameter int HOLD_TICKS      = 3
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic start,
     input  logic overflow,
+    output logic tick,
     output logic rst,
     output logic integ,
     output logic capture,
@@ -28,81 +30,114 @@ module conversion_timer #(
         READY
     } state_t;
 
-    state_t      state;
-    logic [11:0] cycles;
-    logic [1:0]  start_sync;
-    logic        start_seen;
-    logic [1:0]  overflow_sync;
+    state_t     state;
+    logic [7:0] ticks;
+    logic [2:0] phase;
+    logic [1:0] start_sync;
+    logic       start_seen;
+    logic [1:0] overflow_sync;
 
-    // START and the overflow flag are asynchronous to CLK
+    // ------------------------------------------------------------------------
+    // CLK domain
+    // ------------------------------------------------------------------------
+    // START is asynchronous to CLK
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_sync    <= 2'b00;
-            start_seen    <= 1'b0;
-            overflow_sync <= 2'b00;
+            start_sync <= 2'b00;
+            start_seen <= 1'b0;
         end else begin
-            start_sync    <= {start_sync[0], start};
-            start_seen    <= start_sync[1];
-            overflow_sync <= {overflow_sync[0], overflow};
+            start_sync <= {start_sync[0], start};
+            start_seen <= start_sync[1];
         end
     end
 
     wire start_edge = start_sync[1] && !start_seen;
+    wire busy = (state != IDLE) && (state != READY);
 
-    // sequence
+    // tick phase
+    // Every phase of a conversion lasts a whole number of ticks, so the
+    // sequencer and the capture registers are clocked once in TICK_CYCLES,
+    // and not at all between conversions.
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            phase <= '0;
+        else if (start_edge || !busy)
+            phase <= '0;
+        else
+            phase <= phase + 1'b1;
+    end
+
+    wire tick_enable = start_edge || (busy && phase == 3'(TICK_CYCLES - 1));
+
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (tick_enable),
+        .gated_clk (tick)
+    );
+
+    // ------------------------------------------------------------------------
+    // Tick domain
+    // ------------------------------------------------------------------------
+    // The overflow flag is asynchronous to CLK
+    always_ff @(posedge tick or negedge rst_n) begin
+        if (!rst_n)
+            overflow_sync <= 2'b00;
+        else
+            overflow_sync <= {overflow_sync[0], overflow};
+    end
+
+    // sequence, with registered outputs so the analog switches see clean edges
+    always_ff @(posedge tick or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= IDLE;
-            cycles <= '0;
+            state <= IDLE;
+            ticks <= '0;
+            rst   <= 1'b1;
+            integ <= 1'b0;
+            done  <= 1'b0;
         end else if (start_edge) begin
-            state  <= RESET;
-            cycles <= 12'(RESET_CYCLES - 1);
+            state <= RESET;
+            ticks <= 8'(RESET_TICKS - 1);
+            rst   <= 1'b1;
+            integ <= 1'b0;
+            done  <= 1'b0;
         end else begin
             case (state)
                 RESET:
-                    if (cycles == 0) begin
-                        state  <= SETTLE;
-                        cycles <= 12'(SETTLE_CYCLES - 1);
+                    if (ticks == 0) begin
+                        state <= SETTLE;
+                        ticks <= 8'(SETTLE_TICKS - 1);
+                        rst   <= 1'b0;
                     end else
-                        cycles <= cycles - 1'b1;
+                        ticks <= ticks - 1'b1;
                 SETTLE:
-                    if (cycles == 0) begin
-                        state  <= INTEGRATE;
-                        cycles <= 12'(INTEGRATE_CYCLES - 1);
+                    if (ticks == 0) begin
+                        state <= INTEGRATE;
+                        ticks <= 8'(INTEGRATE_TICKS - 1);
+                        integ <= 1'b1;
                     end else
-                        cycles <= cycles - 1'b1;
-                // An overflow leaves INTEGRATE as if the cycles had run out, so
+                        ticks <= ticks - 1'b1;
+                // An overflow leaves INTEGRATE as if the ticks had run out, so
                 // HOLD, the capture and DONE keep their timing.
                 INTEGRATE:
-                    if (cycles == 0 || overflow_sync[1]) begin
-                        state  <= HOLD;
-                        cycles <= 12'(CAPTURE_CYCLES - 1);
+                    if (ticks == 0 || overflow_sync[1]) begin
+                        state <= HOLD;
+                        ticks <= 8'(HOLD_TICKS - 1);
+                        integ <= 1'b0;
                     end else
-                        cycles <= cycles - 1'b1;
+                        ticks <= ticks - 1'b1;
                 HOLD:
-                    if (cycles == 0)
+                    if (ticks == 0) begin
                         state <= READY;
-                    else
-                        cycles <= cycles - 1'b1;
+                        done  <= 1'b1;
+                    end else
+                        ticks <= ticks - 1'b1;
                 default:
-                    cycles <= '0;
+                    ticks <= '0;
             endcase
         end
     end
 
-    // registered outputs, so the analog switches see clean edges
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rst     <= 1'b1;
-            integ   <= 1'b0;
-            capture <= 1'b0;
-            done    <= 1'b0;
-        end else begin
-            rst     <= (state == IDLE) || (state == RESET);
-            integ   <= (state == INTEGRATE);
-            capture <= (state == HOLD) && (cycles == 0);
-            done    <= (state == READY);
-        end
-    end
+    // COUNT and MAX load on the tick that raises DONE
+    assign capture = (state == HOLD) && (ticks == 0) && !start_edge;
 
 endmodule

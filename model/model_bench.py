@@ -24,7 +24,7 @@ import rebuild  # noqa: E402
 
 ROOT = extract.ROOT
 SOURCES = ("model/leap_bounce_model.sv", "model/tb_model.sv", "logic/conversion_timer.sv",
-           "logic/bounce_counter.sv", "logic/bounce_logic.sv")
+           "logic/bounce_counter.sv", "logic/clock_gate.sv", "logic/bounce_logic.sv")
 
 # model conversions: photocurrent, with the dark current added at run time
 LINE = ("line_100n", 100e-9)

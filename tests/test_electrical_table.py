@@ -220,3 +220,13 @@ def test_run_must_be_named(tmp_path):
                              "--out", str(tmp_path / "table.rst")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_post_source_is_added_to_the_netlists():
+    entries = {"tt": [(112.9, "met", "extracted")]}
+    row = {"name": "a", "figure": "supply.idd_channel_ua"}
+    assert electrical_table.source_text(row, entries, {"supply": "deck"}) == \
+        "extracted, logic by Liberty power of the routed netlist"
+    other = {"name": "b", "figure": "linearity.idd_1u_ua"}
+    assert electrical_table.source_text(other, entries, {"linearity": "deck"}) == "extracted"
+    assert electrical_table.source_text(row, {}, {"supply": "deck"}) == "not measured"

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-SOURCES = ["logic/conversion_timer.sv", "logic/bounce_counter.sv", "logic/bounce_logic.sv",
+SOURCES = ["logic/clock_gate.sv", "logic/conversion_timer.sv", "logic/bounce_counter.sv", "logic/bounce_logic.sv",
            "tests/logic/tb_bounce_logic.sv"]
 
 

@@ -133,7 +133,10 @@ def test_logic_bench_catches_an_early_overflow(tmp_path):
     result = run_runner(str(root))
     assert result.returncode == 0, result.stderr
     failed = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
-    assert any("257.7 traversals: MAX 0, expected 1" in line for line in failed), result.stdout
+    assert any("255 edges, then dark: INTEGRATE lasts 2000 CLK" in line for line in failed), \
+        result.stdout
+    assert any("256 edges, then dark: INTEGRATE lasts 2000 CLK" in line for line in failed), \
+        result.stdout
     assert not any("255.3 traversals" in line for line in failed), result.stdout
     assert "failures = 0" not in result.stdout.splitlines()
 

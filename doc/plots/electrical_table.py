@@ -32,6 +32,12 @@ COMMAND_SOURCES = {
     "flow": "routed logic netlist",
 }
 
+# Deck testbenches whose script adds a figure that is not simulated on
+# transistors.
+POST_SOURCES = {
+    "supply": "logic by Liberty power of the routed netlist",
+}
+
 
 class TableError(ValueError):
     pass
@@ -218,7 +224,11 @@ def source_text(row, entries, benches):
     if benches.get(bench) == "command" and bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     netlists = sorted({entry[2] for corner in entries.values() for entry in corner if entry[2]})
-    return ", ".join(netlists) if netlists else "not measured"
+    if not netlists:
+        return "not measured"
+    if bench in POST_SOURCES:
+        netlists.append(POST_SOURCES[bench])
+    return ", ".join(netlists)
 
 
 def missing_corners(row, values, corners):

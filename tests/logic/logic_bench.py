@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-LOGIC = ["logic/conversion_timer.sv", "logic/bounce_counter.sv", "logic/bounce_logic.sv"]
+LOGIC = ["logic/clock_gate.sv", "logic/conversion_timer.sv", "logic/bounce_counter.sv", "logic/bounce_logic.sv"]
 MODEL = "model/leap_bounce_model.sv"
 PARAMS = "tests/cases/logic_design_values.txt"
 RESET_BENCH = "tests/logic/tb_reset.sv"

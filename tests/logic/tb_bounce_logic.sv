@@ -15,10 +15,11 @@ module tb_bounce_logic;
     int failures = 0;
     int checks = 0;
 
-    // The flag sets on edge 257 and reaches INTEG through the two-register
-    // synchroniser, the sequencer and the INTEG register, in 3 to 4 CLK.
+    // The flag sets on edge 257, waits for the next tick and passes the
+    // two-register synchroniser, so INTEG falls on the third tick after it,
+    // within 24 CLK.
     localparam int OVERFLOW_EDGES   = 257;
-    localparam int OVERFLOW_LATENCY = 4;
+    localparam int OVERFLOW_LATENCY = 24;
 
     bounce_logic dut (
         .CLK   (clk),

@@ -12,11 +12,11 @@ module tb_model_logic;
     localparam real     TRAVERSAL_V         = 1.0;
     localparam real     REBUILD_TOLERANCE_V = 2.0e-3;
 
-    // The flag sets on SW edge 257 and reaches INTEG through the
-    // two-register synchroniser, the sequencer and the INTEG register, in
-    // 3 to 4 CLK.
+    // The flag sets on SW edge 257, waits for the next tick and passes the
+    // two-register synchroniser, so INTEG falls on the third tick after it,
+    // within 24 CLK.
     localparam int      OVERFLOW_EDGES      = 257;
-    localparam int      OVERFLOW_LATENCY    = 4;
+    localparam int      OVERFLOW_LATENCY    = 24;
 
     logic       clk = 1'b0;
     logic       start = 1'b0;
@@ -375,6 +375,26 @@ module tb_model_logic;
         wait_cycles(10);
     endtask
 
+    // light that goes dark after a given SW edge, early in INTEGRATE
+    // Below 257 edges the overflow must not end INTEGRATE, however early the
+    // edges come. The charge check is left out, because the current steps.
+    task automatic light_off(input string name, input real current, input int edges);
+        begin_case();
+        ipd = current;
+        pulse_start(name);
+        @(posedge integ);
+        wait (sw_edges == edges || integ !== 1'b1);
+        ipd = 0.0;
+        wait_for_done(name);
+        if (lost) return;
+        check($sformatf("%s: INTEGRATE lasts %0d CLK", name, INTEG_CYCLES),
+              cycles_between(t_integ_rise, t_integ_fall) == INTEG_CYCLES);
+        check($sformatf("%s: COUNT %0d, expected %0d", name, count, edges > 255 ? 255 : edges),
+              count == (edges > 255 ? 255 : edges));
+        check($sformatf("%s: MAX %b, expected %b", name, max, edges > 255),
+              max == (edges > 255));
+    endtask
+
     // RST_N pulled low while a conversion runs
     task automatic system_reset(input string name, input real current, input int cycles_into);
         begin_case();
@@ -451,6 +471,10 @@ module tb_model_logic;
         convert("turn 257, 410 ns before INTEG falls", current_for_turn(257, 410.0));
         convert("turn 257, 15 ns before INTEG falls", current_for_turn(257, 15.0));
         convert("turn 257, 15 ns after INTEG falls", current_for_turn(257, -15.0));
+
+        // edges 255 and 256 early, then dark
+        light_off("255 edges, then dark", current_for(400.5), 255);
+        light_off("256 edges, then dark", current_for(400.5), 256);
 
         // START again in each phase
         restart("START in RESET", current_for(7.3), "RESET", 20);

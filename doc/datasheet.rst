@@ -144,7 +144,9 @@ three signals below, which are not pins of the channel.
 
 A rising edge of START, in any phase, starts a conversion from RESET. START is
 synchronised to CLK by two registers, and the phases below follow, counted on
-CLK.
+CLK. The sequencer runs on a gated copy of CLK that pulses once in 8 cycles
+during a conversion and not at all between conversions, so every phase is a
+whole number of these ticks.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +169,7 @@ CLK.
      - INTEG = 1: the hold switch is closed, SW picks the copy, and every SW
        edge is counted. An overflow ends this phase early (section 8).
    * - HOLD
-     - 4
+     - 24
      - INTEG = 0: the comparators are gated off, so the latch and SW freeze,
        the copies are parked and INT holds. COUNT and MAX are captured at the
        end of this phase.
@@ -197,16 +199,16 @@ from bright to dim light.
      - longer than one CLK period
      - synchronised by two registers (the testbenches hold it 200 ns)
    * - START rising to INTEG rising
-     - 83 to 84 CLK
+     - 82 to 83 CLK
      - depends on the phase of START against CLK
    * - INTEG high
      - 2000 CLK
      - below the overflow
    * - SW edge 257 to INTEG falling
-     - 3 to 4 CLK
+     - 16 to 24 CLK
      - overflow only, unless INTEG falls first at 2000 CLK
    * - INTEG falling to COUNT and MAX captured
-     - 4 CLK
+     - 24 CLK
      - DONE rises on the same CLK edge
    * - Residue reference read
      - at the end of SETTLE
@@ -222,7 +224,7 @@ from bright to dim light.
      - the input start-up time, at most 50 ms at 200 pA
      - the input stage recovers through the diode current
    * - Conversion time, START rising to DONE rising
-     - 2087 to 2088 CLK (104.4 us)
+     - 2106 to 2107 CLK (105.3 us)
      - RESET, SETTLE, INTEGRATE and HOLD, shorter after an overflow
 
 3.3 Result
@@ -385,10 +387,46 @@ results.
 
 .. image:: plot_supply.png
 
-The current rises with the light. It reads 105.1 uA at 1 nA and 112.9 uA
-at 1 uA at tt, 94.0 uA to 99.8 uA at ss_cold and 121.5 uA to 128.6 uA at
-ff_hot (1 nA to 1 uA). The specification's 120 uA holds at 1.8 V, 27 C and 1 uA only, and
-the ff_hot figures at 1.98 V and 70 C lie above it.
+The plot counts the analog top alone. Its current rises with the light. It
+reads 105.1 uA at 1 nA and 112.9 uA at 1 uA at tt, 94.0 uA to 99.8 uA at
+ss_cold and 121.5 uA to 128.6 uA at ff_hot (1 nA to 1 uA).
+
+The channel draws the analog top's current and that of bounce_logic, which
+share VDD. The supply testbench (benches/supply.sp with benches/supply.py)
+gives the channel's current at 1.8 V, 27 C and 1 uA. It runs one 1 uA
+conversion on transistors with the drawn leaves extracted, replays the SW
+edges of that conversion into a gate-level run of the routed logic, and adds
+the logic's power from the kit's Liberty tables (tt, 25 C, 1.80 V) with the
+routed parasitics and the switching of the whole integration. The figures
+below are from ``signoff sim signoff/leap_bounce.toml supply --corner tt``
+on commit aed6f1c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - Current averaged over the integration
+   * - Analog top
+     - transistors, drawn leaves extracted
+     - 112.89 uA
+   * - bounce_logic, as routed
+     - Liberty power of the routed netlist
+     - 8.94 uA
+   * - Channel
+     - sum
+     - 121.8 uA, against the specification's 120 uA
+
+The channel misses the specification's 120 uA by 1.8 uA, and the row is on
+the pending list. Six registers and the clock gate's latch see every CLK
+edge, which costs about 0.8 uW a register in the Liberty tables, and the
+registers of the sequencer and the capture see one CLK edge in eight. A
+transistor-level run of the routed logic outside CI, over 4 us of INTEGRATE,
+read about 1.5 times less than the Liberty power of the same netlist (the
+failure notes, section 20.3), so the Liberty figure is taken as an upper
+bound.
+At ff_hot (1.98 V, 70 C) the analog top alone lies above 120 uA, and the
+specification states the supply current at 1.8 V, 27 C and 1 uA only.
 
 8 Overrange
 ===========
@@ -405,10 +443,11 @@ The threshold at each corner is also the first row of the table in section 5.
 
 Above full scale the integration ends early. The counter sets an overflow
 flag on SW edge 257, the 129th rise, after which k exceeds 255 whatever the
-state of SW. The flag is synchronised to CLK by two registers and ends
-INTEGRATE as if its 2000 CLK had run out, within the time given in section
-3.2. HOLD then follows as in a full conversion, so the comparators are gated
-off, SW freezes, and COUNT and MAX are captured 4 CLK after INTEG falls,
+state of SW. The flag is synchronised to the sequencer's tick by two
+registers and ends INTEGRATE as if its 2000 CLK had run out, within the time
+given in section 3.2. HOLD then follows as in a full conversion, so the
+comparators are gated off, SW freezes, and COUNT and MAX are captured 24 CLK
+after INTEG falls,
 with DONE rising on the same CLK edge. The result is COUNT 255 and MAX 1.
 RES then holds the charge of a shortened integration and carries no
 information. A count of 256 edges sets no flag, so that conversion runs its

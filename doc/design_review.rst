@@ -79,7 +79,7 @@ or which later part brings it.
      - SW gated by INTEG read every odd count one too high.
      - serious
      - The latch inputs are gated, SW freezes, and the count uses the frozen
-       SW, captured 4 CLK after INTEG falls.
+       SW, captured 24 CLK after INTEG falls.
      - ``odd_counts`` at 15 nA and 35 nA exists. The logic bench with SW edges
        near INTEG comes with the logic bench.
    * - 9
@@ -393,4 +393,11 @@ revision of the loop.
        in the corner crossings document, section 4: the 1 uA conversion at
        ff, 1.98 V, 0 C, high reads 925.44 nA at the harness's settings and
        925.35 nA with reltol 1e-4 (+0.010%, 0.3% allowed).
-
+   * - 37
+     - The supply row counted the analog top only; the logic at 20 MHz added
+       38.6 uA.
+     - serious
+     - Gated sequencer clock and a small clock tree; 121.8 uA remains, on the
+       pending list.
+     - ``supply`` testbench, row supply_current_channel (failure notes,
+       section 20).

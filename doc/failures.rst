@@ -1990,3 +1990,98 @@ more gmin or source steps did not. The harness keeps that nodeset with
 Sparse, and rebuild.py now rejects every log in which the operating point
 fell back to a pseudo-transient, so a channel testbench cannot start
 unsettled unseen.
+
+20 Supply current with the logic
+================================
+
+20.1 The logic counted nowhere
+------------------------------
+
+The supply row took the VDD current of the analog top in the linearity
+testbench, where bounce_logic runs in Icarus and draws nothing. The logic
+shares VDD, and its sequencer and cycle counter were clocked at 20 MHz
+through the whole integration by a stock clock tree of clkbuf_16 cells. The
+supply testbench now adds the routed logic's Liberty power, with the SW
+edges of the same 1 uA conversion replayed in a gate-level run, to the
+analog top's current. On the logic of commit f9378f1 it read 38.6 uA of
+logic and 151.5 uA for the channel at tt, against 120 uA. The same
+testbench with the logic of commit aed6f1c read 112.89 uA for the analog top
+in both runs.
+
+20.2 Three attempts
+-------------------
+
+The figures below are the logic's current from the supply testbench at tt,
+or from a scratch run of the same gate-level replay and Liberty power with SW
+toggling every 1 us, where the table says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Logic
+     - Channel
+   * - before
+     - logic of commit f9378f1, stock clock tree
+     - 38.6 uA
+     - 151.5 uA
+   * - 1
+     - sequencer, overflow and SW synchronisers and capture registers on a
+       clock gated once in 8 CLK and stopped between conversions, stock
+       clock tree
+     - 33.3 uA (scratch, 59.9 uW with SW's clock at its SDC period)
+     -
+   * - 2
+     - the same with clkbuf_1 and clkbuf_2 only, no insertion delay and no
+       dummy loads
+     - 9.49 uA
+     - 122.4 uA
+   * - 3
+     - clkbuf_1 only
+     - 8.94 uA
+     - 121.8 uA
+
+The gate alone did little, because the stock tree put 18 clkbuf_16 cells
+on CLK, SW and the tick, and delay buffers on CLK to balance the gated
+branch. Of the 16.1 uW left after attempt 3 (scratch run), six registers on
+CLK (the START synchroniser and the tick phase) and the gate's latch take
+about 0.8 to 1.4 uW each, and the three CLK buffers 1 to 1.5 uW each. A
+tree with a single CLK buffer was not found with the flow's options (sink
+clustering and a compact floorplan both kept a root and two leaves).
+
+20.3 What remains
+-----------------
+
+The row is missed by 1.8 uA and stays on the pending list. With START
+taken on any CLK edge and the ticks counted on CLK, the Liberty tables put
+the logic near 7 uA at best, so the analog top must also give up about
+2 uA, for example by powering down the residue buffer while INTEGRATE runs,
+which needs its start-up to settle within the 2 us before the hold read. The
+Liberty figure is the one that the row holds.
+
+A transistor-level run of the routed netlist of attempt 2 (the kit's cell
+netlists, routed capacitances lumped to VSS, tt, 27 C, a scratch run outside
+the project) read 6.06 uA averaged over 4 us (ten ticks and two SW periods)
+early in INTEGRATE, and 6.20 uA with reltol 3e-4, where the Liberty power of
+the same netlist over the whole integration read 9.49 uA. With the kit's
+model library as it stands, ngspice copies every size bin of a device into
+each instance, so the run did not reach 0.5 us in 10 CPU minutes. The
+scratch run used a copy of the tt models with the mismatch terms at their
+nominal value and the bins shared, and a 5 ns maximum step, and took
+486 CPU seconds for 9.6 us of simulated time. Liberty therefore reads the
+logic about 1.5 times high here, and the channel with the transistor-level
+figure would be near 119 uA. That run is too slow for CI and its window
+covers a few ticks only, so it stands as a cross-check and the row keeps the
+Liberty figure.
+
+20.4 A planted fault hidden by the latency
+------------------------------------------
+
+The overflow flag now ends INTEGRATE 16 to 24 CLK after SW edge 257,
+against 3 to 4 CLK before. At a steady current SW edges 256 and 257 then come
+before a flag set one rise early can end INTEGRATE, so the planted fault of
+that kind no longer failed any case of the model testbench. Two cases were
+added in which the light goes dark after SW edge 255 or 256, early in
+INTEGRATE. INTEGRATE must still run its 2000 CLK there, and with the fault it
+ends early in both.

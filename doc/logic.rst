@@ -9,11 +9,19 @@ LEAP-BOUNCE logic
 1 Design
 ========
 
-bounce_logic contains the conversion sequencer (conversion_timer) on the
-20 MHz CLK and the bounce counter (bounce_counter), which counts in the SW
-domain. SW comes from the analog bounce latch and is asynchronous to CLK.
-START and the counter's overflow flag are each synchronised to CLK by two
-registers, and RST_N resets every register asynchronously.
+bounce_logic contains the conversion sequencer (conversion_timer) and the
+bounce counter (bounce_counter), which counts in the SW domain. SW comes from
+the analog bounce latch and is asynchronous to CLK. RST_N resets every
+register asynchronously.
+
+Because the logic shares VDD with the analog top, it is built to draw little
+current at 20 MHz. Only the START synchroniser (two registers and the edge
+register), a 3-bit tick phase and the latch of a clock gate (clock_gate) see
+every CLK edge. The gate passes one CLK pulse in eight (the tick) while a
+conversion runs, and none between conversions. The sequencer, the overflow
+and SW synchronisers and the COUNT and MAX registers run on the tick. The
+tick is CLK through an AND gate, so the two share their edges and every path
+between them is timed as one clock.
 
 The ports are listed below.
 
@@ -54,37 +62,38 @@ The ports are listed below.
 1.1 Sequence
 ------------
 
-A rising edge of START, in any phase, starts a conversion from RESET. The
-phases follow in the order below, counted on CLK. RST and INTEG are
-registered, so every phase is exactly its number of cycles long, except
-INTEGRATE when an overflow ends it (section 1.3).
+A rising edge of START, in any phase, starts a conversion from RESET, and
+the tick phase restarts with it, so the first tick falls on the CLK edge
+that takes START. The phases follow in the order below, counted on CLK and
+in ticks. RST, INTEG and DONE are registered on the tick, so every phase is
+exactly its number of cycles long, except INTEGRATE when an overflow ends it
+(section 1.3).
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
-     - Cycles
+     - Cycles (ticks)
      - Outputs
    * - RESET
-     - 40
+     - 40 (5)
      - RST = 1, counter cleared, latch forced to the rise copy
    * - SETTLE
-     - 40
+     - 40 (5)
      - RST = 0, INTEG = 0
    * - INTEGRATE
-     - 2000, fewer after an overflow
+     - 2000 (250), fewer after an overflow
      - INTEG = 1, every SW edge counted
    * - HOLD
-     - 4
+     - 24 (3)
      - INTEG = 0, latch frozen
    * - READY
      - until the next START
      - DONE = 1, COUNT and MAX held
 
-INTEG rises 83 to 84 CLK after START is raised, depending on the phase of
-START against CLK. COUNT and MAX are captured 4 CLK after INTEG falls. A
-START given while they are captured makes DONE high for one CLK before the
-new RESET clears it.
+INTEG rises 82 to 83 CLK after START is raised, depending on the phase of
+START against CLK. COUNT and MAX are captured, and DONE rises, 24 CLK after
+INTEG falls.
 
 1.2 Count
 ---------
@@ -92,8 +101,10 @@ new RESET clears it.
 The rises register counts rising edges of SW, clocked by SW itself, and
 saturates at 255. The edge count is k = 2 x rises - SW, taken from the
 frozen SW once INTEG has fallen. COUNT is min(k, 255) and MAX is set when
-k exceeds 255. The CLK domain samples rises and SW 4 CLK after INTEG falls,
-when neither moves.
+k exceeds 255. SW reaches the count through a two-register synchroniser on
+the tick, so SW drives clock pins only and the clock tree does not follow
+it into the count logic. The capture comes three ticks after INTEG falls,
+when rises and the synchronised SW have held still for two ticks.
 
 The registers of the count are listed below.
 
@@ -117,12 +128,17 @@ The registers of the count are listed below.
      - set by the rise that takes rises from 128 to 129 (SW edge 257)
    * - overflow_sync[1:0]
      - conversion_timer
-     - CLK
+     - tick
      - RST_N
      - two-register synchroniser of overflow
+   * - sw_sync[1:0]
+     - bounce_counter
+     - tick
+     - RST
+     - two-register synchroniser of SW
    * - COUNT[7:0], MAX
      - bounce_counter
-     - CLK
+     - tick
      - RST
      - min(k, 255) and k > 255, taken at the capture
 
@@ -132,22 +148,22 @@ The registers of the count are listed below.
 With 128 rises k is 255 or 256, depending on SW, so the overflow flag waits
 for the 129th rise. From that edge on k is at least 257 and MAX is certain.
 Because the flag rises at most once per conversion and is cleared only by
-RST, a plain two-register synchroniser carries it to CLK. When the synchronised flag is
+RST, a plain two-register synchroniser carries it to the tick. When the synchronised flag is
 seen in INTEGRATE, the sequencer moves to HOLD as if the cycle count had run
 out, so HOLD, the capture and DONE follow INTEG's fall as in a full
 conversion.
 
-INTEG falls 3 to 4 CLK after SW edge 257: up to one CLK until the first
-synchroniser register samples the flag, one to the second register, one for
-the sequencer to leave INTEGRATE, and one for the INTEG register. A
+INTEG falls 16 to 24 CLK after SW edge 257: up to one tick until the first
+synchroniser register samples the flag, one to the second register, and one
+for the sequencer to leave INTEGRATE, which clears INTEG on the same tick. A
 conversion of 256 edges or fewer keeps its 2000 CLK, and 256 edges (128
 rises, SW low) read COUNT 255 and MAX 1 at the normal end. RES then holds
 the charge of a shortened integration and carries no information.
 
 RST_N is released without a synchroniser. This is safe because in IDLE
-every register's next value equals its reset value while START is low, so a
-register that leaves reset one CLK late holds the same value and none can go
-metastable.
+the tick is stopped and every CLK register's next value equals its reset
+value while START is low, so a register that leaves reset one CLK late holds
+the same value and none can go metastable.
 
 2 Reset test
 ============
@@ -176,7 +192,7 @@ values assume these.
 For each conversion the expected edge count is floor(IPD x 100 us / C) over
 1 V, the count of a full integration, and COUNT and MAX must follow it.
 Below 257 expected edges INTEGRATE must last 2000 CLK, and from 257 on INTEG
-must fall within 4 CLK of the 257th SW edge of INTEGRATE. Below full scale
+must fall within 24 CLK of the 257th SW edge of INTEGRATE. Below full scale
 the rebuilt VR (k + r for even k, k + 1 - r for odd k, with r read 2 us into
 the hold less RES at the end of SETTLE) must lie within 2 mV of IPD x T / C,
 where T is the INTEG high time that the testbench measures. Each
@@ -200,6 +216,9 @@ listed below.
        after, turn 257 at 15 ns before and after
    * - Overflow near the end
      - turn 257 at 410 ns before INTEG would fall
+   * - Light gone dark early
+     - 400.5 traversals until SW edge 255, or 256, then no current, so
+       INTEGRATE must run its 2000 CLK and COUNT is 255 with MAX 0, or 1
    * - START again
      - in RESET (20 CLK in), in INTEGRATE (1000 CLK in, and 1200 CLK in at
        400.5 traversals, before its overflow), on the first CLK after INTEG
@@ -221,11 +240,13 @@ START.
 4 Flow
 ======
 
-flow/flow.py runs the stock OpenROAD flow of $FLOW_HOME on bounce_logic for
-sky130hd, from synthesis to the final report, with WORK_HOME in build/flow.
-It then times the routed block with its extracted parasitics in one OpenROAD
-session for each corner (flow/timing.tcl), and fails if check_setup finds an
-unconstrained or unclocked path. The settings are given below.
+``python3 flow/flow.py route``, which ``make build`` runs, takes bounce_logic
+through the stock OpenROAD flow of $FLOW_HOME for sky130hd, from synthesis
+to the final report, with WORK_HOME in build/flow. The flow testbench,
+``python3 flow/flow.py``, then times the routed block with its extracted
+parasitics in one OpenROAD session for each corner (flow/timing.tcl), and
+fails if check_setup finds an unconstrained or unclocked path. The supply
+testbench reads the same routed netlist. The settings are given below.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +277,8 @@ unconstrained or unclocked path. The settings are given below.
      - 0.2 ns hold, 0.1 ns setup
    * - Core utilisation
      - 30%, placement density 0.6
+   * - Clock tree
+     - clkbuf_1 only, no insertion delay, no dummy loads
 
 The kit has no 0 C or 1.98 V view. At 1.60 V the -40 C view is slower than
 the 100 C one, so it bounds the slow end, and 1.95 V at -40 C bounds the
@@ -270,11 +293,16 @@ pessimistic by the clock latency (0.2 to 0.6 ns) for the setup of outputs
 and the hold of inputs, and optimistic by as much for the setup of inputs
 and the hold of outputs, which keep more than 10 ns of slack.
 
-The results below are from ``python3 flow/flow.py``, the command of the
-flow testbench, run on the logic of commit 9bfc01f with NUM_CORES = 2, on the
-routed layout with OpenROAD's extracted parasitics. The block has 335 cells
-on a die of 7456 um2, and the command took 1 min 35 s of wall time on a
-machine shared with other simulations.
+The stock clock tree of clkbuf_16 cells, with delay buffers that balanced
+the gated branch against CLK, drew more current than the registers it fed,
+so the tree is built of the smallest clock buffer.
+
+The results below are from ``python3 flow/flow.py route`` and ``python3
+flow/flow.py`` run on the logic of commit aed6f1c with NUM_CORES = 2, on the
+routed layout with OpenROAD's extracted parasitics. The block has 305 cells
+on a die of 7307 um2. The worst setup path runs from the sequencer state
+to the gate's latch, which is timed against the latch opening on the falling
+CLK edge, half a period after the launch.
 
 .. list-table::
    :header-rows: 1
@@ -290,21 +318,21 @@ machine shared with other simulations.
      - 0
      - 0
    * - setup_slack_ns
-     - 37.369
-     - 39.054
-     - 37.369
+     - 19.591
+     - 23.311
+     - 19.591
      - at least 0
    * - hold_slack_ns
-     - 0.853
-     - 0.197
-     - 0.197
+     - 0.644
+     - 0.209
+     - 0.209
      - at least 0
 
 5 Results
 =========
 
 The logic figures below are from ``python3 tests/logic/logic_bench.py``, the
-command of the logic testbench, run on the logic of commit 9bfc01f with the
+command of the logic testbench, run on the logic of commit aed6f1c with the
 RTL around the model at its design values.
 
 .. list-table::
@@ -317,21 +345,18 @@ RTL around the model at its design values.
    * - logic_bench
      - failures
      - 0
-     - 0 of 335 checks
+     - 0 of 341 checks
    * - logic_reset
      - unknown_outputs
      - 0
-     - 0 bits in 6736 samples
+     - 0 bits in 6846 samples
 
 The planted fault tests/faults/overflow_one_early.patch sets the overflow
 flag one rise early, on the rise that takes rises from 127 to 128 (SW edge
-255). It was applied with ``git apply`` to a copy of logic/, model/,
-tests/logic/ and tests/cases/, and ``python3 tests/logic/logic_bench.py``
-was run in that copy. The bench read 27 failures of 335 checks and no
-unknown output bit in 6724 samples, so the fault is caught against the clean
-figures above. INTEGRATE ended before its 2000 CLK in 5 conversions of 255
-or 256 edges, INTEG fell before SW edge 257 in the 11 conversions that should
-overflow, and 11 conversions lost MAX, among them 257.7 traversals (COUNT 255
-without MAX). At 255.3 traversals the 255th edge comes too late to end
-INTEGRATE early, so that conversion passes. The fault has not yet been run
-under ``signoff run signoff/leap_bounce.toml --only faults``.
+255). tests/test_logic_bench.py applies it to a copy of the project and runs
+``python3 tests/logic/logic_bench.py`` there. On the logic of commit aed6f1c
+the bench read 2 failures, the two light-gone-dark cases, whose INTEGRATE
+ended before its 2000 CLK. At a steady current the fault is hidden, because
+SW edges 256 and 257 come before the flag can end INTEGRATE, 16 to 24 CLK
+later. It is also an entry of the faults check of ``signoff run
+signoff/leap_bounce.toml``.

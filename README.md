@@ -72,7 +72,10 @@ MAX threshold and the mismatch samples at the dim end (`make model-sweeps`).
 bounce_logic has a self-checking testbench around the model and a reset test
 in Icarus (command testbench `logic`), and goes through the stock OpenROAD
 flow on sky130hd with slow and fast Liberty corners and a 5% derate
-(flow/, command testbench `flow`).
+(flow/). `make build` routes it, and the command testbench `flow` times the
+routed block. Its sequencer and capture registers run on a gated copy of CLK
+that pulses once in 8 cycles during a conversion and stops between
+conversions, to save supply current.
 
 The input stage, the up/down copy, int_cap and the comparator are drawn by
 one klayout.db script, layout/core.py. Each has a configuration of its own in
@@ -157,6 +160,20 @@ testbench run times document).
 | model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 2.214 % (ss_cold) | met |
 | SW edges during integration that no UP or DOWN pulse explains, each of the 12 conversion testbenches | at most 0 | 0 (every corner) | met |
 
+The table predates the sequencer on a gated clock (commit aed6f1c), so its
+logic rows are those of the logic before it. On that commit the logic bench
+read 0 failures and 0 unknown outputs, and the flow 0 routing violations,
+19.591 ns of setup slack and 0.209 ns of hold slack (`python3 flow/flow.py`).
+
+The specification's supply current holds for the whole channel, the analog
+top and bounce_logic on one VDD, and the supply testbench gives it at tt and
+1 uA: 112.89 uA for the analog top on transistors and 8.94 uA for the routed
+logic by its Liberty power with the switching of the same conversion, so
+121.8 uA against 120 uA (`signoff sim signoff/leap_bounce.toml supply
+--corner tt` on commit aed6f1c). The row above counts the analog top alone.
+The channel's row is missed and on the pending list, after three attempts
+that took the logic from 38.6 uA down (the failure notes, section 20).
+
 Every SW edge in every conversion of that run has its comparator pulse.
 With the solver's flips gone, the ripple stretch row is met (0.27% at
 ss_cold, 0.3% allowed), and the model's 20 pA stretch figure is still not
@@ -166,7 +183,10 @@ at 3 sigma), the input stage, the copy and int_cap with its planted layout
 fault caught. The channel's three planted faults were caught in the same
 run: the integrator's small Miller capacitor by its phase margin (5.4 deg),
 the short lead resistor by the model's 1 uA error (-8.7%) and the overflow
-flag set one rise early by the logic bench (27 failures). Every missed row and part not
+flag set one rise early by the logic bench (27 failures). With the gated
+sequencer the same fault ends INTEGRATE early only where the light goes dark
+after edge 255 or 256, and the logic bench reads 2 failures under it, in its
+two cases of that kind (tests/test_logic_bench.py). Every missed row and part not
 finished is listed with its reason in signoff/pending, which CI prints. The
 corner crossings, with linearity on the extracted core at the sf, fs and
 passive crossings, are recorded in the corner crossings document in doc/;
@@ -214,7 +234,8 @@ failure notes (each failure met, with its cause and fix), the error budget
 corner crossings and the testbench run times.
 
 The drawn leaves are built by layout/core.py (`make layout`, which `make build`
-runs) into build/gds/. The images doc/layout_CELL.png are generated from that
+runs) into build/gds/, and the logic is routed by flow/flow.py (`make routed`,
+which `make build` runs too) into build/flow/. The images doc/layout_CELL.png are generated from that
 GDS by layout/plot.py, and the datasheet's curves by the scripts in doc/plots/
 from their own runs (`make plots`, which installs matplotlib). The electrical
 table of the datasheet is generated from a whole sign-off run by

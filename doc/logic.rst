@@ -284,8 +284,8 @@ The kit has no 0 C or 1.98 V view. At 1.60 V the -40 C view is slower than
 the 100 C one, so it bounds the slow end, and 1.95 V at -40 C bounds the
 fast end. At 10 uA into 1 pF each 1 V traversal takes 100 ns, so SW rises
 every 200 ns at its fastest bounce rate. The crossings are bounded rather
-than cut, because COUNT and MAX sample the SW domain 4 CLK after INTEG
-falls, the overflow flag enters a two-register synchroniser, and the
+than cut, because COUNT and MAX sample the SW domain 24 CLK after INTEG
+falls, SW and the overflow flag enter two-register synchronisers, and the
 counter is cleared while RST holds the latch.
 The port budgets count from the CLK edge at the port, not from the mean
 clock arrival at the registers. Against the latter, the figures are

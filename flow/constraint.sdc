@@ -19,9 +19,10 @@ set_clock_uncertainty -hold  0.10 [all_clocks]
 # ------------------------------------------------------------------------------
 # Crossings between CLK and SW
 # ------------------------------------------------------------------------------
-# COUNT and MAX sample rises and SW 4 CLK after INTEG falls, when the latch
-# holds SW, so the crossing is bounded to one CLK period with no hold check.
-# The overflow flag enters a two-register synchroniser under the same bound.
+# COUNT and MAX sample rises three ticks (24 CLK) after INTEG falls, when the
+# latch holds SW, so the crossing is bounded to one CLK period with no hold
+# check. SW and the overflow flag enter two-register synchronisers on the
+# tick under the same bound.
 set_max_delay $clk_period -from [get_clocks SW] -to [get_clocks CLK] -ignore_clock_latency
 set_false_path -hold -from [get_clocks SW] -to [get_clocks CLK]
 

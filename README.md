@@ -97,9 +97,11 @@ datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
 OPEN: 63 of its 65 spec items passed, and the two missed rows are on the
 pending list.
 The whole CI run used 220 CPU-minutes in 40 minutes on 8 cores, and a
-second run of the same circuits on commit fd09951 used 267 in 48, against
-200 CPU-minutes and 30 minutes, and both are on the pending list (the
-testbench run times document).
+second run of the same circuits on commit fd09951 used 267 in 48. The CI run
+on commit 478281f, with the gated sequencer and the supply testbench, used
+244 CPU-minutes in 46 minutes and ended with the same verdicts and the
+supply row of the channel pending. Against 200 CPU-minutes and 30 minutes
+the run time is on the pending list (the testbench run times document).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|

@@ -96,12 +96,16 @@ def total_power(text):
     return total
 
 
+def cell_library(*parts):
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                        *parts)
+
+
 def liberty_file(process, vdd, temp):
     name = LIBERTY.get((process, round(vdd, 2)))
     if name is None or abs(temp - LIBERTY_TEMPERATURE) > TEMPERATURE_SPAN:
         return None
-    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                        "lib", name)
+    return cell_library("lib", name)
 
 
 # ------------------------------------------------------------------------------
@@ -118,7 +122,8 @@ def run(command, folder, name, env=None):
 
 
 def logic_power(folder, edges, liberty):
-    for tool in ("iverilog", "vvp", "openroad", "make"):
+    # flow_environment checks make and openroad
+    for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise SupplyError(f"missing tool: {tool}")
     env = flow.flow_environment()
@@ -132,8 +137,7 @@ def logic_power(folder, edges, liberty):
         handle.write("".join(f"{edge * 1e9:.3f}\n" for edge in edges))
 
     # gate-level run on the kit's cell models
-    cells = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                         "verilog")
+    cells = cell_library("verilog")
     image = os.path.join(folder, "supply_activity")
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "supply_activity",
          "-o", image, ACTIVITY, os.path.join(results, "6_final.v"),

@@ -12,7 +12,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 PLOTS   := $(DRAWN:%=doc/layout_%.png)
 
 .PHONY: all build logic routed layout plots matplotlib sheet-plots electrical-table channel signoff unit \
-        test crossings crossings-tables crossings-linearity solver-accuracy model-range model-mismatch model-sweeps clean
+        test crossings crossings-blocks crossings-tables crossings-linearity solver-accuracy model-range model-mismatch model-sweeps clean
 
 all: build
 
@@ -123,7 +123,9 @@ CROSS_LINEARITY := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
                    ss_passives_low ff_passives_high ff_cold_passives_high \
                    tt ss_cold ff_hot
 
-crossings: build crossings-linearity solver-accuracy
+crossings: crossings-blocks crossings-linearity solver-accuracy
+
+crossings-blocks: build
 	@mkdir -p build/crossings/runs
 	@echo $(CROSS_BENCHES) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
 	    'for corner in $(CROSS_CORNERS); do \
@@ -136,10 +138,12 @@ crossings: build crossings-linearity solver-accuracy
 
 # The tables of the corner crossings document, from the logs above, for example
 #   make crossings-tables RUN="commit abc1234"
-# BLOCK_RUN names the block runs where they come from an earlier run.
+# BLOCK_RUN names the block runs where they come from an earlier run, and
+# BLOCKS_ONLY=1 writes the block table alone after make crossings-blocks.
 crossings-tables:
 	@test -n "$(RUN)" || { echo "name the run: make crossings-tables RUN=\"...\"" >&2; exit 1; }
-	$(PYTHON) doc/plots/crossings_table.py --run "$(RUN)" $(if $(BLOCK_RUN),--block-run "$(BLOCK_RUN)")
+	$(PYTHON) doc/plots/crossings_table.py --run "$(RUN)" $(if $(BLOCK_RUN),--block-run "$(BLOCK_RUN)") \
+	    $(if $(BLOCKS_ONLY),--blocks-only)
 
 crossings-linearity: build
 	@mkdir -p build/crossings

@@ -96,3 +96,39 @@ def test_block_run_named_apart(tmp_path):
     assert "commit def5678" in (doc / "crossings_blocks.rst").read_text()
     assert "commit def5678" not in (doc / "crossings_linearity.rst").read_text()
     assert "commit abc1234" in (doc / "crossings_solver.rst").read_text()
+
+
+def test_unmeasured_row_is_a_miss_with_no_value(tmp_path):
+    write_build(tmp_path)
+    (tmp_path / "crossings" / "settle.ss_hot.log").write_text(
+        "row settle_time, not measured: 1 of 1 runs gave no value: at ss_hot, the post of "
+        "bench settle exited with 1: the copy never settles; see post.log\n")
+    blocks = crossings_table.block_rows(str(tmp_path))
+    assert blocks[("settle_time", "settle")]["ss_hot"] == (None, "", False)
+    text = "".join(crossings_table.render_blocks("commit abc1234", blocks))
+    assert "     - no value *" in text
+    assert "settle_time (settle), us" in text
+
+
+def test_unmeasured_row_at_another_corner_fails(tmp_path):
+    write_build(tmp_path)
+    (tmp_path / "crossings" / "settle.ss_hot.log").write_text(
+        "row settle_time, not measured: 1 of 1 runs gave no value: at tt, the run failed\n")
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.block_rows(str(tmp_path))
+
+
+def test_blocks_only_needs_no_linearity_or_solver_logs(tmp_path):
+    write_build(tmp_path)
+    for name in ("linearity.log",):
+        (tmp_path / "crossings" / name).unlink()
+    (tmp_path / "solver" / "harness.log").unlink()
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    assert crossings_table.main(["--run", "commit abc1234", "--blocks-only",
+                                 "--build", str(tmp_path), "--doc", str(doc)]) == 0
+    assert sorted(os.listdir(doc)) == ["crossings_blocks.rst"]
+    assert "commit abc1234" in (doc / "crossings_blocks.rst").read_text()
+    # the whole set still needs them
+    assert crossings_table.main(["--run", "commit abc1234", "--build", str(tmp_path),
+                                 "--doc", str(doc)]) == 1

@@ -7,9 +7,11 @@ doc/crossings_linearity.rst and doc/crossings_solver.rst) from the row lines
 that make crossings and make solver-accuracy leave in build/.
 
     crossings_table.py --run "commit abc1234" [--build build] [--doc doc]
+    crossings_table.py --run "commit abc1234" --blocks-only
 
-Every row of every testbench must have a figure at each of its corners, and a
-log with no row line, or a row line that does not parse, fails.
+Every row of every testbench must have a row line at each of its corners, and
+a log with no row line, or a row line that does not parse, fails. A row that
+signoff reports as not measured is printed as a miss with no value.
 """
 
 import argparse
@@ -22,6 +24,7 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 
 ROW = re.compile(r"^row (\S+), (met|missed)(?: \(stretch\))? on the (\w+): (\S+)(?: (\S+))? "
                  r"\((.*)\) at (.+?)\s*$")
+NOT_MEASURED = re.compile(r"^row (\S+), not measured: .*? gave no value: at (\w+), ")
 SUMMARY = re.compile(r"^lone_1u (\S+): .*\bcurrent_1u_na=(\S+?),.*\bunexplained_turns=(\S+?)(?:,|$)")
 
 BLOCK_CORNERS = ("ss_hot", "ff_low_hot", "sf_low_cold", "sf_high_hot", "fs_low_cold",
@@ -49,6 +52,11 @@ def rows_of(path):
     with open(path) as handle:
         for line in handle:
             if not line.startswith("row "):
+                continue
+            unmeasured = NOT_MEASURED.match(line.strip())
+            if unmeasured:
+                name, corner = unmeasured.groups()
+                found[(name, corner)] = (None, "", False)
                 continue
             match = ROW.match(line.strip())
             if not match:
@@ -146,6 +154,8 @@ def solver_record(build):
 # ------------------------------------------------------------------------------
 def cell(figure):
     value, _, met = figure
+    if value is None:
+        return "no value *"
     text = f"{value:.3g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
     return text if met else text + " *"
 
@@ -163,22 +173,29 @@ def banner(name):
             ".. " + "-" * 76, ""]
 
 
-def render(run, blocks, linearity, solver, block_run=None):
-    """The three tables, as {file name: text}; block_run names the block runs if other."""
-    def note_of(name):
-        return [f"The table below was generated from the runs of {name}. A figure",
-                "marked with an asterisk misses its limit.", ""]
+def note_of(run):
+    return [f"The table below was generated from the runs of {run}. A figure",
+            "marked with an asterisk misses its limit.", ""]
 
-    note = note_of(run)
-    out = {}
+
+def render_blocks(run, blocks):
     lines = []
     for (name, bench), figures in sorted(blocks.items(), key=lambda item: (item[0][1], item[0][0])):
-        unit = next(iter(figures.values()))[1]
+        unit = next((figure[1] for figure in figures.values() if figure[0] is not None), "")
         label = f"{name} ({bench})" + (f", {unit}" if unit else "")
         lines.append([label] + [cell(figures[c]) if c in figures else "not run"
                                 for c in BLOCK_CORNERS])
-    out["crossings_blocks.rst"] = banner("crossings_blocks.rst") + note_of(block_run or run) + list_table(
+    return banner("crossings_blocks.rst") + note_of(run) + list_table(
         ["Row (testbench)"] + list(BLOCK_CORNERS), lines)
+
+
+def render(run, blocks, linearity=None, solver=None, block_run=None):
+    """The tables, as {file name: text}; block_run names the block runs if other.
+    With no linearity and solver records, the block table alone."""
+    out = {"crossings_blocks.rst": render_blocks(block_run or run, blocks)}
+    if linearity is None and solver is None:
+        return {name: "\n".join(lines).rstrip() + "\n" for name, lines in out.items()}
+    note = note_of(run)
     lines = [[corner] + [cell(linearity[name][corner]) for name, _ in LINEARITY_ROWS]
              for corner in LINEARITY_CORNERS]
     out["crossings_linearity.rst"] = banner("crossings_linearity.rst") + note + list_table(
@@ -201,12 +218,17 @@ def main(argv):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--run", required=True, help="the run that made the logs, for the text")
     parser.add_argument("--block-run", help="the run that made the block logs, if not --run")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="write the block table alone, from the block logs of --run")
     parser.add_argument("--build", default=os.path.join(ROOT, "build"))
     parser.add_argument("--doc", default=os.path.join(ROOT, "doc"))
     options = parser.parse_args(argv)
     try:
-        tables = render(options.run, block_rows(options.build), linearity_rows(options.build),
-                        solver_record(options.build), options.block_run)
+        if options.blocks_only:
+            tables = render(options.run, block_rows(options.build))
+        else:
+            tables = render(options.run, block_rows(options.build), linearity_rows(options.build),
+                            solver_record(options.build), options.block_run)
     except (OSError, TableError) as problem:
         print(f"crossings_table.py: {problem}", file=sys.stderr)
         return 1

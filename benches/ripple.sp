@@ -8,7 +8,9 @@
 * the second conversion runs with a 50 mV, 10 MHz square ripple on VDD
 .param start1={1u}
 .param start2={start1 + 115u}
-.param rippleon={start2 - 1u}
+* ripple_delay moves the ripple's phase against CLK, 0 in the rows
+.param ripple_delay=0
+.param rippleon={ripple_delay + start2 - 1u}
 .param stop={start2 + 110u}
 .csparam stop={stop}
 

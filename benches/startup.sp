@@ -21,6 +21,11 @@ VSWS     SWS     0       0
 
 .control
 set num_threads=1
+
+* Gear integration, because on 20 us steps the trapezoidal rule makes the
+* copy current alternate by 0.5% from one point to the next, which moves the
+* last crossing of a 1% band.
+option method=gear
 save i(viout) i(vpdsense)
 tran 10u $&span 0 20u
 

@@ -284,6 +284,16 @@ and testbenches are the same.
 
 .. include:: electrical_table.rst
 
+The ripple testbench runs the ripple at one phase against CLK. RES is read at
+fixed CLK instants while the ripple moves it there by tens of mV, so the
+shift depends on that phase. At ff_hot, the ripple delayed by 0 (the
+testbench's phase), 25, 50 and 75 ns moved the 100 nA result by +0.35, +0.20,
++0.23 and +0.34% (``signoff sim signoff/leap_bounce.toml ripple --corner
+ff_hot --at ripple_delay=0,25n,50n,75n`` on commit 1cfd2ac, drawn leaves
+extracted and the other blocks on their schematics). The 1% row holds at
+every phase, and the 0.3% stretch goal at two of the four. The other corners
+were not swept.
+
 5 Transfer curve and error
 ==========================
 

@@ -372,8 +372,8 @@ point to point after each swap and grew over tens of ns, and one delay read
 negative. In startup_step the diode current alternated between 145 pA and
 256 pA on 20 us steps and the copy current by 0.4%. Both are the
 trapezoidal rule on a capacitive node held by an ideal source. Both decks now
-use Gear integration. The startup testbench has the same alternation and was
-left as it is, because its figure is a locked row.
+use Gear integration. The startup testbench had the same alternation, which
+moved the last crossing of its 1% band, and uses Gear as well.
 
 8.5 Time step too small at the end of a run
 -------------------------------------------
@@ -453,8 +453,8 @@ draws about 1 pA from GP and IN for each drain finger at about 1 V, and the
 drawn cells have more fingers than the schematic. With gmin = 1e-15 in the
 same runs the ratios at 200 pA of the schematic and the extraction agree
 within 0.1%, and the spread at ss_cold is 1.16% extracted and 1.43% on the
-schematic. copy_sweep and startup run at the default gmin, so their figures
-at 200 pA and 1 nA carry this error. The row stays open.
+schematic. copy_sweep and startup ran at the default gmin, so their figures
+at 200 pA and 1 nA carried this error. Both now run at 1e-14 (section 9.17).
 
 9.7 Supply strap across the bars of a finger row
 ------------------------------------------------

@@ -230,3 +230,13 @@ def test_post_source_is_added_to_the_netlists():
     other = {"name": "b", "figure": "linearity.idd_1u_ua"}
     assert electrical_table.source_text(other, entries, {"linearity": "deck"}) == "extracted"
     assert electrical_table.source_text(row, {}, {"supply": "deck"}) == "not measured"
+
+
+def test_row_note_follows_the_status(monkeypatch):
+    monkeypatch.setitem(electrical_table.ROW_NOTES, "shift_stretch", "at one phase")
+    row = {"name": "shift_stretch", "figure": "ripple.shift_pct", "about": "shift",
+           "max": 0.3, "unit": "%", "stretch": True, "locked": True}
+    values = {"shift_stretch": {"tt": [(0.35, "missed", "schematic")]}}
+    status = {"shift_stretch": "missed on the schematic"}
+    lines = electrical_table.list_table([row], ["tt"], values, status, {"ripple": "deck"})
+    assert lines[-1] == "     - missed on the schematic (stretch), at one phase"

@@ -39,6 +39,14 @@ POST_SOURCES = {
 }
 
 
+# Rows whose status holds at one setting of their testbench alone, with that
+# setting beside the status.
+ROW_NOTES = {
+    "ripple_shift_stretch": "at the testbench's ripple phase, and the shift depends on the "
+                            "ripple's phase against CLK (the text below the table)",
+}
+
+
 class TableError(ValueError):
     pass
 
@@ -263,6 +271,8 @@ def list_table(rows, corners, values, status, benches):
             label = f"not judged here, because the run also covered {', '.join(extra)}"
         if row.get("stretch") and "stretch" not in label:
             label += " (stretch)"
+        if row["name"] in ROW_NOTES:
+            label += f", {ROW_NOTES[row['name']]}"
         cells.append(label)
         lines.append(f"   * - {row['name']}: {cells[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]

@@ -177,9 +177,12 @@ The channel's row is missed and on the pending list, after three attempts
 that took the logic from 38.6 uA down (the failure notes, section 20).
 
 Every SW edge in every conversion of that run has its comparator pulse.
-With the solver's flips gone, the ripple stretch row is met (0.27% at
-ss_cold, 0.3% allowed), and the model's 20 pA stretch figure is still not
-met (the model document, section 6). The drawn leaves' own configurations
+The ripple shift depends on the ripple's phase against CLK, because RES is
+read at fixed CLK instants. Its 1% row holds at every phase, but the 0.3%
+stretch goal is met at two of four phases at ff_hot and not at the
+testbench's own (0.35%, the datasheet, section 4), so it is not met. The
+model's 20 pA stretch figure is not met either (the model document,
+section 6). The drawn leaves' own configurations
 passed in that run: the comparator (DRC, LVS and its trip spacing, 4.61 mV
 at 3 sigma), the input stage, the copy and int_cap with its planted layout
 fault caught. The channel's three planted faults were caught in the same

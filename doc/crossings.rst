@@ -70,29 +70,41 @@ passive crossings and the CI corners.
      - 0
      - high
 
-The block testbenches were run on commit c311f71, and the channel's
+The block testbenches were run on commit 1cfd2ac, and the channel's
 linearity and the solver-accuracy record on commit 926af6e, with the channel
 harness at trtol = 0.3 (failure notes, section 19.1), the clock tick on rising
 CLK edges only (section 19.4) and the nodeset of PD (section 19.5). The cells
-and block testbenches did not change between the two commits.
-``make crossings`` runs them: ``signoff sim benches/crossings/crossings.toml
-BENCH --corner CORNER --schematic`` for each block testbench and corner, each
-in a folder of its own, ``make crossings-linearity`` for linearity, and
-``make solver-accuracy``. doc/plots/crossings_table.py writes the tables of
-sections 2 to 4 from their logs (``make crossings-tables RUN="commit 926af6e"
-BLOCK_RUN="commit c311f71"``).
+did not change between the two commits. The logic moved to a gated sequencer
+clock after the linearity runs (commit aed6f1c), and those were not repeated.
+``make crossings`` runs them all: ``make crossings-blocks`` runs
+``signoff sim benches/crossings/crossings.toml BENCH --corner CORNER
+--schematic`` for each block testbench and corner, each in a folder of its
+own, ``make crossings-linearity`` runs linearity, and ``make
+solver-accuracy`` the solver record. doc/plots/crossings_table.py writes the
+tables of sections 2 to 4 from their logs, here the block table alone
+(``make crossings-tables RUN="commit 1cfd2ac" BLOCKS_ONLY=1``).
 
 2 Block testbenches
 ===================
 
 .. include:: crossings_blocks.rst
 
-Every block works at every crossing, and every row but one holds. The
+Every block works at every crossing, and every row but two holds. The
 comparator's delay at 1 V/us, a row of the project that misses at every
 corner and stands on the pending list, reads 23.7 to 34.4 ns against 5 ns,
 longest at ff_passives_high. Its trip points lie within 0.53 mV of their
 thresholds, the integrator's loop keeps at least 60.4 degrees of phase
 margin and the residue buffer's at least 51.9 degrees (ss_passives_low).
+
+The input start-up time has no value at four of the five crossings at 70 C.
+There the rise copy ends 3.1 to 4.5 pA (1.20 to 1.75%) above the diode
+current of 200 pA (255.6 pA with the diode's dark current), an excess that
+appears at 70 C alone, as junction leakage would, so it never comes within 1%
+of the diode current as the row asks. It comes within 1% of its own final
+current 29.0 to 45.6 ms after the VDD ramp. At fs_high_hot it ends 0.74%
+above and the row holds. At the other crossings the time reads 37.9 to
+49.2 ms, longest at sf_low_cold, within 0.9 ms of the 50 ms row. The misses
+are on the pending list.
 
 3 Linearity with the core extracted
 ===================================

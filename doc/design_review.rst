@@ -87,8 +87,8 @@ or which later part brings it.
        or a bright-to-dim step, and no bench showed it.
      - serious
      - Locked start-up row of 50 ms, GP decoupling only as ripple needs.
-     - ``startup`` (settle_ms from a VDD ramp) at every corner exists, 35.4 ms
-       worst. ``startup_step`` (step_settle_ms after a step from 1 uA to
+     - ``startup`` (settle_ms from a VDD ramp, against the diode current) at
+       every corner exists, 44.1 ms worst (ss_cold). ``startup_step`` (step_settle_ms after a step from 1 uA to
        200 pA, row of 50 ms) exists, and ``testmode_exit`` covers a
        bright-to-dim step after test mode.
    * - 10
@@ -401,3 +401,10 @@ revision of the loop.
        pending list.
      - ``supply`` testbench, row supply_current_channel (failure notes,
        section 20).
+   * - 38
+     - Start-up was timed against the copy's own current at default gmin;
+       the ripple stretch goal held at one phase only.
+     - moderate
+     - gmin 1e-14, Gear, diode reference; phase dependence stated.
+     - ``startup`` at every corner and crossing; ``ripple_delay`` sweep at
+       ff_hot.

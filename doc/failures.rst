@@ -1046,7 +1046,7 @@ read 8.49 mV against 7.38 mV and the integrator offset -6.88 mV against
    * - Turn charge (copy_edge), tt, ss_cold, ff_hot (fC)
      - -0.869, -0.855, -0.867
      - -0.860, -0.835, -0.860
-   * - Start-up at 200 pA (startup), tt, ss_cold, ff_hot (ms)
+   * - Start-up at 200 pA against the copy's own current at the default gmin (startup as it then was), tt, ss_cold, ff_hot (ms)
      - 32.7, 36.0, 27.2
      - 33.7, 36.3, 27.3
    * - 1 uA to 200 pA step (startup_step), tt, ss_cold, ff_hot (ms)

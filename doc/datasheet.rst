@@ -274,10 +274,12 @@ mismatch rows hold 30 fixed-seed samples at tt.
 
 The electrical table is generated from the spec/values.csv and spec/table.md
 of a signoff run by doc/plots/electrical_table.py (``make electrical-table``).
-The table below is from the CI run on commit c65b60c, whose circuits,
-logic and testbenches are those of this revision; the generator found a value for every row at each
-corner that the row is run at. Two rows are missed, the comparator delay and
-the integrator offset, and both are on the pending list with their reasons.
+The table below is from the CI run on commit 0c01dab, whose circuits,
+logic and testbenches are those of this revision, and the generator found a
+value for every row at each corner that the row is run at. Three rows are
+missed, the comparator delay, the integrator offset and the channel's supply
+current with the logic, and all three are on the pending list with their
+reasons.
 The curves and figures of sections 5 and 6 come from runs on commit
 ac4f60c, and those of section 7 from runs on commit e268829, whose circuits
 and testbenches are the same.

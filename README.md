@@ -89,60 +89,57 @@ The layout plots in doc/ are generated from the GDS.
 
 The table below gives the worst figure over the tt, ss_cold and ff_hot corners
 from the `signoff run signoff/leap_bounce.toml` of the CI run on commit
-c65b60c, with the input stage, the up/down copy, int_cap and both comparators
+0c01dab, with the input stage, the up/down copy, int_cap and both comparators
 extracted (capacitance only) and every other block on its schematic (signoff
-labels such rows "schematic"). Mismatch rows are 30 fixed-seed samples at tt.
-Limits are those of the specification and the project's own rows, and the
-datasheet in doc/ gives every row at every corner. That run ended SIGNOFF
-OPEN: 63 of its 65 spec items passed, and the two missed rows are on the
-pending list.
-The whole CI run used 220 CPU-minutes in 40 minutes on 8 cores, and a
-second run of the same circuits on commit fd09951 used 267 in 48. The CI run
-on commit 478281f, with the gated sequencer and the supply testbench, used
-244 CPU-minutes in 46 minutes and ended with the same verdicts and the
-supply row of the channel pending. Against 200 CPU-minutes and 30 minutes
-the run time is on the pending list (the testbench run times document).
+labels such rows "schematic"). Mismatch rows are 30 fixed-seed samples at tt,
+and the thirteen rows of unexplained turns are merged into one. Limits are
+those of the specification and the project's own rows, and the datasheet in
+doc/ gives every row at every corner. That run ended SIGNOFF OPEN: 64 of its
+67 spec items passed, and the three missed rows are on the pending list. The
+whole CI run used 225 CPU-minutes in 42 minutes on 8 cores. Against 200
+CPU-minutes and 30 minutes the run time is on the pending list (the testbench
+run times document).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | rebuilt current over diode current at 100 nA, typical corner | at least 0.95, at most 1.05 | 0.99552 (tt) | met |
 | rebuilt current over diode current at 100 nA; the window holds the MIM corners (11.5%) and the copy ratio | at least 0.8, at most 1.2 | 1.1257 (ff_hot) | met |
-| error at 1 nA, core extracted once drawn | at least -3, at most 3 | 0.16918 % (ff_hot) | met |
-| error at 10 nA, core extracted once drawn | at least -3, at most 3 | 0.22827 % (ff_hot) | met |
-| error at 1 uA, core extracted once drawn | at least -3, at most 3 | 2.3589 % (ss_cold) | met |
-| error at 200 pA and 70 C | at least -10, at most 10 | 0.64888 % (ss_cold temp=70) | met |
-| shift of the 100 nA result under a 50 mV, 10 MHz square ripple on VDD with 2 ns edges | at least -1, at most 1 | 0.26936 % (ss_cold) | met |
-| stretch goal for the ripple shift | at least -0.3, at most 0.3 | 0.26936 % (ss_cold) | met (stretch) |
+| error at 1 nA, core extracted once drawn | at least -3, at most 3 | 0.18181 % (ss_cold) | met |
+| error at 10 nA, core extracted once drawn | at least -3, at most 3 | 0.22837 % (ff_hot) | met |
+| error at 1 uA, core extracted once drawn | at least -3, at most 3 | 2.3585 % (ss_cold) | met |
+| error at 200 pA and 70 C | at least -10, at most 10 | 0.66468 % (ss_cold temp=70) | met |
+| shift of the 100 nA result under a 50 mV, 10 MHz square ripple on VDD with 2 ns edges | at least -1, at most 1 | 0.34959 % (ff_hot) | met |
+| stretch goal for the ripple shift | at least -0.3, at most 0.3 | 0.34959 % (ff_hot) | missed (stretch) at the testbench's ripple phase, met at two of four phases at ff_hot (the datasheet, section 4) |
 | worst settling to 1 mV into 5 pF for inputs from 0.35 to 1.45 V | at most 2 | 1.1523 us (ss_cold) | met |
 | residue buffer loop phase margin into 5 pF, worst over its input range | at least 50 | 57.882 deg (ss_cold) | met |
 | integrator amplifier phase margin, worst of the reset and integrate feedback | at least 50 | 56.379 deg (ff_hot) | met |
-| time from a VDD ramp until the rise copy is within 1% of the diode current at 200 pA | at most 50 | 36.269 ms (ss_cold) | met |
-| 20 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | -0.16049 % (tt) | met |
-| 500 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | 0.79048 % (ss_cold) | met |
+| time from a VDD ramp until the rise copy is within 1% of the diode current at 200 pA | at most 50 | 44.067 ms (ss_cold) | met |
+| 20 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | -0.1607 % (tt) | met |
+| 500 nA tester current at ATEST against the normal-mode 100 nA line | at least -3, at most 3 | 0.79051 % (ss_cold) | met |
 | VDD current averaged over the integration at 1 uA input | at most 120 | 112.89 uA (tt) | met |
 | upper minus lower trip point, less the 1 V threshold difference | at least -6, at most 6 | 3.1476 mV (tt, 3sigma of 30 samples) | met |
 | down copy over up copy, less one, at 100 nA | at least -3, at most 3 | 2.0112 % (tt, 3sigma of 30 samples) | met |
-| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | 0.063122 % (ff_hot) | met |
-| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | 0.033466 % (ff_hot) | met |
+| model rebuilt current against the transistors at 10 nA | at least -2, at most 2 | 0.064269 % (ff_hot) | met |
+| model rebuilt current against the transistors at 100 nA | at least -2, at most 2 | 0.033448 % (ff_hot) | met |
 | model rebuilt current against the transistors at 1 uA | at least -2, at most 2 | -0.14106 % (ff_hot) | met |
 | model error at 20 pA and 27 C | at least -10, at most 10 | -54.457 % (tt) | missed (stretch) |
 | failed checks of the self-checking bench | at most 0 | 0 (tt) | met |
 | outputs unknown after reset | at most 0 | 0 (tt) | met |
 | violations after detailed routing | at most 0 | 0 (tt) | met |
-| worst setup slack over the slow and fast corners | at least 0 | 37.369 ns (tt) | met |
-| worst hold slack over the slow and fast corners | at least 0 | 0.1969 ns (tt) | met |
+| worst setup slack over the slow and fast corners | at least 0 | 19.591 ns (tt) | met |
+| worst hold slack over the slow and fast corners | at least 0 | 0.2091 ns (tt) | met |
 | 3, 4 and 10 uA on transistors read MAX | at least 1 | 1 (tt bright=3u) | met |
-| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.0049252 % (ss_cold temp=70) | met |
-| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.046769 % (ss_cold) | met |
+| 200 pA at 70 C after a 1 uA conversion and the input start-up time, against a fresh 200 pA | at least -3, at most 3 | -0.092995 % (tt temp=70) | met |
+| 1 nA after a 1 uA conversion against a fresh 1 nA | at least -1, at most 1 | -0.044418 % (ss_cold) | met |
 | no photocurrent gives no bounce | at most 0 | 0 (tt) | met |
-| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.9682 pA (tt) | met |
+| rebuilt current in darkness on the line through the 100 nA result, less the diode's own dark current; 0.2 fC at the end of SETTLE and at hold, and 1 pA of leakage on VG and on the input node | at least -6, at most 6 | -1.9681 pA (tt) | met |
 | 15 nA ends on one bounce | at least 1, at most 1 | 1 (tt) | met |
 | 35 nA ends on three bounces | at least 3, at most 3 | 3 (tt) | met |
-| error at 15 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.22673 % (ff_hot) | met |
-| error at 35 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.17473 % (ff_hot) | met |
-| 200 pA after a 500 nA test and the stated wait, against a fresh 200 pA | at least -3, at most 3 | -0.66939 % (ss_cold) | met |
+| error at 15 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.22664 % (ff_hot) | met |
+| error at 35 nA (odd count) against the 100 nA line | at least -3, at most 3 | 0.17456 % (ff_hot) | met |
+| 200 pA after a 500 nA test and the stated wait, against a fresh 200 pA | at least -3, at most 3 | -0.64548 % (ss_cold) | met |
 | time from a step of the light from 1 uA to 200 pA until the rise copy is within 1% of its final current | at most 50 | 5.9828 ms (tt) | met |
-| ATEST pin current less the programmed current; the tester's 100 Mohm at 0.4 V draws 4 nA | at least 3.5, at most 4.5 | 3.9794 nA (ff_hot) | met |
+| ATEST pin current less the programmed current; the tester's 100 Mohm at 0.4 V draws 4 nA | at least 3.5, at most 4.5 | 3.9792 nA (ff_hot) | met |
 | spread of each copy's ratio to the diode current from 1 nA to 1 uA | at most 1 | 0.27124 % (ss_cold) | met |
 | lower of the two copies' ratios to the diode current at 4 uA, IOUT from 0.35 to 0.45 V | at least 0.95 | 0.99796 (ss_cold) | met |
 | capacitance over 0.43 to 0.5 V against the full 0.43 to 1.4 V sweep | at least -0.5, at most 0.5 | -0.062196 % (ss_cold) | met |
@@ -160,44 +157,41 @@ the run time is on the pending list (the testbench run times document).
 | model error at 1 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.43284 % (ff_hot) | met |
 | model error at 10 nA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 0.25814 % (ff_hot) | met |
 | model error at 1 uA against its own 100 nA line, parameters from the corner's block runs | at least -3, at most 3 | 2.214 % (ss_cold) | met |
-| SW edges during integration that no UP or DOWN pulse explains, each of the 12 conversion testbenches | at most 0 | 0 (every corner) | met |
-
-The table predates the sequencer on a gated clock (commit aed6f1c), so its
-logic rows are those of the logic before it. On that commit the logic bench
-read 0 failures and 0 unknown outputs, and the flow 0 routing violations,
-19.591 ns of setup slack and 0.209 ns of hold slack (`python3 flow/flow.py`).
+| VDD current of the analog top and the routed logic, averaged over the integration at 1 uA input | at most 120 | 121.83 uA (tt) | missed |
+| SW edges during integration that no UP or DOWN pulse explains, each of the 13 conversion testbenches | at most 0 | 0 (every run) | met |
 
 The specification's supply current holds for the whole channel, the analog
-top and bounce_logic on one VDD, and the supply testbench gives it at tt and
-1 uA: 112.89 uA for the analog top on transistors and 8.94 uA for the routed
-logic by its Liberty power with the switching of the same conversion, so
-121.8 uA against 120 uA (`signoff sim signoff/leap_bounce.toml supply
---corner tt` on commit aed6f1c). The row above counts the analog top alone.
-The channel's row is missed and on the pending list, after three attempts
-that took the logic from 38.6 uA down (the failure notes, section 20).
+top and bounce_logic on one VDD. The supply testbench gives 112.89 uA for the
+analog top on transistors and 8.95 uA for the routed logic by its Liberty
+power with the switching of the same conversion, so 121.83 uA against 120 uA
+at tt. The row "VDD current averaged over the integration" counts the analog
+top alone. The channel's row is missed and on the pending list, after three
+attempts that took the logic from 38.6 uA down (the failure notes,
+section 20).
 
-Every SW edge in every conversion of that run has its comparator pulse.
+The input start-up time is taken against the diode current, as its row
+asks, and the copy ends 0.14% (tt), 0.26% (ss_cold) and 0.80% (ff_hot) above
+it. Every SW edge in every conversion of that run has its comparator pulse.
 The ripple shift depends on the ripple's phase against CLK, because RES is
 read at fixed CLK instants. Its 1% row holds at every phase, but the 0.3%
 stretch goal is met at two of four phases at ff_hot and not at the
-testbench's own (0.35%, the datasheet, section 4), so it is not met. The
-model's 20 pA stretch figure is not met either (the model document,
-section 6). The drawn leaves' own configurations
-passed in that run: the comparator (DRC, LVS and its trip spacing, 4.61 mV
-at 3 sigma), the input stage, the copy and int_cap with its planted layout
-fault caught. The channel's three planted faults were caught in the same
-run: the integrator's small Miller capacitor by its phase margin (5.4 deg),
-the short lead resistor by the model's 1 uA error (-8.7%) and the overflow
-flag set one rise early by the logic bench (27 failures). With the gated
-sequencer the same fault ends INTEGRATE early only where the light goes dark
-after edge 255 or 256, and the logic bench reads 2 failures under it, in its
-two cases of that kind (tests/test_logic_bench.py). Every missed row and part not
-finished is listed with its reason in signoff/pending, which CI prints. The
-corner crossings, with linearity on the extracted core at the sf, fs and
-passive crossings, are recorded in the corner crossings document in doc/;
-there the 1 uA error misses at ff, 1.98 V, 0 C with the passives high
-(+4.19%), and one turn at fs, 1.98 V, 70 C is unexplained, both on the
-pending list too.
+testbench's own (the datasheet, section 4), so it is not met. The model's
+20 pA stretch figure is not met either (the model document, section 6). The
+drawn leaves' own configurations passed in that run: the comparator (DRC, LVS
+and its trip spacing, 4.61 mV at 3 sigma), the input stage, the copy and
+int_cap with its planted layout fault caught. The channel's three planted
+faults were caught in the same run: the integrator's small Miller capacitor
+by its phase margin (5.4 deg), the short lead resistor by the model's 1 uA
+error (-8.7%) and the overflow flag set one rise early by the logic bench (2
+failures, in its two cases where the light goes dark after edge 255 or 256,
+tests/test_logic_bench.py). Every missed row and part not finished is listed
+with its reason in signoff/pending, which CI prints. The corner crossings,
+with linearity on the extracted core at the sf, fs and passive crossings,
+are recorded in the corner crossings document in doc/. There the 1 uA error
+misses at ff, 1.98 V, 0 C with the passives high (+4.19%), one turn at fs,
+1.98 V, 70 C is unexplained, and at four of the five block crossings at
+70 C the rise copy ends 1.20 to 1.75% above the diode current at 200 pA, so
+the start-up row has no value there. All three are on the pending list too.
 
 ## 3 Set-up
 

@@ -30,12 +30,16 @@ module conversion_timer #(
         READY
     } state_t;
 
-    state_t     state;
-    logic [7:0] ticks;
-    logic [2:0] phase;
-    logic [1:0] start_sync;
-    logic       start_seen;
-    logic [1:0] overflow_sync;
+    // counters sized from the longest phase and the tick period
+    localparam int TICK_BITS  = $clog2(INTEGRATE_TICKS);
+    localparam int PHASE_BITS = $clog2(TICK_CYCLES);
+
+    state_t                state;
+    logic [TICK_BITS-1:0]  ticks;
+    logic [PHASE_BITS-1:0] phase;
+    logic [1:0]            start_sync;
+    logic                  start_seen;
+    logic [1:0]            overflow_sync;
 
     // ------------------------------------------------------------------------
     // CLK domain
@@ -67,7 +71,7 @@ module conversion_timer #(
             phase <= phase + 1'b1;
     end
 
-    wire tick_enable = start_edge || (busy && phase == 3'(TICK_CYCLES - 1));
+    wire tick_enable = start_edge || (busy && phase == PHASE_BITS'(TICK_CYCLES - 1));
 
     clock_gate gate (
         .clk       (clk),
@@ -96,7 +100,7 @@ module conversion_timer #(
             done  <= 1'b0;
         end else if (start_edge) begin
             state <= RESET;
-            ticks <= 8'(RESET_TICKS - 1);
+            ticks <= TICK_BITS'(RESET_TICKS - 1);
             rst   <= 1'b1;
             integ <= 1'b0;
             done  <= 1'b0;
@@ -105,14 +109,14 @@ module conversion_timer #(
                 RESET:
                     if (ticks == 0) begin
                         state <= SETTLE;
-                        ticks <= 8'(SETTLE_TICKS - 1);
+                        ticks <= TICK_BITS'(SETTLE_TICKS - 1);
                         rst   <= 1'b0;
                     end else
                         ticks <= ticks - 1'b1;
                 SETTLE:
                     if (ticks == 0) begin
                         state <= INTEGRATE;
-                        ticks <= 8'(INTEGRATE_TICKS - 1);
+                        ticks <= TICK_BITS'(INTEGRATE_TICKS - 1);
                         integ <= 1'b1;
                     end else
                         ticks <= ticks - 1'b1;
@@ -121,7 +125,7 @@ module conversion_timer #(
                 INTEGRATE:
                     if (ticks == 0 || overflow_sync[1]) begin
                         state <= HOLD;
-                        ticks <= 8'(HOLD_TICKS - 1);
+                        ticks <= TICK_BITS'(HOLD_TICKS - 1);
                         integ <= 1'b0;
                     end else
                         ticks <= ticks - 1'b1;

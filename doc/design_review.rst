@@ -408,3 +408,10 @@ revision of the loop.
      - gmin 1e-14, Gear, diode reference; phase dependence stated.
      - ``startup`` at every corner and crossing; ``ripple_delay`` sweep at
        ff_hot.
+   * - 39
+     - The top contact slot of every res_high_po strip broke licon.15 and
+       licon.8; the sign-off deck checks the first only inside areaid:core
+       and the second nowhere.
+     - moderate
+     - Both slots against the body (failure notes, section 9.19).
+     - tests/test_layout.py on every drawn leaf.

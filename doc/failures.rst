@@ -1074,6 +1074,21 @@ values for every device after it, and the figure became 6.01 mV (mean
 had given 5.36 mV (mean 1.13 mV, sigma 1.41 mV). The row is listed as
 missed with that figure. The seeds were not changed.
 
+9.19 Contact slots at the resistor heads
+-----------------------------------------
+
+Each res_high_po strip has a contact head of 2.08 um at either end of its
+body, with a licon slot of 0.19 x 2.0 um. The bottom slot lay against the
+body, but the top slot lay against the strip's far end, flush with the poly
+and 0.095 um inside the npc. That broke licon.15 (npc around a poly contact,
+0.1 um) and licon.8 (poly around a contact, 0.05 um) at the 36 top slots of
+the comparator's loads. The KLayout deck that sign-off runs checks npc only
+inside areaid:core and has no poly rule for contacts, and Magic passed the
+slots, so the comparator's configuration passed with them. Both slots now
+lie against the body, with 0.08 um of poly and 0.175 um of npc beyond, and
+tests/test_layout.py measures both rules on every drawn leaf. The extracted
+comparator netlist is the same as before the move.
+
 
 10 Channel loop
 ===============

@@ -81,7 +81,10 @@ The input stage, the up/down copy, int_cap and the comparator are drawn by
 one klayout.db script, layout/core.py. Each has a configuration of its own in
 signoff/ (DRC in the kit's KLayout deck and in Magic, LVS, and its locked row
 on the extracted cell), and the channel testbenches simulate their
-extractions. The copy mirrors are common-centroid with dummies, and the
+extractions. That KLayout deck checks the npc around a poly contact only
+inside areaid:core, and the poly around it not at all, so the unit test
+tests/test_layout.py measures both kit rules (licon.15, licon.8) on every
+drawn leaf. The copy mirrors are common-centroid with dummies, and the
 comparator's input pairs are interdigitated with dummies at the row ends.
 The layout plots in doc/ are generated from the GDS.
 

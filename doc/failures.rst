@@ -1082,9 +1082,11 @@ body, with a licon slot of 0.19 x 2.0 um. The bottom slot lay against the
 body, but the top slot lay against the strip's far end, flush with the poly
 and 0.095 um inside the npc. That broke licon.15 (npc around a poly contact,
 0.1 um) and licon.8 (poly around a contact, 0.05 um) at the 36 top slots of
-the comparator's loads. The KLayout deck that sign-off runs checks npc only
-inside areaid:core and has no poly rule for contacts, and Magic passed the
-slots, so the comparator's configuration passed with them. Both slots now
+the comparator's loads (the kit's older KLayout deck, sky130A.lydrc, with
+its front-end rules on, on the drawing of commit 14bfd8f). The KLayout deck
+that sign-off runs checks npc only inside areaid:core and has no poly rule
+for contacts, and Magic passed the slots, so the comparator's configuration
+passed with them. Both slots now
 lie against the body, with 0.08 um of poly and 0.175 um of npc beyond, and
 tests/test_layout.py measures both rules on every drawn leaf. The extracted
 comparator netlist is the same as before the move.

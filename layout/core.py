@@ -794,9 +794,9 @@ def res_strip(pen, x, l):
     heads = []
     # each slot against its end of the body: 0.08 of poly and 0.175 of npc
     # (licon.15 asks 0.1) lie beyond it, and its li encloses it by 0.08
-    for y0, cut in ((0, 0.08), (l + RES_HEAD, l + RES_HEAD)):
+    for cut in (0.08, l + RES_HEAD):
         pen.box("licon", x + 0.08, cut, x + 0.27, cut + 2.0)
-        heads.append(pen.box("li", x, y0 - 0.08 * (y0 > 0), x + RES_W, y0 + 2.16 - 0.08 * (y0 > 0)))
+        heads.append(pen.box("li", x, cut - 0.08, x + RES_W, cut + 2.08))
     return heads
 
 
